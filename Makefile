@@ -10,9 +10,10 @@ all: typical
 
 include mk/rtl.mk
 include mk/gmid.mk
+include mk/layout.mk
 
 # Build everything that the benches read
-build: rtl gmid
+build: rtl gmid gds
 
 # Run the whole circuit at the typical corner
 typical: build

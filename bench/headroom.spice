@@ -3,6 +3,8 @@ Picquad quad standing current at the compression point
 * The blocks are placed at bench level, so the gates can be held at DC.
 * k is the quad side's standing current over the pair's current swing at
 * the RF peak of -12 dBm (112 mV differential), taken whole at the gates.
+* With lp high the sn side's quad current flows in the op load alone, so
+* both are read from that load's current.
 
 * supply and reference
 Vdd VDD 0 {vdd}
@@ -23,23 +25,29 @@ Vgn gn vrf_cm dc 0
 Vfrzp lp vlo_cm dc 0.2
 Vfrzn ln vlo_cm dc -0.2
 
+* load current sense
+* Two strips of the loads' own size, with the op load's drop across them,
+* carry that load's current; the core's devices are not read by name.
+.param lstrip=11.52
+Esensetop sensetop 0 VDD 0 1
+XRsensea sensetop sensem 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsenseb sensem sense 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+Esense sense 0 op 0 1
+
 .control
 set num_threads=1
 
 * read the standing currents
 op
-let pair0 = @m.xcore.xmp2.msky130_fd_pr__nfet_01v8[id]
-let bleed0 = @m.xcore.xmb2.msky130_fd_pr__pfet_01v8[id]
-let standing = pair0 - bleed0
-set pair0 = "$&pair0"
+let standing = i(Esense)
 set standing = "$&standing"
 
 * swing the RF gates to the -12 dBm peak
 alter Vgp dc = 0.056
 alter Vgn dc = -0.056
 op
-let pair_low = @m.xcore.xmp2.msky130_fd_pr__nfet_01v8[id]
-let swing = $pair0 - pair_low
+let low = i(Esense)
+let swing = $standing - low
 let standing = $standing
 if ( standing < 1e-5 | swing < 1e-5 )
   echo "headroom: no standing current or no swing"

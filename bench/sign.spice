@@ -1,4 +1,4 @@
-Picquad zero-IF sign test
+Picquad zero-IF sign test, skew and decision time
 
 .include netlist/picquad.spice
 
@@ -6,12 +6,14 @@ Picquad zero-IF sign test
 Vdd VDD 0 pwl(0 0 100n {vdd})
 Iref VDD IREF pwl(0 0 100n 20u)
 
-* RF at 3.0 GHz and -24 dBm, in phase with the LO, turned over at 402 ns
-* The sine peaks at the middle of the LO's high plateau.
+* RF at 3.0 GHz and -24 dBm
+* In phase with the LO until 502 ns, turned over until 602 ns, then
+* advanced by 90 degrees. The in-phase sine peaks at the middle of the
+* LO's high plateau.
 .param arf=28.18m
-Vphase phase 0 pwl(0 1 402n 1 402.5n -1)
-Brfp rfs_p 0 V = 0.5*{arf}*v(phase)*sin(2*3.14159265358979*3.0e9*(TIME-25p))
-Brfn rfs_n 0 V = -0.5*{arf}*v(phase)*sin(2*3.14159265358979*3.0e9*(TIME-25p))
+Vphase phase 0 pwl(0 0 502n 0 502.5n 3.14159265 602n 3.14159265 602.5n 1.57079633)
+Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*(TIME-25p) + v(phase))
+Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*(TIME-25p) + v(phase))
 Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
@@ -22,8 +24,9 @@ Rlop los_p LOP 50
 Rlon los_n LON 50
 
 * sense mode with a 10 MHz TCLK
-* TCLK is high from 350 to 400 ns and from 450 to 500 ns.
-Vtclk tclk_s 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
+* TCLK starts at the first strobe that is read, high from 450 to 500 ns and
+* from 550 to 600 ns, so no strobe disturbs the settling check before it.
+Vtclk tclk_s 0 pulse(0 {vdd} 449.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -34,21 +37,63 @@ Coutn OUTN 0 250f
 
 Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC picquad
 
+* load current sense
+* Two strips of the loads' own size, with each load's drop across them,
+* carry that load's current; the core's devices are not read by name.
+.param lstrip=11.52
+Esensetop sensetop 0 VDD 0 1
+XRsensepa sensetop sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepb sensepm sensep 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensena sensetop sensenm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensenb sensenm sensen 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+Esensep sensep 0 xdut.op 0 1
+Esensen sensen 0 xdut.on 0 1
+
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(DEC)
+save v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
++ i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
-* run both phases in one transient
-tran 10p 500n 0 10p
+* run the three phases in one transient
+tran 10p 650n 0 10p
 
-* write the output and DEC for the sign script
-linearize v(OUTP) v(OUTN) v(DEC)
+* check that the bias, quad current and output have settled
+* Each is averaged over 10 ns, 50 ns before the in-phase window and at its start.
+let iload = (i(Esensep) + i(Esensen))/2
+let outcm = (v(OUTP) + v(OUTN))/2
+let settle_pct = 0
+foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
+  let early = 0
+  let late = 0
+  meas tran early avg $node from=360n to=370n
+  meas tran late avg $node from=410n to=420n
+  if late = 0
+    echo "sign: $node was not measured"
+    quit 1
+  end
+  let moved = 100*abs(late - early)/abs(late)
+  echo "sign: $node moved $&moved % over the 50 ns before the window"
+  if moved > settle_pct
+    let settle_pct = moved
+  end
+end
+if settle_pct > 0.1
+  echo "sign: not settled before the window"
+  quit 1
+end
+echo "settle_pct = $&settle_pct"
+
+* write the output, DEC and the comparator's latch for the sign script
+linearize v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
 let vout = v(OUTP)-v(OUTN)
 let dec = v(DEC)
+let clk = v(xdut.comp_clk)
+let latchp = v(xdut.xcomp.op)
+let latchn = v(xdut.xcomp.on)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sign.dat vout dec
+wrdata sign.dat vout dec clk latchp latchn
 
 * report the CPU time for the run log
 rusage time

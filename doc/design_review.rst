@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work, from the specification, the
 plan and the locked limits alone. A second reading of the plan added two
-cases (S1 and S2). Each finding below held for the plan, and the
+cases (S1 and S2). The first build was then read again and measured in
+runs outside the project's benches (B1 to B6), and the plan of the second
+stage was reviewed for faults between its parts (C1 to C5). Each finding below held for the plan, and the
 plan or the design was changed. The last column names the bench or check of
 this project that covers it; rows and benches are those of
 ``signoff/picquad.toml``. Figures in the failing cases are the review's own
@@ -83,7 +85,8 @@ are in the README.
    * - R10
      - The buffer output at the fast corner sits near 1.15 V, not 1.45 V.
      - Cosmetic
-     - The comparator is designed for inputs from 0.6 to 1.2 V.
+     - The comparator is designed for inputs from 0.5 to 1.3 V (1.3 V at
+       the slow corner only during start-up, see B4).
      - ``sign`` and ``selftest`` benches at every corner
    * - R11
      - A 1 um wide load alone gives about 10 mV of output offset sigma.
@@ -105,3 +108,89 @@ are in the README.
      - TEST low clears the sequence, SIG, PASS and DONE at once, even with
        TCLK stopped, and every rise of TEST starts a new run.
      - ``logic`` bench (rerun without reset, clear with TCLK stopped)
+   * - B1
+     - Every bench measured a circuit still starting up: ``vlo_cm`` was
+       charged by 10 uA through 25 kohm into 3.6 pF and crept for about
+       1 us at the slow corner, and the gain read 1.1 dB low there.
+     - Every figure
+     - ``vlo_cm`` is fed 40 uA through 6 kohm with less decoupling, the gate
+       bias resistors are 5 kohm, and a follower in the bias charges
+       ``vrf_cm`` while the replica pair is off. Every transient bench
+       checks that what it reads has settled and fails otherwise.
+     - ``gain`` bench prints ``startup_ns`` (row ``startup``); settling checks
+       in the ``gain``, ``p1db``, ``sign`` and ``selftest`` benches
+   * - B2
+     - At ss, 1.62 V and 85 C with passives low the settled gain was
+       10.5 dB, and no corner held that point.
+     - Blocks ``gain`` once extracted
+     - The corner ``slow_hot`` holds it. The quad is shorter (L 0.15) for
+       less capacitance at its source, and the quad current is 10% lower
+       with 11% larger loads, so the load drop is unchanged.
+     - every row at ``slow_hot``
+   * - B3
+     - The RF path lagged the LO path by about 45 degrees at 3.0 GHz, so the
+       in-phase output was 3 dB below its best.
+     - Halves the correlation
+     - A resistor in each LO line delays the LO with the coupling capacitor
+       and the quad gates; the shorter quad takes some lag out of the RF
+       path.
+     - ``sign`` bench prints ``skew_deg`` (row ``skew``, two-sided)
+   * - B4
+     - The comparator took 17 to 35 ns to decide at the slow corner with a
+       0.9 V common mode.
+     - Erodes the sign rows
+     - Low-threshold input pair and latch PMOS, a wider tail switch. It
+       decides in under 3 ns from 0.5 to 1.3 V at every corner but the slow
+       one at 1.3 V, which the buffer output reaches only during start-up.
+     - ``sign`` bench prints ``decision_ns`` (row ``decision_time``); the
+       comparator's block bench outside CI
+   * - B5
+     - The test block steered currents into the gate bias resistors instead
+       of applying divider levels through transmission gates.
+     - Specification
+     - Transmission-gate muxes apply divider taps to the four gates; the
+       dividers hang from test-only copies of ``vrf_cm`` and ``vlo_cm``.
+     - ``selftest`` bench at every corner and both ends of the temperature
+       range; ``testcopy_loop`` bench for the copies' stability
+   * - B6
+     - res_high_po was drawn 4 um and 1 um wide, widths that the kit does
+       not characterise.
+     - Blocks a faithful layout
+     - Every res_high_po is 0.69, 1.41 or 5.73 um wide.
+     - The netlists; LVS of the drawn core
+   * - C1
+     - The benches read I_Q and k from core devices by instance name, which
+       a flat extraction renumbers, and the noise script picked its sources
+       by name.
+     - Blocks sign-off
+     - Currents come from the loads' drops over bench resistors of the same
+       size; the noise script takes the core's sources ahead of the quad
+       from the netlist's connections and fails when a name matches nothing.
+     - ``gain``, ``headroom`` and ``noise`` benches on the extracted core
+   * - C2
+     - The bleed cascodes' bodies on their own sources could not share one
+       n-well with the bleed sources.
+     - Blocks LVS
+     - The cascodes' bodies are on VDD, in the core and in the bias's
+       replicas, and ``vbpc`` follows from a diode with the same body.
+     - LVS of the drawn core
+   * - C3
+     - Gain at ``slow_hot`` bought with load drop would cost the slow
+       corner's quad headroom.
+     - Erodes ``p1db`` at slow
+     - The load drop is unchanged; the gain comes from the quad-source node
+       and a lower quad current against larger loads (k stays above 1).
+     - ``p1db`` bench prints ``quad_vds_min_mv``; ``headroom`` bench
+   * - C4
+     - A signed skew against a lone maximum fails a centred design.
+     - Blocks the skew row
+     - The skew row is two-sided, from -20 to +20 degrees.
+     - ``sign`` bench at every corner
+   * - C5
+     - Divider taps would push current into ``vrf_cm`` and ``vlo_cm``
+       through the gate bias resistors.
+     - Blocks the self-test rows
+     - Transmission gates open the gate bias resistors at their far ends in
+       test mode, and the dividers hang from test-only copies.
+     - ``selftest`` bench prints how far ``vrf_cm``, ``vlo_cm`` and I_Q move
+       when TEST rises

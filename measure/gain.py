@@ -7,6 +7,7 @@ import math
 import waves
 
 SCRIPT = "gain"
+STARTUP_TOLERANCE_DB = 0.1
 
 
 def conversion_gain(path, rf, intermediate, periods, start=None):
@@ -20,6 +21,41 @@ def conversion_gain(path, rf, intermediate, periods, start=None):
     return 20.0 * math.log10(output_amplitude / input_amplitude), input_amplitude, output_amplitude
 
 
+def startup_time(path, rf, intermediate, periods, ramp_end, tolerance=STARTUP_TOLERANCE_DB):
+    """Return (start-up time in s, settled gain in dB).
+
+    The settled gain is that of the last whole IF periods. Each single IF
+    period from the end of the supply ramp up to that window is measured,
+    and the start-up time runs from the ramp's end to the end of the last
+    period whose gain lies more than the tolerance from the settled gain.
+    """
+    record = waves.load(path, ("vin", "vout"))
+    time = record["time"]
+    begin, end = waves.last_periods(time, intermediate, periods)
+    settled = conversion_gain(path, rf, intermediate, periods)[0]
+    period = 1.0 / intermediate
+
+    # List the single periods between the ramp's end and the window
+    count = int(round((begin - ramp_end) * intermediate))
+    if ramp_end < time[0] or count < 2 or abs(ramp_end + count * period - begin) > 1e-3 * period:
+        raise waves.MeasureError(f"the record has no whole IF periods from {ramp_end:.4g} s to the window at {begin:.4g} s")
+
+    # Find the last period outside the tolerance
+    last_outside = ramp_end
+    for index in range(count):
+        start = ramp_end + index * period
+        input_amplitude = waves.tone(time, record["vin"], rf, start, start + period)
+        try:
+            output_amplitude = waves.tone(time, record["vout"], intermediate, start, start + period,
+                                          waves.MIN_OUTPUT_AMPLITUDE)
+            gain = 20.0 * math.log10(output_amplitude / input_amplitude)
+        except waves.MeasureError:
+            gain = -math.inf
+        if not abs(gain - settled) <= tolerance:
+            last_outside = start + period
+    return last_outside - ramp_end, settled
+
+
 def main():
     parser = argparse.ArgumentParser(description="conversion gain from time vin vout")
     parser.add_argument("file")
@@ -27,6 +63,8 @@ def main():
     parser.add_argument("--if", dest="intermediate", type=float, required=True, help="output frequency in Hz")
     parser.add_argument("--periods", type=int, required=True, help="whole IF periods at the end of the record")
     parser.add_argument("--start", type=float, help="window start in s, in place of the record's end")
+    parser.add_argument("--startup", type=float, metavar="RAMP_END",
+                        help="also give the start-up time from the supply ramp's end, in s")
     arguments = parser.parse_args()
 
     def measure():
@@ -36,7 +74,16 @@ def main():
             path, arguments.rf, arguments.intermediate, arguments.periods, arguments.start)
         waves.progress(SCRIPT, f"vin {input_amplitude * 1e3:.3f} mV at {arguments.rf:.4g} Hz, "
                                f"vout {output_amplitude * 1e3:.3f} mV at {arguments.intermediate:.4g} Hz")
-        return [("gain_db", gain)]
+        figures = [("gain_db", gain)]
+        if arguments.startup is not None:
+            if arguments.start is not None:
+                raise waves.MeasureError("the start-up time needs the window at the record's end")
+            startup, _ = startup_time(path, arguments.rf, arguments.intermediate, arguments.periods,
+                                      arguments.startup)
+            waves.progress(SCRIPT, f"gain within {STARTUP_TOLERANCE_DB} dB of its settled value "
+                                   f"{startup * 1e9:.0f} ns after the supply ramp")
+            figures.append(("startup_ns", startup * 1e9))
+        return figures
 
     waves.run(SCRIPT, measure)
 

@@ -11,9 +11,10 @@ import waves
 
 SCRIPT = "noise"
 
-# Totals of one device: a MOS as onoise.m.PATH.msky130_..., a resistor as onoise_r.PATH
+# Totals of one device: a MOS as onoise.m.PATH.msky130_..., a resistor in a
+# subcircuit as onoise_r.PATH, and a resistor at the top as onoise_RNAME
 MOS_TOTAL = re.compile(r"^onoise\.m\.(.+)\.msky130_fd_pr__[a-z0-9_]+$")
-RESISTOR_TOTAL = re.compile(r"^onoise_r\.?(.+?)$")
+RESISTOR_TOTAL = re.compile(r"^onoise_(?:r\.(.+)|(r[^.]+))$")
 RESISTOR_PART = re.compile(r"_(thermal|1overf)$")
 
 
@@ -60,7 +61,7 @@ def read_raw(path):
         if match:
             if not math.isfinite(value) or value < 0:
                 raise waves.MeasureError(f"{path}: {name} is {value}")
-            densities[match.group(1)] = value
+            densities[next(group for group in match.groups() if group)] = value
     if not densities:
         raise waves.MeasureError(f"{path} lists no device contribution")
     return values[0], densities
@@ -79,6 +80,77 @@ def read_transfer(path):
     return frequency, transfer
 
 
+def read_subckt(path, name):
+    """Ports and devices of one subcircuit: (ports, {device: (nodes, model)}), in lower case."""
+    try:
+        with open(path) as handle:
+            raw = handle.read().splitlines()
+    except OSError as error:
+        raise waves.MeasureError(f"cannot read {path}: {error}")
+
+    # Join continuation lines
+    lines = []
+    for line in raw:
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Find the definition
+    ports, devices, inside = None, {}, False
+    for line in lines:
+        fields = line.split()
+        if not fields or fields[0].startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == name.lower():
+            ports = [field.lower() for field in fields[2:] if "=" not in field]
+            inside = True
+        elif inside and keyword == ".ends":
+            break
+        elif inside and keyword[0] in "xmrd":
+            positional = [field.lower() for field in fields[1:] if "=" not in field]
+            count = {"m": 4, "r": 2, "d": 2}.get(keyword[0], len(positional) - 1)
+            if len(positional) < count or count < 1:
+                raise waves.MeasureError(f"{path}: cannot read the device line {line!r}")
+            model = positional[count] if len(positional) > count else keyword[0]
+            devices[keyword] = (positional[:count], model)
+    if ports is None:
+        raise waves.MeasureError(f"{path} defines no subcircuit {name}")
+    if not devices:
+        raise waves.MeasureError(f"{path}: subcircuit {name} holds no device")
+    return ports, devices
+
+
+def ahead_of_quad(path, name, instance, after_nets, supplies=("vdd", "vss")):
+    """Device paths of the core that lie ahead of the quad.
+
+    The nets after the quad are the named outputs and every net joined to
+    them through resistors (a load drawn as strips in series). A device that
+    touches none of them is ahead of the quad.
+    """
+    ports, devices = read_subckt(path, name)
+    after = {net.lower() for net in after_nets}
+    missing = after - set(ports)
+    if missing:
+        raise waves.MeasureError(f"subcircuit {name} has no port {', '.join(sorted(missing))}")
+
+    # Grow the output nets through resistors
+    resistors = [set(nodes) - set(supplies) for nodes, model in devices.values() if model == "r" or "res_" in model]
+    grown = True
+    while grown:
+        grown = False
+        for nodes in resistors:
+            if nodes & after and not nodes <= after:
+                after |= nodes
+                grown = True
+    return sorted(f"{instance}.{device}" for device, (nodes, _) in devices.items() if not after & set(nodes))
+
+
+def is_device(path, device):
+    return path == device or path.startswith(device + ".")
+
+
 def pick(table, frequency, kind):
     for known, value in table.items():
         if abs(known - frequency) <= 1e-6 * frequency:
@@ -86,7 +158,7 @@ def pick(table, frequency, kind):
     raise waves.MeasureError(f"no {kind} at {frequency:.6g} Hz")
 
 
-def folded_noise(plots, transfers, lo, intermediate, harmonics, ahead):
+def folded_noise(plots, transfers, lo, intermediate, harmonics, ahead, core_ahead=()):
     """Return (total, ahead part, after part) at the IF in V/rtHz.
 
     Sources after the quad are read at the IF. Sources ahead of it are read
@@ -94,9 +166,16 @@ def folded_noise(plots, transfers, lo, intermediate, harmonics, ahead):
     the ratio of the after-quad transfers at the IF and at n fLO +- fIF.
     """
     def is_ahead(device):
-        return any(device.startswith(prefix) for prefix in ahead)
+        return (any(device.startswith(prefix) for prefix in ahead)
+                or any(is_device(device, name) for name in core_ahead))
 
+    # Refuse a source name that matches nothing
     baseband = pick(plots, intermediate, "noise plot")
+    unmatched = [prefix for prefix in ahead if not any(device.startswith(prefix) for device in baseband)]
+    unmatched += [name for name in core_ahead if not any(is_device(device, name) for device in baseband)]
+    if unmatched:
+        raise waves.MeasureError(f"no noise source matches {', '.join(unmatched)}")
+
     after = sum(density ** 2 for device, density in baseband.items() if not is_ahead(device))
     transfer_if = pick(transfers, intermediate, "transfer")
 
@@ -118,6 +197,10 @@ def main():
     parser.add_argument("--if", dest="intermediate", type=float, required=True, help="output frequency in Hz")
     parser.add_argument("--harmonics", type=int, nargs="+", required=True)
     parser.add_argument("--ahead", nargs="+", required=True, help="device path prefixes ahead of the quad")
+    parser.add_argument("--core", metavar="SUBCKT=INSTANCE",
+                        help="also take the core's devices that touch no --after net as ahead of the quad")
+    parser.add_argument("--after", nargs="+", default=["op", "on"], help="the core's nets after the quad")
+    parser.add_argument("--netlist", default="cells.spice", help="netlist holding the core's subcircuit")
     parser.add_argument("--noise", default="noise_*", help="glob of the noise plots")
     parser.add_argument("--transfer", default="transfer_*", help="glob of the transfer records")
     arguments = parser.parse_args()
@@ -131,8 +214,15 @@ def main():
         transfers = dict(read_transfer(path) for path in sorted(glob.glob(waves.resolve(arguments.transfer))))
         if not plots or not transfers:
             raise waves.MeasureError("no noise plot or no transfer record was found")
+        core_ahead = []
+        if arguments.core:
+            name, _, instance = arguments.core.partition("=")
+            if not name or not instance:
+                raise waves.MeasureError(f"--core {arguments.core} is not SUBCKT=INSTANCE")
+            core_ahead = ahead_of_quad(waves.resolve(arguments.netlist), name, instance, arguments.after)
+            waves.progress(SCRIPT, f"ahead of the quad in {instance}: {' '.join(core_ahead)}")
         total, ahead, after = folded_noise(plots, transfers, arguments.lo, arguments.intermediate,
-                                           arguments.harmonics, arguments.ahead)
+                                           arguments.harmonics, arguments.ahead, core_ahead)
         waves.progress(SCRIPT, f"estimate: {ahead * 1e9:.2f} nV/rtHz folded from ahead of the quad, "
                                f"{after * 1e9:.2f} nV/rtHz after it")
         return [("output_nv", total * 1e9), ("ahead_nv", ahead * 1e9), ("after_nv", after * 1e9)]

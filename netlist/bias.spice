@@ -1,10 +1,11 @@
 * Picquad bias
 
-* The replica is one eighth of a core half-cell at the core's own current
-* densities and voltages. Its quad drain is the pair's gate (vrf_cm), so the
-* loop sets vrf_cm until the replica quad carries the 70 uA pushed into it,
-* and the core quad then carries 8 x 70 uA whatever the pair and bleed do.
-.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtp vtn
+* The replica is one part in 7.2 of a core half-cell at the core's own
+* current densities and voltages. Its quad drain is the pair's gate
+* (vrf_cm), so the loop sets vrf_cm until the replica quad carries the
+* 70 uA pushed into it, and the core quad then carries 7.2 x 70 uA whatever
+* the pair and bleed do.
+.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn
 
 * reference diode
 * 20 uA; long for mirror accuracy
@@ -16,57 +17,64 @@ XMn1 vbp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.
 XMn2 vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 * PMOS reference branch, 20 uA
 XMn3 pref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* test level PMOS reference, 5 uA
-XMn4 vtp IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bleed reference
-* half a replica bleed at 40 uA; its drain is vbp through the cascode
+* a sixteenth of a core bleed at 40 uA; its drain is vbp through the cascode
 XMbr vbr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMbrc vbp vbpc vbr vbr sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMbrc vbp vbpc vbr VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * cascode gate
-* 0.35 V across Rx holds the bleed sources 0.35 V out of the supply
-XRx VDD vcx VSS sky130_fd_pr__res_high_po w=1 l=26
-XMcx vbpc vbpc vcx vcx sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+* 0.35 V across Rx holds the bleed sources 0.35 V out of the supply.
+* The cascodes' bodies are on VDD, as in the core, so this diode carries
+* the same body effect and vbpc follows it.
+XRx VDD vcx VSS sky130_fd_pr__res_high_po w=1.41 l=36.7
+XMcx vbpc vbpc vcx VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * PMOS reference diode
 * 20 uA; long for mirror accuracy
 XMpr pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * PMOS mirrors
-* 60 uA into the replica quad
-XMp1 vrf_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=18 l=2 nf=6 ad=2.61 as=3.48 pd=19.7 ps=26.3
-* 10 uA through Rlo into vlo_cm, and on into the replica quad
-XMp2 vlo_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 30 uA into the replica quad
+XMp1 vrf_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 nf=3 ad=1.74 as=1.74 pd=13.2 ps=13.2
+* 40 uA through Rlo into vlo_cm, and on into the replica quad
+* four times the first build's current in a quarter of its resistance, so
+* vlo_cm follows vrf_cm within some 20 ns at power-up
+XMp2 vlo_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=12 l=2 nf=4 ad=1.74 as=2.61 pd=13.2 ps=19.7
 * 30 uA for the buffer sink reference
 XMp3 vbn pref VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 nf=3 ad=0.87 as=1.74 pd=6.58 ps=13.2
 * about 5 uA for the test level NMOS reference
 XMp4 vtn pref VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LO common mode
-* 10 uA in 25 kohm puts vlo_cm 0.25 V above vrf_cm
-XRlo vlo_cm vrf_cm VSS sky130_fd_pr__res_high_po w=1 l=75
+* 40 uA in 6 kohm puts vlo_cm 0.24 V above vrf_cm
+XRlo vlo_cm vrf_cm VSS sky130_fd_pr__res_high_po w=1.41 l=25.5
 
 * replica half-cell
-* one eighth of the core: pair, degeneration, bleed with cascode, both quad devices
-XMrp rx vrf_cm rs VSS sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-XRrs rs VSS sky130_fd_pr__res_generic_po w=1.25 l=7.5
-XMrb rbc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMrbc rx vbpc rbc rbc sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMrq vrf_cm vlo_cm rx VSS sky130_fd_pr__nfet_01v8 w=16 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
+* one part in 7.2 of the core: pair, degeneration, bleed with cascode, both quad devices
+XMrp rx vrf_cm rs VSS sky130_fd_pr__nfet_01v8 w=13.33 l=0.25 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.9
+XRrs rs VSS sky130_fd_pr__res_generic_po w=1.39 l=7.5
+XMrb rbc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.5 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
+XMrbc rx vbpc rbc VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.15 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
+XMrq vrf_cm vlo_cm rx VSS sky130_fd_pr__nfet_01v8 w=11.11 l=0.15 nf=2 ad=1.61 as=3.22 pd=12.3 ps=24.7
+
+* start-up
+* While the replica pair is off its bleed pulls rx towards VDD, and this
+* follower charges vrf_cm. It is cut off once rx falls to the quad source,
+* some 0.4 V below vrf_cm.
+XMsu VDD rx vrf_cm VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * buffer sink reference
 * one tenth of a buffer sink
 XMnb vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* test level references
-XMtp vtp vtp VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
+* test level reference
 XMtn vtn vtn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * decoupling
 * vrf_cm sets the replica loop's dominant pole
 XCrf vrf_cm VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XClo vlo_cm VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XClo vlo_cm VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCbc VDD vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 

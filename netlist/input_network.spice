@@ -2,30 +2,41 @@
 
 * The bottom plate (c1) of each coupling capacitor faces the pin, where the
 * 50 ohm source swamps its substrate capacitance.
-.subckt input_network RFP RFN LOP LON gp gn lp ln vrf_cm vlo_cm VSS
+.subckt input_network RFP RFN LOP LON gp gn lp ln bgp bgn blp bln VSS
 
 * RF coupling
 * 3 pF against the pair's gate costs 0.5 dB
 XCrp gp RFP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCrn gn RFN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
+* LO delay
+* The pole at the quad source makes the RF path lag; this resistor with the
+* coupling capacitor and the quad gates delays the LO to match it.
+XRdlp LOP lpd sky130_fd_pr__res_generic_po w=1 l=10.4
+XRdln LON lnd sky130_fd_pr__res_generic_po w=1 l=10.4
+
 * LO coupling
 * 0.9 pF against about 0.3 pF of quad gates passes two thirds of the LO.
 * A full 0.8 V swing lifts the quad sources with the conducting gate and
 * squeezes the quad's VDS, which cost 1.3 dB of gain at the typical corner.
-XClp lp LOP sky130_fd_pr__cap_mim_m3_1 w=21 l=21
-XCln ln LON sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XClp lp lpd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
+XCln ln lnd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
 * gate bias
-* 15 kohm corners at a few MHz with the coupling capacitors, far below the RF
-XRbrp vrf_cm gp VSS sky130_fd_pr__res_high_po w=0.69 l=30
-XRbrn vrf_cm gn VSS sky130_fd_pr__res_high_po w=0.69 l=30
-XRblp vlo_cm lp VSS sky130_fd_pr__res_high_po w=0.69 l=30
-XRbln vlo_cm ln VSS sky130_fd_pr__res_high_po w=0.69 l=30
+* 5 kohm, so the gates follow vrf_cm and vlo_cm within some 20 ns at
+* power-up; the coupling capacitors still bypass them far below the RF.
+* The far ends (bgp bgn blp bln) reach vrf_cm and vlo_cm through the
+* testmux, which opens them in test mode.
+XRbrp bgp gp VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRbrn bgn gn VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRblp blp lp VSS sky130_fd_pr__res_high_po w=0.69 l=10
+XRbln bln ln VSS sky130_fd_pr__res_high_po w=0.69 l=10
 
 * estimated wiring
 Cw_rfp RFP VSS 15f
 Cw_rfn RFN VSS 15f
 Cw_lop LOP VSS 15f
 Cw_lon LON VSS 15f
+Cw_lpd lpd VSS 5f
+Cw_lnd lnd VSS 5f
 .ends input_network

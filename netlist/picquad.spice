@@ -5,9 +5,9 @@
 .subckt picquad VDD VSS IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC
 
 * bias and gate networks
-Xbias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtp vtn bias
-Xinput RFP RFN LOP LON gp gn lp ln vrf_cm vlo_cm VSS input_network
-Xmux VDD VSS test_en rf_pol lo_pol vrf_cm vlo_cm vtp vtn gp gn lp ln testmux
+Xbias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn bias
+Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln VSS input_network
+Xmux VDD VSS test_en rf_pol lo_pol vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
 
 * signal path
 Xcore VDD VSS gp gn lp ln op on vbp vbpc gilbert_core

@@ -127,6 +127,63 @@ def test_gain_faint_output_is_measured(tmp_path):
     assert figures["gain_db"] == pytest.approx(-70.0, abs=0.5)
 
 
+# Start-up time
+
+def startup_record(gain_db, settle_time, early_gain_db, length=120e-9, seed=3):
+    """A mixer whose gain is early_gain_db before settle_time and gain_db after."""
+    generator = np.random.default_rng(seed)
+    steps = STEP * generator.uniform(0.6, 1.4, size=int(1.2 * length / STEP))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    time = time[time <= length]
+    input_amplitude = 10e-3
+    gain = np.where(time < settle_time, 10 ** (early_gain_db / 20), 10 ** (gain_db / 20))
+    vin = input_amplitude * np.sin(2 * np.pi * RF * time + 0.3)
+    vout = input_amplitude * gain * np.cos(2 * np.pi * IF * time + 1.1) + 0.9
+    return time, {"vin": vin, "vout": vout}
+
+
+def startup(tmp_path, time, columns, ramp_end):
+    write_record(tmp_path / "gain.dat", time, columns)
+    return measure("gain.py", "gain.dat", "--rf", RF, "--if", IF, "--periods", 4, "--startup", ramp_end,
+                   folder=tmp_path)
+
+
+def test_startup_of_a_known_step(tmp_path):
+    time, columns = startup_record(12.0, 50e-9, 12.0 - 20 * math.log10(2))
+    figures, code = startup(tmp_path, time, columns, 10e-9)
+    assert code == 0
+    assert figures["gain_db"] == pytest.approx(12.0, abs=0.1)
+    assert figures["startup_ns"] == pytest.approx(40.0, abs=0.5)
+
+
+def test_startup_counts_from_the_ramp_end(tmp_path):
+    time, columns = startup_record(12.0, 50e-9, 6.0)
+    figures, code = startup(tmp_path, time, columns, 30e-9)
+    assert code == 0
+    assert figures["startup_ns"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_startup_ignores_a_step_inside_the_tolerance(tmp_path):
+    time, columns = startup_record(12.0, 50e-9, 11.95)
+    figures, code = startup(tmp_path, time, columns, 10e-9)
+    assert code == 0
+    assert figures["startup_ns"] == pytest.approx(0.0, abs=0.5)
+
+
+def test_startup_counts_a_silent_output(tmp_path):
+    time, columns = startup_record(12.0, 30e-9, 12.0)
+    columns["vout"] = np.where(time < 30e-9, 0.9, columns["vout"])
+    figures, code = startup(tmp_path, time, columns, 10e-9)
+    assert code == 0
+    assert figures["startup_ns"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_startup_without_periods_before_the_window_fails(tmp_path):
+    time, columns = startup_record(12.0, 50e-9, 6.0)
+    _, code = startup(tmp_path, time, columns, 75e-9)
+    assert code != 0
+
+
 def test_tone_amplitude_over_whole_periods():
     time = jittered_time(seed=7)
     values = 0.25 * np.sin(2 * np.pi * RF * time + 0.7) + 0.1
@@ -303,6 +360,89 @@ def test_sign_window_outside_record_fails(tmp_path):
     keep = time < 100e-9
     write_record(tmp_path / "sign.dat", time[keep], {name: values[keep] for name, values in columns.items()})
     _, code = measure("sign.py", *sign_arguments("sign.dat"), folder=tmp_path)
+    assert code != 0
+
+
+# Skew and decision time
+
+WINDOW3 = (150e-9, 180e-9)
+
+
+def skew_record(amplitude, skew_deg, offset):
+    """In-phase, anti-phase and quadrature DC levels of a mixer whose RF path lags."""
+    time = np.arange(0.0, 190e-9, 5e-12)
+    lag = math.radians(skew_deg)
+    vout = np.select([time < 70e-9, time < 145e-9],
+                     [amplitude * math.cos(lag), -amplitude * math.cos(lag)], amplitude * math.sin(lag)) + offset
+    vout = vout + 0.05 * np.sin(2 * np.pi * LO * time)
+    dec = np.where(time >= 130e-9, 0.0, np.where(time >= 55e-9, VDD, 0.0))
+    return time, {"vout": vout, "dec": dec}
+
+
+@pytest.mark.parametrize("angle", [30.0, -12.0, 60.0])
+def test_skew_known_angle(tmp_path, angle):
+    time, columns = skew_record(0.1, angle, 0.008)
+    write_record(tmp_path / "sign.dat", time, columns)
+    figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--window3", *WINDOW3, folder=tmp_path)
+    assert code == 0
+    assert figures["skew_deg"] == pytest.approx(angle, abs=0.5)
+
+
+def test_skew_without_its_window_fails(tmp_path):
+    time, columns = skew_record(0.1, 30.0, 0.0)
+    keep = time < 160e-9
+    write_record(tmp_path / "sign.dat", time[keep], {name: values[keep] for name, values in columns.items()})
+    _, code = measure("sign.py", *sign_arguments("sign.dat"), "--window3", *WINDOW3, folder=tmp_path)
+    assert code != 0
+
+
+def strobe_record(delays, winner="p"):
+    """A 10 MHz strobe from 50 ns, and latch outputs that rise the given delays after its edges."""
+    time = np.arange(0.0, 300e-9, 10e-12)
+    phase = np.mod(time - 50e-9, 100e-9)
+    clk = np.where((time >= 50e-9) & (phase < 50e-9), VDD, 0.0)
+    rising = np.zeros_like(time)
+    for index, delay in enumerate(delays):
+        edge = 50e-9 + 100e-9 * index
+        rising = np.where((time >= edge + delay) & (time < edge + 50e-9), VDD, rising)
+    quiet = np.zeros_like(time)
+    latch_p, latch_n = (rising, quiet) if winner == "p" else (quiet, rising)
+    vout = np.where(time < 70e-9, 0.08, -0.08)
+    dec = np.where(time >= 130e-9, 0.0, np.where(time >= 55e-9, VDD, 0.0))
+    return time, {"vout": vout, "dec": dec, "clk": clk, "latchp": latch_p, "latchn": latch_n}
+
+
+@pytest.mark.parametrize("delays, worst", [((3e-9, 7e-9), 7.0), ((8e-9, 2e-9), 8.0)],
+                         ids=["second-slower", "first-slower"])
+def test_decision_time_picks_the_slower(tmp_path, delays, worst):
+    time, columns = strobe_record(delays)
+    write_record(tmp_path / "sign.dat", time, columns)
+    figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, 140e-9, folder=tmp_path)
+    assert code == 0
+    assert figures["decision_ns"] == pytest.approx(worst, abs=0.05)
+
+
+def test_decision_time_reads_either_output(tmp_path):
+    time, columns = strobe_record((4e-9, 4e-9), winner="n")
+    write_record(tmp_path / "sign.dat", time, columns)
+    figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, 140e-9, folder=tmp_path)
+    assert code == 0
+    assert figures["decision_ns"] == pytest.approx(4.0, abs=0.05)
+
+
+def test_no_decision_within_the_strobe_fails(tmp_path):
+    time, columns = strobe_record((4e-9, 60e-9))
+    write_record(tmp_path / "sign.dat", time, columns)
+    figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, 140e-9, folder=tmp_path)
+    assert code != 0
+    assert "decision_ns" not in figures
+
+
+def test_decision_without_latch_columns_fails(tmp_path):
+    time, columns = strobe_record((4e-9, 4e-9))
+    del columns["latchn"]
+    write_record(tmp_path / "sign.dat", time, columns)
+    _, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, folder=tmp_path)
     assert code != 0
 
 

@@ -1,0 +1,14 @@
+Picquad conversion gain with the drawn core
+
+* The drawn core comes from its extraction; every other block is placed
+* from its schematic here.
+.include netlist/bias.spice
+.include netlist/input_network.spice
+.include netlist/testmux.spice
+.include netlist/lowpass.spice
+.include netlist/buffer.spice
+.include netlist/comparator.spice
+
+.include bench/gain_body.spice
+
+.end

@@ -1,0 +1,105 @@
+* Picquad gain bench body
+
+* The gain bench and the drawn core's gain bench share this circuit and its
+* control block; each adds its own title line.
+
+.include netlist/picquad.spice
+
+* supply and reference from power-up
+Vdd VDD 0 pwl(0 0 100n {vdd})
+Iref VDD IREF pwl(0 0 100n 20u)
+
+* RF at -30 dBm from 100 ohm differential
+.param arf=14.14m
+Vrfp rfs_p 0 sin(0 {arf/2} 3.1e9)
+Vrfn rfs_n 0 sin(0 {-arf/2} 3.1e9)
+Rrfp rfs_p RFP 50
+Rrfn rfs_n RFN 50
+
+* LO 0.8 V peak-to-peak differential with 50 ps edges
+Vlop los_p 0 pulse(-0.2 0.2 0 50p 50p 116.67p 333.33p)
+Vlon los_n 0 pulse(0.2 -0.2 0 50p 50p 116.67p 333.33p)
+Rlop los_p LOP 50
+Rlon los_n LON 50
+
+* test controls held still
+Vtclk TCLK 0 0
+Vtrst TRST_N 0 0
+Vtest TEST 0 0
+
+* output load
+Coutp OUTP 0 250f
+Coutn OUTN 0 250f
+
+Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC picquad
+
+* load current sense
+* Two strips of the loads' own size, with each load's drop across them,
+* carry that load's current; the core's devices are not read by name.
+.param lstrip=11.52
+Esensetop sensetop 0 VDD 0 1
+XRsensepa sensetop sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepb sensepm sensep 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensena sensetop sensenm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensenb sensenm sensen 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+Esensep sensep 0 xdut.op 0 1
+Esensen sensen 0 xdut.on 0 1
+
+.control
+set num_threads=1
+save v(VDD) v(RFP) v(RFN) v(OUTP) v(OUTN) i(Vdd) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
+
+* run from power-up to four IF periods at 520 to 560 ns
+tran 10p 560n 0 10p
+
+* check that the bias, quad current and output have settled
+* Each is averaged over one IF period, 50 ns before the window and at its start.
+let iload = (i(Esensep) + i(Esensen))/2
+let outcm = (v(OUTP) + v(OUTN))/2
+let settle_pct = 0
+foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
+  let early = 0
+  let late = 0
+  meas tran early avg $node from=460n to=470n
+  meas tran late avg $node from=510n to=520n
+  if late = 0
+    echo "gain: $node was not measured"
+    quit 1
+  end
+  let moved = 100*abs(late - early)/abs(late)
+  echo "gain: $node moved $&moved % over the 50 ns before the window"
+  if moved > settle_pct
+    let settle_pct = moved
+  end
+end
+if settle_pct > 0.1
+  echo "gain: not settled before the window"
+  quit 1
+end
+
+* measure power and quad current over the window
+meas tran vsupply avg v(VDD) from=520n to=560n
+meas tran idd avg i(Vdd) from=520n to=560n
+meas tran iq avg iload from=520n to=560n
+if ( idd > -1e-4 )
+  echo "gain: supply current missing"
+  quit 1
+end
+let power_mw = -idd*vsupply*1000
+let iq_ua = iq*1e6
+echo "settle_pct = $&settle_pct"
+echo "power_mw = $&power_mw"
+echo "iq_ua = $&iq_ua"
+
+* write the record for the gain script
+linearize v(RFP) v(RFN) v(OUTP) v(OUTN)
+let vin = v(RFP)-v(RFN)
+let vout = v(OUTP)-v(OUTN)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata gain.dat vin vout
+
+* report the CPU time for the run log
+rusage time
+.endc

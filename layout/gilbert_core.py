@@ -1,0 +1,449 @@
+# Gilbert core layout
+
+"""Draws the Gilbert core of netlist/gilbert_core.spice on sky130A layers.
+
+Rows from the bottom: degeneration resistors, transconductor pair, the
+two cross-quad rows, the n-well with the bleed sources and cascodes, and
+the res_high_po loads. Every row is mirror-symmetric about the core's
+centre line. Usage: python3 layout/gilbert_core.py OUT.gds
+"""
+
+import sys
+
+import gdstk
+
+# Sizes, as in netlist/gilbert_core.spice (um)
+PAIR_W, PAIR_L, PAIR_NF = 6.0, 0.25, 16      # XMp1, XMp2
+BLEED_W, BLEED_L, BLEED_NF = 10.0, 0.5, 8    # XMb1, XMb2
+CASC_W, CASC_L, CASC_NF = 10.0, 0.15, 8      # XMc1, XMc2, stacked on the bleed
+QUAD_W, QUAD_L, QUAD_NF = 5.0, 0.15, 8       # XMq1 to XMq4
+RDEG_W, RDEG_L = 10.0, 7.5                   # XRs1, XRs2, res_generic_po
+RLOAD_W, RLOAD_L = 5.73, 23.04               # XRl1, XRl2, res_high_po in two strips
+
+# Layers (GDS layer, datatype)
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "rpm": (86, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20),
+}
+
+# Rules used (um)
+SD = 0.29          # contacted source/drain strip: licon 0.17 and 0.06 to each gate
+CUT = 0.17         # licon and mcon
+ENDCAP = 0.13      # poly past diffusion
+GEXT = 0.36        # diffusion to gate bar: endcap, then 0.21 poly space
+BARH = 0.35        # gate bar: licon and 0.09 of poly each side
+ISO = 0.40         # diffusion island gap
+TAPW = 0.53        # tap strip
+TRK = 0.4          # met2 track
+M3W = 0.6          # met3 vertical
+M1SPAN = 0.5       # met1 on a strip, each side of its track
+HEAD_HR = 2.08     # res_high_po head past its marker, as the kit's cell draws it
+HEAD_PO = 1.02     # res_generic_po head past its marker: three licon rows
+RGAP = 0.48        # res_high_po strip gap
+
+cell = gdstk.Cell("gilbert_core")
+
+
+def snap(v):
+    return round(v / 0.005) * 0.005
+
+
+def rect(layer, x0, y0, x1, y1):
+    lay, dt = LAYERS[layer]
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))), layer=lay, datatype=dt))
+
+
+def cuts(layer, size, pitch, x0, y0, x1, y1):
+    """Fill a box with a centred array of square cuts."""
+    nx = max(1, int((x1 - x0 - size) / pitch + 1e-6) + 1)
+    ny = max(1, int((y1 - y0 - size) / pitch + 1e-6) + 1)
+    ox = (x0 + x1 - (nx - 1) * pitch - size) / 2
+    oy = (y0 + y1 - (ny - 1) * pitch - size) / 2
+    for i in range(nx):
+        for j in range(ny):
+            rect(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+
+
+def label(layer, x, y, text, box):
+    """Label a port: pin shape on the metal and its text."""
+    lay = LAYERS[layer][0]
+    cell.add(gdstk.rectangle(*box, layer=lay, datatype=16))
+    cell.add(gdstk.Label(text, (x, y), layer=lay, texttype=5))
+
+
+def via1(x, y):
+    rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+
+
+def via2(x, y):
+    rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+
+
+def pad12(x, y):
+    """Stack met1 to met3 at one point."""
+    via1(x, y)
+    via2(x, y)
+    rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+    rect("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+
+
+def contact_col(xc, y0, y1, metal=None):
+    """Contact a diffusion strip in li; give it met1 over the span `metal`."""
+    n = int((y1 - y0 - 0.12 - CUT) / 0.34 + 1e-6) + 1
+    half = ((n - 1) * 0.34 + CUT) / 2 + 0.08
+    ym = (y0 + y1) / 2
+    cuts("licon", CUT, 0.34, xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06)
+    rect("li", xc - 0.085, ym - half, xc + 0.085, ym + half)
+    if metal:
+        m0, m1 = max(metal[0], y0 + 0.04), min(metal[1], y1 - 0.04)
+        cuts("mcon", CUT, 0.36, xc - 0.085, m0 + 0.06, xc + 0.085, m1 - 0.06)
+        rect("met1", xc - 0.13, m0, xc + 0.13, m1)
+
+
+def tap(x0, y0, x1, y1, kind):
+    """Draw a tap strip with its implant, contacts and met1."""
+    rect("tap", x0, y0, x1, y1)
+    rect("psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    xm, ym = (x0 + x1) / 2, (y0 + y1) / 2
+    if x1 - x0 > y1 - y0:
+        cuts("licon", CUT, 0.34, x0 + 0.18, ym - 0.085, x1 - 0.18, ym + 0.085)
+        cuts("mcon", CUT, 0.36, x0 + 0.18, ym - 0.085, x1 - 0.18, ym + 0.085)
+        rect("li", x0 + 0.1, ym - 0.085, x1 - 0.1, ym + 0.085)
+    else:
+        cuts("licon", CUT, 0.34, xm - 0.085, y0 + 0.18, xm + 0.085, y1 - 0.18)
+        cuts("mcon", CUT, 0.36, xm - 0.085, y0 + 0.18, xm + 0.085, y1 - 0.18)
+        rect("li", xm - 0.085, y0 + 0.1, xm + 0.085, y1 - 0.1)
+    rect("met1", x0, y0, x1, y1)
+
+
+def ring(x0, y0, x1, y1, kind):
+    """Draw a tap ring whose outer edge is the given box."""
+    tap(x0, y0, x1, y0 + TAPW, kind)
+    tap(x0, y1 - TAPW, x1, y1, kind)
+    tap(x0, y0 + TAPW, x0 + TAPW, y1 - TAPW, kind)
+    tap(x1 - TAPW, y0 + TAPW, x1, y1 - TAPW, kind)
+
+
+def gate_bar(x0, x1, yb, metal):
+    """Contact a group of gates through a poly bar; return the bar centre."""
+    if x1 - x0 < 0.37:
+        xm = (x0 + x1) / 2
+        x0, x1 = xm - 0.185, xm + 0.185
+    rect("poly", x0, yb, x1, yb + BARH)
+    yc = yb + BARH / 2
+    cuts("licon", CUT, 0.34, x0 + 0.05, yc - 0.085, x1 - 0.05, yc + 0.085)
+    n = int((x1 - x0 - 0.1 - CUT) / 0.34 + 1e-6) + 1
+    half = ((n - 1) * 0.34 + CUT) / 2 + 0.08
+    xm = (x0 + x1) / 2
+    rect("li", xm - half, yc - 0.085, xm + half, yc + 0.085)
+    if metal:
+        cuts("mcon", CUT, 0.36, xm - half + 0.05, yc - 0.085, xm + half - 0.05, yc + 0.085)
+    return yc, xm + half
+
+
+def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None):
+    """Draw one row of MOS islands centred on x, gates vertical.
+
+    islands: list of (fingers, strips); fingers are (L, gate net) and
+    strips the nets between and beside them. Gates whose net is in `up`
+    go to a bar above the row, the others to a bar below. A dummy (gate
+    net VSS or VDD) is tied to its own strips in li. Each net in `tracks`
+    gets a met2 track over the row, which its met1 columns reach by via1.
+    Nets in `full` get met1 over the whole strip, for low source
+    resistance; the others only near their track, for low capacitance.
+    `ext` stretches a track sideways. Returns the track heights, the gate
+    buses, the dummies' strips and the row's extent.
+    """
+    rails = ("VSS", "VDD")
+    total = sum(len(s) * SD + sum(f[0] for f in fs) for fs, s in islands) + ISO * (len(islands) - 1)
+    x0 = x - total / 2
+    xs, fingers, strips = x0, [], []
+    for k, (fs, nets) in enumerate(islands):
+        start = xs
+        for i, net in enumerate(nets):
+            strips.append((xs + SD / 2, net))
+            xs += SD
+            if i < len(fs):
+                fingers.append((xs, xs + fs[i][0], fs[i][1], k))
+                xs += fs[i][0]
+        rect("diff", start, y, xs, y + w)
+        xs += ISO
+    rect(implant, x0 - 0.125, y - 0.125, x0 + total + 0.125, y + w + 0.125)
+    trk = {net: y + w * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
+    for xc, net in strips:
+        span = (y, y + w) if net in full else (trk[net] - M1SPAN, trk[net] + M1SPAN) if net in trk else None
+        contact_col(xc, y, y + w, metal=span)
+
+    # Send each gate up or down; a dummy goes away from its neighbour
+    def side(i):
+        net = fingers[i][2]
+        if net not in rails:
+            return 1 if net in up else -1
+        for j in (i - 1, i + 1):
+            if 0 <= j < len(fingers) and fingers[j][3] == fingers[i][3] and fingers[j][2] not in rails:
+                return -side(j)
+        return -1
+
+    ybar = {1: y + w + GEXT, -1: y - GEXT - BARH}
+    groups = []
+    for i, (g0, g1, net, k) in enumerate(fingers):
+        s = side(i)
+        lo = ybar[-1] if s < 0 else y - ENDCAP
+        hi = ybar[1] + BARH if s > 0 else y + w + ENDCAP
+        rect("poly", g0, lo, g1, hi)
+        if groups and groups[-1][2:] == [net, s] and net not in rails:
+            groups[-1][1] = g1
+        else:
+            groups.append([g0, g1, net, s])
+
+    # Contact the gate groups; join each net's bars with a met1 bus
+    buses = {}
+    for g0, g1, net, s in groups:
+        if net in rails:
+            xa, xb = g0 - SD / 2, g1 + SD / 2
+            yc = gate_bar(xa, xb, ybar[s], metal=False)[0]
+            rect("li", xa - 0.085, yc - 0.085, xb + 0.085, yc + 0.085)
+            for xc in (xa, xb):
+                rect("li", xc - 0.085, min(yc, y + w / 2), xc + 0.085, max(yc, y + w / 2))
+        else:
+            yc, xr = gate_bar(g0, g1, ybar[s], metal=True)
+            buses[net] = [max(xr, buses.get(net, [xr])[0]), yc]
+    for s in set(g[3] for g in groups):
+        yc = ybar[s] + BARH / 2
+        rect("npc", x0 - 0.1, yc - 0.185, x0 + total + 0.1, yc + 0.185)
+    xl = x0 - 0.3
+    for xr, yc in buses.values():
+        rect("met1", xl - 0.2, yc - 0.145, xr + 0.02, yc + 0.145)
+
+    # Run a met2 track for each net over the row
+    xa = min(xc for xc, n in strips if n in tracks) - 0.2
+    xb = max(xc for xc, n in strips if n in tracks) + 0.2
+    for net, yc in trk.items():
+        lo, hi = (ext or {}).get(net, (None, None))
+        rect("met2", min(lo or xa, xa), yc - TRK / 2, max(hi or xb, xb), yc + TRK / 2)
+        for xc, n in strips:
+            if n == net:
+                via1(xc, yc)
+    dummies = [xc for xc, n in strips if n in rails and n not in tracks]
+    return {"tracks": trk, "buses": buses, "dummies": dummies, "x0": x0, "x1": x0 + total,
+            "xl": xl, "y0": ybar[-1], "y1": ybar[1] + BARH}
+
+
+def res_high_po(x0, y0, w, l):
+    """Draw a vertical res_high_po strip; return its head contact heights."""
+    y1 = y0 + 2 * HEAD_HR + l
+    rect("poly", x0, y0, x0 + w, y1)
+    rect("polyres", x0, y0 + HEAD_HR, x0 + w, y1 - HEAD_HR)
+    # Contact each head through 0.19 x 2.0 licon slots
+    n = int((w - 0.57 - 0.19) / 0.71 + 1e-6) + 1
+    ox = x0 + (w - (n - 1) * 0.71 - 0.19) / 2
+    for ya, yb in ((y0 + 0.08, y0 + HEAD_HR), (y1 - HEAD_HR, y1 - 0.08)):
+        for i in range(n):
+            rect("licon", ox + i * 0.71, ya, ox + i * 0.71 + 0.19, yb)
+    for ya, yb in ((y0, y0 + HEAD_HR + 0.08), (y1 - HEAD_HR - 0.08, y1)):
+        rect("li", x0, ya, x0 + w, yb)
+        cuts("mcon", CUT, 0.36, x0 + 0.06, ya + 0.1, x0 + w - 0.06, yb - 0.1)
+        rect("met1", x0 + 0.02, ya + 0.05, x0 + w - 0.02, yb - 0.05)
+    return y0 + HEAD_HR / 2, y1 - HEAD_HR / 2
+
+
+def res_generic_po(x0, y0, w, l):
+    """Draw a vertical res_generic_po; return its head contact heights."""
+    y1 = y0 + 2 * HEAD_PO + l
+    rect("poly", x0, y0, x0 + w, y1)
+    rect("polyres", x0, y0 + HEAD_PO, x0 + w, y1 - HEAD_PO)
+    for ya, yb in ((y0, y0 + HEAD_PO), (y1 - HEAD_PO, y1)):
+        cuts("licon", CUT, 0.34, x0 + 0.05, ya + 0.08, x0 + w - 0.05, yb - 0.08)
+        rect("npc", x0 - 0.1, ya - 0.1 + 0.08, x0 + w + 0.1, yb + 0.1 - 0.08)
+        rect("li", x0 + 0.02, ya + 0.08, x0 + w - 0.02, yb - 0.08)
+        cuts("mcon", CUT, 0.36, x0 + 0.05, ya + 0.08, x0 + w - 0.05, yb - 0.08)
+        rect("met1", x0 + 0.02, ya + 0.05, x0 + w - 0.02, yb - 0.05)
+    return y0 + HEAD_PO / 2, y1 - HEAD_PO / 2
+
+
+def stub(x, y, x_to):
+    """Leave a met1 bus by via1 on a met2 stub."""
+    via1(x, y)
+    rect("met2", min(x, x_to) - 0.2, y - 0.2, max(x, x_to) + 0.2, y + 0.2)
+
+
+def units(devices, length):
+    """Join two-finger units (drain, gate, source) that share sources."""
+    fingers, strips = [], [devices[0][2]]
+    for d, g, s in devices:
+        assert s == strips[-1], "neighbouring units must share a source"
+        fingers += [(length, g), (length, g)]
+        strips += [d, s]
+    return fingers, strips
+
+
+def mirrored(a, b, n):
+    """Alternate a and b, n of each, as ABAB then its mirror BABA."""
+    assert n % 2 == 0, "a mirrored ABAB needs an even count of each"
+    half = [a if i % 2 == 0 else b for i in range(n)]
+    return half + half[::-1]
+
+
+def build():
+    # Arrange the quad as a cross-quad: A is the sp side (q1 q2), B the sn side (q3 q4)
+    q1, q2, q3, q4 = ("on", "lp", "sp"), ("op", "ln", "sp"), ("op", "lp", "sn"), ("on", "ln", "sn")
+    assert QUAD_NF % 8 == 0, "the cross-quad needs fingers in multiples of 8"
+    k = QUAD_NF // 8
+    a, ar = [q1, q2] * k, [q2, q1] * k
+    b, br = [q3, q4] * k, [q4, q3] * k
+    qdum = [(QUAD_L, "VSS")], ["VSS", "VSS"]
+    row1 = [qdum] + [units(u, QUAD_L) for u in (a, b + br, ar)] + [qdum]
+    row2 = [qdum] + [units(u, QUAD_L) for u in (b, a + ar, br)] + [qdum]
+    # Interdigitate the pair in four-finger islands, ABAB mirrored
+    assert PAIR_NF % 8 == 0, "the pair needs fingers in multiples of 8"
+    pa, pb = units([("sp", "gp", "dp")] * 2, PAIR_L), units([("sn", "gn", "dn")] * 2, PAIR_L)
+    pdum = [(PAIR_L, "VSS")], ["VSS", "VSS"]
+    pair = [pdum] + mirrored(pa, pb, PAIR_NF // 4) + [pdum]
+    # Stack each bleed source and its cascode in one diffusion, units ABAB mirrored
+    assert BLEED_NF == CASC_NF and BLEED_W == CASC_W, "the stack shares its diffusion"
+    assert BLEED_NF % 4 == 0, "the bleed needs fingers in multiples of 4"
+    ua = [(BLEED_L, "vbp"), (CASC_L, "vbpc"), (CASC_L, "vbpc"), (BLEED_L, "vbp")], ["bc1", "sp", "bc1", "VDD"]
+    ub = [(BLEED_L, "vbp"), (CASC_L, "vbpc"), (CASC_L, "vbpc"), (BLEED_L, "vbp")], ["bc2", "sn", "bc2", "VDD"]
+    bf, bs = [(BLEED_L, "VDD")], ["VDD", "VDD"]
+    for u in mirrored(ua, ub, BLEED_NF // 2):
+        bf, bs = bf + u[0], bs + u[1]
+    bleed = [(bf + [(BLEED_L, "VDD")], bs + ["VDD"])]
+
+    # Place the loads as six strips: dummy, A, B, A, B, dummy
+    assert RLOAD_W in (0.35, 0.69, 1.41, 2.85, 5.73), "res_high_po has five characterised widths"
+    pitch = RLOAD_W + RGAP
+    xs = [(i - 2.5) * pitch for i in range(6)]
+    xh = 3 * RLOAD_W + 2.5 * RGAP + 1.2        # load block half width and its gap to the ring
+    x0, x1 = -xh - TAPW, xh + TAPW
+    xo = xs[4]                                  # op and on run straight down from strips 2 and 5
+
+    # Place the degeneration resistors side by side, VSS below
+    y = TAPW + 1.0
+    rg = 1.0
+    r_lo, r_hi = zip(*[res_generic_po(x, y, RDEG_W, RDEG_L) for x in (-rg / 2 - RDEG_W, rg / 2)])
+    for x in (-rg / 2 - RDEG_W, rg / 2):
+        rect("met1", x + 0.02, TAPW / 2, x + RDEG_W - 0.02, r_lo[0])
+    xd = rg / 2 + RDEG_W / 2
+    y = y + 2 * HEAD_PO + RDEG_L + 1.0
+
+    # Draw the pair row, then the two quad rows
+    yp = y + GEXT + BARH + 0.2
+    rp = mos_row(0, yp, PAIR_W, pair, {"gp"}, "nsdm", ["sp", "dp", "dn", "sn"], {"dp", "dn"})
+    # Tap VSS between the pair and the quad, for latch-up distance
+    yt0 = rp["y1"] + 0.6
+    tap(x0 + TAPW, yt0, x1 - TAPW, yt0 + TAPW, "p")
+    yq2 = yt0 + TAPW + 0.6 + GEXT + BARH
+    ext = {"op": (-xo - 0.4, None), "on": (None, xo + 0.4)}
+    rq2 = mos_row(0, yq2, QUAD_W, row2, {"lp"}, "nsdm", ["sp", "op", "on", "sn"], {"sp", "sn"}, ext)
+    yq1 = rq2["y1"] + 0.5 + GEXT + BARH
+    rq1 = mos_row(0, yq1, QUAD_W, row1, {"lp"}, "nsdm", ["sp", "op", "on", "sn"], {"sp", "sn"}, ext)
+    # Tie the NMOS dummies to the ring sides in li
+    for r in (rp, rq2, rq1):
+        yd = r["tracks"]["sp"]
+        for xc in r["dummies"]:
+            rect("li", xc, yd - 0.15, x0 + TAPW / 2 if xc < 0 else x1 - TAPW / 2, yd + 0.15)
+    # Separate the NMOS from the n-well by a VSS tap
+    yt = rq1["y1"] + 0.6
+    tap(x0 + TAPW, yt, x1 - TAPW, yt + TAPW, "p")
+
+    # Draw the bleed row in an n-well inside a VDD ring
+    yn = yt + TAPW + 0.6
+    yb = yn + 0.2 + TAPW + 0.3 + GEXT + BARH
+    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "sp", "VDD", "sn", "bc2"], {"VDD"})
+    nx0, nx1 = rb["xl"] - 0.6 - TAPW, rb["x1"] + 0.6 + TAPW
+    ny1 = rb["y1"] + 0.3 + TAPW
+    ring(nx0, yn + 0.2, nx1, ny1, "n")
+    rect("nwell", nx0 - 0.2, yn, nx1 + 0.2, ny1 + 0.2)
+    yv = rb["tracks"]["VDD"]
+    rect("met2", nx0, yv - TRK / 2, nx1, yv + TRK / 2)
+    for x in (nx0 + TAPW / 2, nx1 - TAPW / 2):
+        via1(x, yv)
+    yt2 = ny1 + 0.2 + 0.6
+    tap(x0 + TAPW, yt2, x1 - TAPW, yt2 + TAPW, "p")
+
+    # Draw the loads above a VSS tap, inside the outer VSS ring
+    yl = yt2 + TAPW + 1.2
+    heads = [res_high_po(x, yl, RLOAD_W, RLOAD_L / 2) for x in (x - RLOAD_W / 2 for x in xs)]
+    ylt = yl + 2 * HEAD_HR + RLOAD_L / 2
+    for lay, m in (("psdm", 0.11), ("npc", 0.095), ("rpm", 0.2)):
+        rect(lay, xs[0] - RLOAD_W / 2 - m, yl - m, xs[5] + RLOAD_W / 2 + m, ylt + m)
+    y1 = ylt + 1.2
+    ring(x0, 0, x1, y1 + TAPW, "p")
+    # Tie the dummy strips to the ring
+    for i, xe in ((0, x0 + TAPW / 2), (5, x1 - TAPW / 2)):
+        for yh in heads[i]:
+            rect("met1", xe, yh - 0.6, xs[i], yh + 0.6)
+    # Join strips 2 and 4 on met2, 3 and 5 on met3, at the top
+    ya, yb2 = heads[0][1] + 0.5, heads[0][1] - 0.5
+    rect("met2", xs[1] - 0.4, ya - 0.3, xs[3] + 0.4, ya + 0.3)
+    for i in (1, 3):
+        cuts("via", 0.15, 0.32, xs[i] - 0.3, ya - 0.2, xs[i] + 0.3, ya + 0.2)
+    rect("met3", xs[2] - 0.4, yb2 - 0.3, xs[4] + 0.4, yb2 + 0.3)
+    for i in (2, 4):
+        pad12(xs[i], yb2)
+    # Take VDD from strips 3 and 4 down to the n-well ring
+    yh = heads[2][0]
+    rect("met1", xs[2], yh - 0.6, xs[3], yh + 0.6)
+    for i in (2, 3):
+        rect("met2", xs[i] - 0.4, ny1 - TAPW / 2 - 0.2, xs[i] + 0.4, yh + 0.3)
+        cuts("via", 0.15, 0.32, xs[i] - 0.3, yh - 0.2, xs[i] + 0.3, yh + 0.2)
+        cuts("via", 0.15, 0.32, xs[i] - 0.3, ny1 - TAPW / 2 - 0.1, xs[i] + 0.3, ny1 - TAPW / 2 + 0.1)
+
+    # Join the rows with met3 verticals: sp and sn, op and on, dp and dn, lp and ln
+    def vertical(x, ya, yb, hits):
+        rect("met3", x - M3W / 2, min(ya, yb) - 0.3, x + M3W / 2, max(ya, yb) + 0.3)
+        for yh in hits:
+            via2(x, yh)
+
+    xsp = 3.0
+    for x, net in ((-xsp, "sp"), (xsp, "sn")):
+        hits = [r["tracks"][net] for r in (rb, rq1, rq2, rp)]
+        vertical(x, hits[0], hits[-1], hits)
+    for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):
+        pad12(x, heads[i][0])
+        hits = [rq1["tracks"][net], rq2["tracks"][net]]
+        vertical(x, heads[i][0], hits[-1], hits)
+    for x, net, yr in ((-xd, "dp", r_hi[0]), (xd, "dn", r_hi[1])):
+        pad12(x, yr)
+        vertical(x, yr, rp["tracks"][net], [rp["tracks"][net]])
+    xg = {"lp": rq1["xl"] - 0.55, "ln": rq1["xl"] - 1.45}
+    for net in ("lp", "ln"):
+        ys = [r["buses"][net][1] for r in (rq1, rq2)]
+        for r in (rq1, rq2):
+            yc = r["buses"][net][1]
+            far = (r is rq1) == (net == "lp")
+            stub(r["xl"], yc, x0 + 0.2 if far else xg[net])
+            via2(xg[net], yc)
+        vertical(xg[net], ys[0], ys[1], [])
+
+    # Label the ports
+    for r, nets in ((rp, ("gp", "gn")), (rb, ("vbp", "vbpc"))):
+        for net in nets:
+            stub(r["xl"], r["buses"][net][1], x0 + 0.2)
+    for r, net in ((rp, "gp"), (rp, "gn"), (rb, "vbp"), (rb, "vbpc"), (rq1, "lp"), (rq2, "ln")):
+        yc = r["buses"][net][1]
+        label("met2", x0 + 0.2, yc, net, ((x0, yc - 0.2), (x0 + 0.4, yc + 0.2)))
+    for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):
+        yh = heads[i][0]
+        label("met3", x, yh, net, ((x - 0.3, yh - 0.3), (x + 0.3, yh + 0.3)))
+    label("met1", 0, TAPW / 2, "VSS", ((x0 + 1, 0), (x1 - 1, TAPW)))
+    label("met1", 0, ny1 - TAPW / 2, "VDD", ((nx0 + 1, ny1 - TAPW), (nx1 - 1, ny1)))
+
+
+if __name__ == "__main__":
+    build()
+    # Move the lower left corner to the origin
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    for poly in cell.polygons:
+        poly.translate(-snap(bx0), -snap(by0))
+    for lab in cell.labels:
+        lab.origin = (lab.origin[0] - snap(bx0), lab.origin[1] - snap(by0))
+    print(f"gilbert_core: {bx1 - bx0:.2f} x {by1 - by0:.2f} um")
+    lib = gdstk.Library("gilbert_core")
+    lib.add(cell)
+    lib.write_gds(sys.argv[1] if len(sys.argv) > 1 else "build/gds/gilbert_core.gds")
