@@ -2,7 +2,8 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/picquad.toml
-BENCHES := gain p1db sign selftest noise headroom bias_loop logic
+CONFIGS := signoff/picquad.toml signoff/gilbert_core.toml
+BENCHES := gain p1db sign selftest noise headroom bias_loop testcopy_loop logic
 
 .PHONY: all typical build test pytest signoff pending blocks clean
 
@@ -28,12 +29,16 @@ test: build pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-# Sign off, then report the wall time and each bench's CPU time
+# Sign off both configurations, then report the wall time and each bench's CPU time
 signoff:
 	@start=$$(date +%s); status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config || status=$$?; \
+	done; \
 	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
-	python3 tools/bench_times.py build/signoff/picquad; \
+	for config in $(CONFIGS); do \
+		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml); \
+	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

@@ -36,16 +36,16 @@ xpicquad vdd vss iref rfp rfn lop lon outp outn tclk trst_n test
 + sig3 sig2 sig1 sig0 pass done dec picquad
 
 * Read the quad current from the loads
-* Each replica is the core's load (two res_high_po strips 5.73 x 11.52 um)
+* Each replica is the core's load (two res_high_po strips 5.73 x 13.5 um)
 * held at that load's own terminal voltages, so it carries the load's current.
 * Only VDD and the core's output nets are read, which keep their names
 * in an extracted core.
-xrrpa vdd rrpm 0 sky130_fd_pr__res_high_po_5p73 l=11.52
-xrrpb rrpm rrp 0 sky130_fd_pr__res_high_po_5p73 l=11.52
+xrrpa vdd rrpm 0 sky130_fd_pr__res_high_po_5p73 l=13.5
+xrrpb rrpm rrp 0 sky130_fd_pr__res_high_po_5p73 l=13.5
 vrrp rrp rrp_e 0
 errp rrp_e 0 xpicquad.op 0 1
-xrrna vdd rrnm 0 sky130_fd_pr__res_high_po_5p73 l=11.52
-xrrnb rrnm rrn 0 sky130_fd_pr__res_high_po_5p73 l=11.52
+xrrna vdd rrnm 0 sky130_fd_pr__res_high_po_5p73 l=13.5
+xrrnb rrnm rrn 0 sky130_fd_pr__res_high_po_5p73 l=13.5
 vrrn rrn rrn_e 0
 errn rrn_e 0 xpicquad.on 0 1
 

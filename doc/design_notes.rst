@@ -68,11 +68,11 @@ Slow latch
    50 ns strobe at the slow corner with a 0.9 V common mode. L 0.15 latch
    devices fixed it, with a 35 ns delay at 0.9 V and 2.1 ns at 0.6 V.
 
-The comparator does not resolve at 1.2 V and the slow corner
-   At ss, 1.62 V and -40 C the input pair has 0.42 V of gate drive at a
-   1.2 V common mode and the latch stays unresolved for the whole strobe.
-   The buffer output sits near 0.6 V at that corner, so this case does not
-   occur in the product. It is kept as a known limit of the block.
+The comparator did not resolve at 1.2 V and the slow corner
+   At ss, 1.62 V and -40 C the first input pair had 0.42 V of gate drive
+   at a 1.2 V common mode and the latch stayed unresolved for the whole
+   strobe. The redesign of the second stage (below) resolves 2 mV there in
+   12 ns; 1.3 V at that corner is still out of reach.
 
 Self-test logic
 ---------------
@@ -147,3 +147,172 @@ The Makefile's pending target was mangled
    ``pending`` recipe, and the recipe became a broken shell line. The clean
    clone's CI run showed it through make's warnings before it reached the
    pending list; the recipe was restored and CI was run again.
+
+Second stage: start-up
+----------------------
+
+Every bench read a circuit that was still starting
+   ``vlo_cm`` was charged by a 10 uA mirror through 25 kohm into its
+   decoupling and the LO coupling capacitors, and the RF gates followed
+   ``vrf_cm`` through 15 kohm into 3 pF. The gain at the slow corner rose
+   from 12.49 dB at 400 ns to 13.55 dB at 800 ns. ``vlo_cm`` is now fed
+   40 uA through 6 kohm with 0.45 pF of decoupling, and the gate bias
+   resistors are 5 kohm. The start-up time, by the gain bench's rule, fell
+   from 350 to 210 ns at tt and from 420 to 280 ns at slow (schematic,
+   ``signoff sim`` of an exploration deck).
+
+``vrf_cm`` slewed for 160 ns at the slow corner
+   With the faster ``vlo_cm`` the remaining delay was ``vrf_cm`` itself:
+   70 uA charged about 11 pF (its decoupling and the gate networks) at
+   5 mV/ns, and the core drew no current until ``vrf_cm`` passed 0.88 V.
+   A follower from VDD to ``vrf_cm``, whose gate is the replica's pair
+   drain, now charges the node while the replica pair is off and is cut
+   off once that drain falls to the quad source. The start-up time fell to
+   140 ns at tt and 210 ns at slow.
+
+The settling checks failed while the comparator strobed
+   The sign bench first compared 10 ns averages at 360 and 410 ns, with
+   TCLK running. The first window fell in a strobe and the second did not,
+   and the comparator's kickback moved the output common mode by 0.6% at
+   the slow corner. TCLK now starts at the first strobe that is read.
+
+The slow corner settles to 0.1% later than to 0.1 dB
+   With TCLK still, the load current at the slow corner still moved 0.8%
+   between 360 and 420 ns, although the gain was within 0.1 dB from
+   280 ns. The sign and p1db benches now read from 520 ns and 510 ns, as
+   the gain bench does.
+
+Second stage: gain, skew and the drawn core
+-------------------------------------------
+
+The power read 1.7 mW high
+   The gain bench's first load-current sense resistors hung from the
+   supply source, whose current is the power. They now hang from a copy of
+   the supply.
+
+The noise script dropped the RF source resistors
+   Its pattern for a resistor's total took the leading ``r`` of a top-level
+   name as part of ``onoise_r``, so ``rrfp`` became ``rfp`` and the prefix
+   ``rrf`` matched nothing, silently. The source resistors were read at
+   baseband gain. The pattern now reads both forms, and every name given to
+   the script must match a source or the script fails.
+
+The extraction renumbers the core's devices
+   The noise script picked the core's sources ahead of the quad by
+   instance name. It now reads the core's subcircuit from the run's
+   netlist and takes every device that touches neither output net as
+   ahead of the quad. A load drawn as two strips left the upper strip on
+   an inner net, which counted as ahead; the output nets now grow through
+   resistors first.
+
+The drawn loads extracted 7% high
+   Each load is drawn as two strips 11 um long in series, and each strip
+   has its own heads, so the extraction gave 1382 ohm against 1293 ohm for
+   one strip of the same total length. The schematic now writes each load
+   as the two strips that are drawn.
+
+The drawn core lost 0.7 dB at slow_hot
+   With the first drawing the extracted core gave 9.15 dB at slow_hot
+   against 9.87 dB for its schematic. The wiring added about 45 fF to each
+   quad source, much of it coupling to the degeneration, the cascode drains
+   and the outputs. The cascodes, 80 um wide and sharing the bleed
+   sources' diffusion, became separate 24 um devices in the same n-well,
+   and the quad-source routes were shortened and moved away from the other
+   nets. The wiring on each quad source fell to 27 fF.
+
+An LO delay resistor costs gain
+   A 520 ohm resistor in each LO line brought the skew to 12.8 degrees at
+   tt and 20.5 degrees at slow_hot on the first drawing, and cost 1.3 dB of
+   gain at slow_hot against a line without it (9.15 against 10.44 dB,
+   extracted). The delay slows the LO edges at the quad gates as well as
+   delaying them.
+
+The first drawing failed its checks
+   The n-well was not joined to VDD, because the tap contacts sat 0.01 um
+   from the tap's edge; one centred column fixed it. Local interconnect
+   stopped 0.045 um past the end contacts (li.5), contacts at the gate-bar
+   ends lacked metal enclosure (m1.4), and via arrays sat too close to
+   metal edges (m2.4). A sign slip put the output verticals on the wrong
+   sides, so LVS found ten NMOS nets for six. The second quad row was more
+   than 15 um from a substrate tap (Magic's LU.2), so a tap strip now runs
+   between the pair and the quad. A pattern meant as ABAB then its mirror
+   came out ABABABAB, because the mirror swapped the halves as well as
+   reversing them. Opening the source metal under other nets' tracks left
+   some contacts outside the strip's local interconnect (ct.4). Each was
+   fixed in the script, which is clean in both DRC decks and matches in
+   LVS.
+
+The wire estimates failed LVS
+   The schematic's ``Cw_`` capacitors are ideal elements that no layout
+   draws, and the LVS check refused them. The core's schematic carries
+   none now; the benches simulate its extraction.
+
+Second stage: comparator
+------------------------
+
+The comparator decided in 21 to 29 ns at the slow corner
+   At ss, 1.62 V and -40 C, with a 0.9 V common mode, the standard-threshold
+   input pair had little gate drive. The pair is now pfet_01v8_lvt,
+   300 um long-channel fingers for matching (the low-threshold device's
+   mismatch coefficient is twice the standard one's), with a wider tail
+   switch and low-threshold latch PMOS. It decides within 2.8 ns from 0.5
+   to 1.3 V at every corner but the slow one at 1.3 V, with 1.87 mV offset
+   sigma over 30 samples (schematic, the comparator's block bench).
+
+A tail switch that limits current was slow at a high common mode
+   A w=2 l=0.5 tail took 8.9 ns at 1.1 V and the slow corner, because the
+   pair runs in weak inversion there and the tail's drop costs a factor of
+   e in current for every 26 mV. The tail is w=8 l=0.15; a w=24 tail was
+   faster still but gave 5.6 mV offset sigma at 0.6 V.
+
+Low-threshold latch PMOS leaked
+   At l=0.35 they leaked 1.2 uA with the clock held high at the fast
+   corner. At l=0.5 the idle current is 97 nA.
+
+The block bench hid missed decisions
+   It timed only the decisions that followed a correct one, so at the slow
+   corner it printed 35 ns while 3 of 8 decisions were wrong, and it read
+   a low ``dec`` a few microvolts below zero as no decision. A missed or
+   unverified decision now counts as the whole strobe, the decision count
+   is a row of its own, and ``dec`` is compared with a quarter of the
+   supply.
+
+The idle current read a settling node
+   It was averaged over 13 ns between strobes, while the floating tail
+   node still settled. The bench now holds the clock low, then high, and
+   reads the current at the end of each hold.
+
+Second stage: test block
+------------------------
+
+The first test-only copy sat 13 mV above ``vrf_cm``
+   It was a follower with its drain on VDD and a matched device in a
+   fixed-current divider, so the two devices saw 1 V of different drain
+   voltage, and I_Q rose 27% in test mode. Each copy is now a one-stage
+   buffer with a mirror load and L 4, within 3.4 mV at every corner.
+
+The fixed-current copy's taps settled too slowly
+   Its mid tap had about 7 kohm behind weak switches, so the taps settled
+   with 100 ns time constants and the third strobe's input moved 2.5% at
+   tt. The feedback buffer holds the mid tap at low impedance.
+
+Transmission gates near 0.9 V were weak at the slow corner
+   At 1.62 V and -40 C standard and low-threshold gates near 0.9 V gave
+   26 to 130 kohm um, and OUTP still moved 0.18% before a strobe. The
+   gates are now a native NMOS with a low-threshold PMOS, about 2.5 kohm at
+   w=1 at every corner.
+
+nfet_03v3_nvt at L 1 had no model
+   The kit bins that device at L 0.5, 0.6 and 0.8 um only; the switches use
+   0.5.
+
+The copy loop's first stability estimates misread
+   A second crossing of an estimated loop gain of one above 250 MHz came
+   from the pair's gate capacitance passing the input straight to the mid
+   tap, not from the loop; every crossing is now judged by its distance
+   from -180 degrees. The taps and gates peaked when only the mid tap was
+   loaded, with the loop well damped, so the mid tap's transfer is the
+   stability figure. In ngspice's control language ``>`` and ``<`` in a
+   ``let`` redirect output, and vectors of one ``ac`` are gone after the
+   next, so the bench uses ``gt`` and ``lt`` and keeps its worst figures in
+   variables.

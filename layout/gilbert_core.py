@@ -3,9 +3,13 @@
 """Draws the Gilbert core of netlist/gilbert_core.spice on sky130A layers.
 
 Rows from the bottom: degeneration resistors, transconductor pair, the
-two cross-quad rows, the n-well with the bleed sources and cascodes, and
-the res_high_po loads. Every row is mirror-symmetric about the core's
-centre line. Usage: python3 layout/gilbert_core.py OUT.gds
+two cross-quad rows, the n-well with the bleed cascodes and above them the
+bleed sources, and the res_high_po loads. Every row is mirror-symmetric
+about the core's centre line. The quad-source nets sp and sn carry the RF
+signal, so they run on narrow tracks over their own strips only, down two
+short met3 verticals in the gaps between the quad's islands, with no met1
+of another net under or beside them.
+Usage: python3 layout/gilbert_core.py OUT.gds
 """
 
 import sys
@@ -15,10 +19,10 @@ import gdstk
 # Sizes, as in netlist/gilbert_core.spice (um)
 PAIR_W, PAIR_L, PAIR_NF = 6.0, 0.25, 16      # XMp1, XMp2
 BLEED_W, BLEED_L, BLEED_NF = 10.0, 0.5, 8    # XMb1, XMb2
-CASC_W, CASC_L, CASC_NF = 10.0, 0.15, 8      # XMc1, XMc2, stacked on the bleed
+CASC_W, CASC_L, CASC_NF = 6.0, 0.15, 4       # XMc1, XMc2, small drains at sp and sn
 QUAD_W, QUAD_L, QUAD_NF = 5.0, 0.15, 8       # XMq1 to XMq4
 RDEG_W, RDEG_L = 10.0, 7.5                   # XRs1, XRs2, res_generic_po
-RLOAD_W, RLOAD_L = 5.73, 23.04               # XRl1, XRl2, res_high_po in two strips
+RLOAD_W, RLOAD_L = 5.73, 27.0                # XRl1, XRl2, res_high_po in two strips
 
 # Layers (GDS layer, datatype)
 LAYERS = {
@@ -38,8 +42,11 @@ BARH = 0.35        # gate bar: licon and 0.09 of poly each side
 ISO = 0.40         # diffusion island gap
 TAPW = 0.53        # tap strip
 TRK = 0.4          # met2 track
+TRK_S = 0.3        # met2 track of a quad-source net: 0.6 mA, less capacitance
 M3W = 0.6          # met3 vertical
-M1SPAN = 0.5       # met1 on a strip, each side of its track
+M3W_S = 0.4        # met3 vertical of a quad-source net
+M1SPAN = 0.35      # met1 on a strip, each side of its track
+WIN = 0.45         # met1 opened each side of another net's track
 HEAD_HR = 2.08     # res_high_po head past its marker, as the kit's cell draws it
 HEAD_PO = 1.02     # res_generic_po head past its marker: three licon rows
 RGAP = 0.48        # res_high_po strip gap
@@ -75,6 +82,11 @@ def label(layer, x, y, text, box):
     cell.add(gdstk.Label(text, (x, y), layer=lay, texttype=5))
 
 
+def name(layer, x, y, text):
+    """Name an inner net by a text label on its metal."""
+    cell.add(gdstk.Label(text, (x, y), layer=LAYERS[layer][0], texttype=5))
+
+
 def via1(x, y):
     rect("via", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
 
@@ -92,17 +104,25 @@ def pad12(x, y):
     rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
 
 
-def contact_col(xc, y0, y1, metal=None):
-    """Contact a diffusion strip in li; give it met1 over the span `metal`."""
+def contact_col(xc, y0, y1, metal=()):
+    """Contact a diffusion strip in li; give it met1 over each span in `metal`."""
     n = int((y1 - y0 - 0.12 - CUT) / 0.34 + 1e-6) + 1
     half = ((n - 1) * 0.34 + CUT) / 2 + 0.08
     ym = (y0 + y1) / 2
     cuts("licon", CUT, 0.34, xc - 0.085, y0 + 0.06, xc + 0.085, y1 - 0.06)
     rect("li", xc - 0.085, ym - half, xc + 0.085, ym + half)
-    if metal:
-        m0, m1 = max(metal[0], y0 + 0.04), min(metal[1], y1 - 0.04)
-        cuts("mcon", CUT, 0.36, xc - 0.085, m0 + 0.06, xc + 0.085, m1 - 0.06)
+    for lo, hi in metal:
+        m0, m1 = max(lo, y0 + 0.04), min(hi, y1 - 0.04)
+        cuts("mcon", CUT, 0.36, xc - 0.085, max(m0 + 0.06, ym - half), xc + 0.085, min(m1 - 0.06, ym + half))
         rect("met1", xc - 0.13, m0, xc + 0.13, m1)
+
+
+def open_spans(y0, y1, holes):
+    """Split a strip's met1 around holes; drop pieces too short for an mcon."""
+    spans = [(y0 + 0.04, y1 - 0.04)]
+    for a, b in holes:
+        spans = [p for lo, hi in spans for p in ((lo, min(hi, a)), (max(lo, b), hi))]
+    return [(lo, hi) for lo, hi in spans if hi - lo >= 0.34]
 
 
 def tap(x0, y0, x1, y1, kind):
@@ -146,23 +166,31 @@ def gate_bar(x0, x1, yb, metal):
     return yc, xm + half
 
 
-def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None):
+def row_w(islands):
+    """Width of a row of islands."""
+    return sum(len(s) * SD + sum(f[0] for f in fs) for fs, s in islands) + ISO * (len(islands) - 1)
+
+
+def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(), lone=-1):
     """Draw one row of MOS islands centred on x, gates vertical.
 
     islands: list of (fingers, strips); fingers are (L, gate net) and
     strips the nets between and beside them. Gates whose net is in `up`
     go to a bar above the row, the others to a bar below. A dummy (gate
     net VSS or VDD) is tied to its own strips in li. Each net in `tracks`
-    gets a met2 track over the row, which its met1 columns reach by via1.
-    Nets in `full` get met1 over the whole strip, for low source
-    resistance; the others only near their track, for low capacitance.
-    `ext` stretches a track sideways. Returns the track heights, the gate
-    buses, the dummies' strips and the row's extent.
+    gets a met2 track over its own strips, which its met1 columns reach by
+    via1; nets in `narrow` get a narrower track. Nets in `full` get met1
+    over the whole strip, for low source resistance, opened under the
+    other nets' tracks so that no met1 of one net lies under or beside
+    another's; the others get met1 only near their track, for low
+    capacitance. `ext` stretches a track sideways. A dummy island of its
+    own sends its gate to the side `lone` (-1 below). Returns the track
+    heights, the gate buses, the dummies' strips and the row's extent.
     """
     rails = ("VSS", "VDD")
-    total = sum(len(s) * SD + sum(f[0] for f in fs) for fs, s in islands) + ISO * (len(islands) - 1)
+    total = row_w(islands)
     x0 = x - total / 2
-    xs, fingers, strips = x0, [], []
+    xs, fingers, strips, gaps = x0, [], [], []
     for k, (fs, nets) in enumerate(islands):
         start = xs
         for i, net in enumerate(nets):
@@ -172,12 +200,16 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None):
                 fingers.append((xs, xs + fs[i][0], fs[i][1], k))
                 xs += fs[i][0]
         rect("diff", start, y, xs, y + w)
+        gaps.append(xs + ISO / 2)
         xs += ISO
     rect(implant, x0 - 0.125, y - 0.125, x0 + total + 0.125, y + w + 0.125)
     trk = {net: y + w * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
     for xc, net in strips:
-        span = (y, y + w) if net in full else (trk[net] - M1SPAN, trk[net] + M1SPAN) if net in trk else None
-        contact_col(xc, y, y + w, metal=span)
+        if net in full:
+            spans = open_spans(y, y + w, [(t - WIN, t + WIN) for n, t in trk.items() if n != net])
+        else:
+            spans = [(trk[net] - M1SPAN, trk[net] + M1SPAN)] if net in trk else []
+        contact_col(xc, y, y + w, metal=spans)
 
     # Send each gate up or down; a dummy goes away from its neighbour
     def side(i):
@@ -187,7 +219,7 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None):
         for j in (i - 1, i + 1):
             if 0 <= j < len(fingers) and fingers[j][3] == fingers[i][3] and fingers[j][2] not in rails:
                 return -side(j)
-        return -1
+        return lone
 
     ybar = {1: y + w + GEXT, -1: y - GEXT - BARH}
     groups = []
@@ -220,17 +252,18 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None):
     for xr, yc in buses.values():
         rect("met1", xl - 0.2, yc - 0.145, xr + 0.02, yc + 0.145)
 
-    # Run a met2 track for each net over the row
-    xa = min(xc for xc, n in strips if n in tracks) - 0.2
-    xb = max(xc for xc, n in strips if n in tracks) + 0.2
+    # Run a met2 track for each net over its own strips only
     for net, yc in trk.items():
+        xa = min(xc for xc, n in strips if n == net) - 0.2
+        xb = max(xc for xc, n in strips if n == net) + 0.2
         lo, hi = (ext or {}).get(net, (None, None))
-        rect("met2", min(lo or xa, xa), yc - TRK / 2, max(hi or xb, xb), yc + TRK / 2)
+        half = (TRK_S if net in narrow else TRK) / 2
+        rect("met2", min(lo or xa, xa), yc - half, max(hi or xb, xb), yc + half)
         for xc, n in strips:
             if n == net:
                 via1(xc, yc)
     dummies = [xc for xc, n in strips if n in rails and n not in tracks]
-    return {"tracks": trk, "buses": buses, "dummies": dummies, "x0": x0, "x1": x0 + total,
+    return {"tracks": trk, "buses": buses, "dummies": dummies, "gaps": gaps[:-1], "x0": x0, "x1": x0 + total,
             "xl": xl, "y0": ybar[-1], "y1": ybar[1] + BARH}
 
 
@@ -304,15 +337,20 @@ def build():
     pa, pb = units([("sp", "gp", "dp")] * 2, PAIR_L), units([("sn", "gn", "dn")] * 2, PAIR_L)
     pdum = [(PAIR_L, "VSS")], ["VSS", "VSS"]
     pair = [pdum] + mirrored(pa, pb, PAIR_NF // 4) + [pdum]
-    # Stack each bleed source and its cascode in one diffusion, units ABAB mirrored
-    assert BLEED_NF == CASC_NF and BLEED_W == CASC_W, "the stack shares its diffusion"
+    # Interdigitate the bleed sources in one diffusion, two-finger units ABAB mirrored
     assert BLEED_NF % 4 == 0, "the bleed needs fingers in multiples of 4"
-    ua = [(BLEED_L, "vbp"), (CASC_L, "vbpc"), (CASC_L, "vbpc"), (BLEED_L, "vbp")], ["bc1", "sp", "bc1", "VDD"]
-    ub = [(BLEED_L, "vbp"), (CASC_L, "vbpc"), (CASC_L, "vbpc"), (BLEED_L, "vbp")], ["bc2", "sn", "bc2", "VDD"]
+    ua, ub = ([(BLEED_L, "vbp")] * 2, ["bc1", "VDD"]), ([(BLEED_L, "vbp")] * 2, ["bc2", "VDD"])
     bf, bs = [(BLEED_L, "VDD")], ["VDD", "VDD"]
     for u in mirrored(ua, ub, BLEED_NF // 2):
         bf, bs = bf + u[0], bs + u[1]
     bleed = [(bf + [(BLEED_L, "VDD")], bs + ["VDD"])]
+    # Interdigitate the cascodes as two-finger islands ABAB, drains inside
+    # each island; a mirror swaps the sides, so sp and sn see the same
+    assert CASC_NF % 2 == 0, "the cascodes need an even finger count"
+    ca = [(CASC_L, "vbpc")] * 2, ["bc1", "sp", "bc1"]
+    cb = [(CASC_L, "vbpc")] * 2, ["bc2", "sn", "bc2"]
+    cdum = [(CASC_L, "VDD")], ["VDD", "VDD"]
+    casc = [cdum] + [ca, cb] * (CASC_NF // 2) + [cdum]
 
     # Place the loads as six strips: dummy, A, B, A, B, dummy
     assert RLOAD_W in (0.35, 0.69, 1.41, 2.85, 5.73), "res_high_po has five characterised widths"
@@ -339,9 +377,14 @@ def build():
     tap(x0 + TAPW, yt0, x1 - TAPW, yt0 + TAPW, "p")
     yq2 = yt0 + TAPW + 0.6 + GEXT + BARH
     ext = {"op": (-xo - 0.4, None), "on": (None, xo + 0.4)}
-    rq2 = mos_row(0, yq2, QUAD_W, row2, {"lp"}, "nsdm", ["sp", "op", "on", "sn"], {"sp", "sn"}, ext)
+    # Run sp and sn down the gaps between the cross-quad's A and B islands
+    xv = -row_w(row1) / 2 + row_w(row1[:2]) + ISO / 2
+    qtrk, qs = ["sp", "op", "on", "sn"], {"sp", "sn"}
+    rq2 = mos_row(0, yq2, QUAD_W, row2, {"lp"}, "nsdm", qtrk, qs, dict(ext, sp=(xv - 0.2, None)), qs)
     yq1 = rq2["y1"] + 0.5 + GEXT + BARH
-    rq1 = mos_row(0, yq1, QUAD_W, row1, {"lp"}, "nsdm", ["sp", "op", "on", "sn"], {"sp", "sn"}, ext)
+    rq1 = mos_row(0, yq1, QUAD_W, row1, {"lp"}, "nsdm", qtrk, qs, dict(ext, sn=(None, -xv + 0.2)), qs)
+    assert abs(rq1["gaps"][1] - xv) < 1e-6 and abs(rq2["gaps"][1] - xv) < 1e-6
+
     # Tie the NMOS dummies to the ring sides in li
     for r in (rp, rq2, rq1):
         yd = r["tracks"]["sp"]
@@ -351,14 +394,25 @@ def build():
     yt = rq1["y1"] + 0.6
     tap(x0 + TAPW, yt, x1 - TAPW, yt + TAPW, "p")
 
-    # Draw the bleed row in an n-well inside a VDD ring
+    # Draw the cascodes next to the quad, then the bleed sources, in one
+    # n-well inside a VDD ring; the cascodes' gates go up, away from sp and sn
     yn = yt + TAPW + 0.6
-    yb = yn + 0.2 + TAPW + 0.3 + GEXT + BARH
-    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "sp", "VDD", "sn", "bc2"], {"VDD"})
-    nx0, nx1 = rb["xl"] - 0.6 - TAPW, rb["x1"] + 0.6 + TAPW
+    yc = yn + 0.2 + TAPW + 0.4
+    rc = mos_row(0, yc, CASC_W, casc, {"vbpc"}, "psdm", ["sp", "sn", "bc1", "bc2"], (),
+                 {"bc1": (xv - 1.1, None), "bc2": (None, -xv + 1.1)}, {"sp", "sn"}, lone=1)
+    # Set the bleed row just above the cascodes' gate bar: the bleed dummies'
+    # bars, below their row, lie beyond the cascode row's ends
+    assert row_w(bleed) / 2 - 2 * SD - BLEED_L > rc["x1"] + 0.5, "bleed dummy bars meet the cascodes"
+    yb = rc["y1"] + 0.45
+    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "VDD", "bc2"], {"VDD"})
+    nx0, nx1 = min(rb["xl"], rc["xl"]) - 0.6 - TAPW, max(rb["x1"], rc["x1"]) + 0.6 + TAPW
     ny1 = rb["y1"] + 0.3 + TAPW
     ring(nx0, yn + 0.2, nx1, ny1, "n")
     rect("nwell", nx0 - 0.2, yn, nx1 + 0.2, ny1 + 0.2)
+    # Tie the cascode dummies to the ring sides in li
+    for xc in rc["dummies"]:
+        yd = rc["tracks"]["bc2"]
+        rect("li", xc, yd - 0.15, nx0 + TAPW / 2 if xc < 0 else nx1 - TAPW / 2, yd + 0.15)
     yv = rb["tracks"]["VDD"]
     rect("met2", nx0, yv - TRK / 2, nx1, yv + TRK / 2)
     for x in (nx0 + TAPW / 2, nx1 - TAPW / 2):
@@ -395,15 +449,21 @@ def build():
         cuts("via", 0.15, 0.32, xs[i] - 0.3, ny1 - TAPW / 2 - 0.1, xs[i] + 0.3, ny1 - TAPW / 2 + 0.1)
 
     # Join the rows with met3 verticals: sp and sn, op and on, dp and dn, lp and ln
-    def vertical(x, ya, yb, hits):
-        rect("met3", x - M3W / 2, min(ya, yb) - 0.3, x + M3W / 2, max(ya, yb) + 0.3)
+    def vertical(x, ya, yb, hits, w=M3W):
+        rect("met3", x - w / 2, min(ya, yb) - 0.3, x + w / 2, max(ya, yb) + 0.3)
         for yh in hits:
             via2(x, yh)
 
-    xsp = 3.0
-    for x, net in ((-xsp, "sp"), (xsp, "sn")):
-        hits = [r["tracks"][net] for r in (rb, rq1, rq2, rp)]
-        vertical(x, hits[0], hits[-1], hits)
+    # Keep sp and sn short and narrow: cascode drains, quad rows, pair drains
+    for x, net in ((xv, "sp"), (-xv, "sn")):
+        hits = [r["tracks"][net] for r in (rc, rq1, rq2, rp)]
+        vertical(x, hits[0], hits[-1], hits, M3W_S)
+        name("met3", x, hits[1], net)
+    # Join the cascode sources to the bleed drains outside the sp and sn verticals
+    for x, net in ((xv - 0.9, "bc1"), (-xv + 0.9, "bc2")):
+        hits = [rc["tracks"][net], rb["tracks"][net]]
+        vertical(x, hits[0], hits[1], hits, M3W_S)
+        name("met3", x, (hits[0] + hits[1]) / 2, net)
     for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):
         pad12(x, heads[i][0])
         hits = [rq1["tracks"][net], rq2["tracks"][net]]
@@ -411,6 +471,7 @@ def build():
     for x, net, yr in ((-xd, "dp", r_hi[0]), (xd, "dn", r_hi[1])):
         pad12(x, yr)
         vertical(x, yr, rp["tracks"][net], [rp["tracks"][net]])
+        name("met3", x, rp["tracks"][net], net)
     xg = {"lp": rq1["xl"] - 0.55, "ln": rq1["xl"] - 1.45}
     for net in ("lp", "ln"):
         ys = [r["buses"][net][1] for r in (rq1, rq2)]
@@ -422,10 +483,10 @@ def build():
         vertical(xg[net], ys[0], ys[1], [])
 
     # Label the ports
-    for r, nets in ((rp, ("gp", "gn")), (rb, ("vbp", "vbpc"))):
+    for r, nets in ((rp, ("gp", "gn")), (rb, ("vbp",)), (rc, ("vbpc",))):
         for net in nets:
             stub(r["xl"], r["buses"][net][1], x0 + 0.2)
-    for r, net in ((rp, "gp"), (rp, "gn"), (rb, "vbp"), (rb, "vbpc"), (rq1, "lp"), (rq2, "ln")):
+    for r, net in ((rp, "gp"), (rp, "gn"), (rb, "vbp"), (rc, "vbpc"), (rq1, "lp"), (rq2, "ln")):
         yc = r["buses"][net][1]
         label("met2", x0 + 0.2, yc, net, ((x0, yc - 0.2), (x0 + 0.4, yc + 0.2)))
     for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):

@@ -19,16 +19,17 @@ XMn2 vbpc IREF VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8
 XMn3 pref IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bleed reference
-* a sixteenth of a core bleed at 40 uA; its drain is vbp through the cascode
+* a sixteenth of a core bleed at 40 uA; its drain is vbp through a
+* cascode at the core cascodes' current density
 XMbr vbr vbp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
-XMbrc vbp vbpc vbr VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMbrc vbp vbpc vbr VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * cascode gate
 * 0.35 V across Rx holds the bleed sources 0.35 V out of the supply.
 * The cascodes' bodies are on VDD, as in the core, so this diode carries
 * the same body effect and vbpc follows it.
 XRx VDD vcx VSS sky130_fd_pr__res_high_po w=1.41 l=36.7
-XMcx vbpc vbpc vcx VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.6 ps=10.6
+XMcx vbpc vbpc vcx VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
 
 * PMOS reference diode
 * 20 uA; long for mirror accuracy
@@ -55,7 +56,7 @@ XRlo vlo_cm vrf_cm VSS sky130_fd_pr__res_high_po w=1.41 l=25.5
 XMrp rx vrf_cm rs VSS sky130_fd_pr__nfet_01v8 w=13.33 l=0.25 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.9
 XRrs rs VSS sky130_fd_pr__res_generic_po w=1.39 l=7.5
 XMrb rbc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.5 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
-XMrbc rx vbpc rbc VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.15 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
+XMrbc rx vbpc rbc VDD sky130_fd_pr__pfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 XMrq vrf_cm vlo_cm rx VSS sky130_fd_pr__nfet_01v8 w=11.11 l=0.15 nf=2 ad=1.61 as=3.22 pd=12.3 ps=24.7
 
 * start-up

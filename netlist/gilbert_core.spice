@@ -23,10 +23,11 @@ XMb1 bc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=
 XMb2 bc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
 
 * bleed cascodes
-* gm/ID 8.5, wide and short, for headroom at 1.62 V
-* Bodies on VDD, so the bleed sources and cascodes share one tapped n-well.
-XMc1 sp vbpc bc1 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
-XMc2 sn vbpc bc2 VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.3 ps=102.9
+* 27 uA/um, narrow for little drain capacitance at the quad source; the
+* 0.8 V across them at 1.62 V leaves room for their overdrive
+* Bodies on VDD, so they share the bleed sources' tapped n-well.
+XMc1 sp vbpc bc1 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
+XMc2 sn vbpc bc2 VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.2 ps=37.7
 
 * switching quad
 * 0.25 mA a device at balance, gm/ID 15; L 0.15 for the least gate
@@ -37,10 +38,11 @@ XMq3 op lp sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=46.
 XMq4 on ln sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=46.3 ps=57.9
 
 * loads
-* 1.44 kohm for a 0.77 V drop; 5.73 um, a characterised width, for
+* 1.66 kohm for a 0.78 V drop at the slow corner, where the resistors are
+* 11% high and the quad headroom least; 5.73 um, a characterised width, for
 * matching; each load is two strips in series, as drawn
-XRl1a VDD op1 VSS sky130_fd_pr__res_high_po_5p73 l=11.52
-XRl1b op1 op VSS sky130_fd_pr__res_high_po_5p73 l=11.52
-XRl2a VDD on1 VSS sky130_fd_pr__res_high_po_5p73 l=11.52
-XRl2b on1 on VSS sky130_fd_pr__res_high_po_5p73 l=11.52
+XRl1a VDD op1 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
+XRl1b op1 op VSS sky130_fd_pr__res_high_po_5p73 l=13.5
+XRl2a VDD on1 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
+XRl2b on1 on VSS sky130_fd_pr__res_high_po_5p73 l=13.5
 .ends gilbert_core
