@@ -316,3 +316,66 @@ The copy loop's first stability estimates misread
    ``let`` redirect output, and vectors of one ``ac`` are gone after the
    next, so the bench uses ``gt`` and ``lt`` and keeps its worst figures in
    variables.
+
+Second stage: attempts on the gain at slow_hot
+----------------------------------------------
+
+The corner slow_hot (ss, 1.62 V, 85 C, resistors and capacitors low) has
+the least gain, because the loads are 12% low and the pair's gm falls with
+heat. The project aimed at 11 dB there on the schematic, so that the drawn
+core keeps the specification's 10 dB with margin. Each attempt below was
+run with ``signoff sim`` of the gain bench at slow_hot; the first two on the
+schematic with the first drawing's sizes, the rest on the extracted core.
+
+1. A shorter quad (W 40, L 0.15 in place of W 64, L 0.25) for less gate
+   capacitance at the quad source: 10.19 to 10.58 dB.
+2. A quad current 10% lower (the replica is one part in 7.2 of a half-cell
+   in place of one in 8) with loads 11% larger, so the load drop stays: to
+   11.06 dB. The quad standing current k fell to 1.13 at slow and 1.06 at
+   slow_hot and -40 C, so the quad current cannot fall further.
+3. The LO delay that the skew needs (see below) cost 1.3 dB with the first
+   drawing (9.15 dB extracted). Separate, narrower cascodes and shorter
+   quad-source routes gave back 0.3 dB (9.45 dB).
+4. Loads 16% longer, using the slow corner's headroom (its least quad VDS
+   at -12 dBm stays above 100 mV): 10.43 dB extracted.
+5. RF coupling capacitors of 5 pF in place of 3 pF gave 0.2 to 0.3 dB more,
+   but the gate networks then settled too slowly for the benches' 0.1%
+   check at the slow corner, even with 2.5 kohm gate resistors, and the
+   change was not kept.
+
+The aim of 11 dB on the schematic is not reached; the extracted core gives
+10.43 dB at slow_hot (see the README for the sign-off run's figures), which
+meets the specification's 10 dB with 0.4 dB of margin. Holding the load
+drop across corners with the bias was weighed and not built: the gain at
+slow_hot depends on the loads' resistance there, not on the drop, and a
+quad current that follows the resistors would take k below 1 at the slow
+corner.
+
+Second stage: attempts on the RF-to-LO skew
+-------------------------------------------
+
+The skew was 47 degrees at tt on the first build (the RF path lagging), and
+the row holds it between -20 and +20 degrees at every corner. Each attempt
+was run with an exploration deck like the sign bench at tt, and at
+slow_hot, where the lag is largest.
+
+1. Bleed cascodes of 30 um in place of 80 um: 47.4 to 45.9 degrees at tt.
+2. The shorter quad of the gain's first attempt: 42.7 degrees at tt. The
+   quad's own gate capacitance is only part of the node's, so neither cut
+   reaches 20 degrees.
+3. A res_generic_po resistor in each LO line, which with the coupling
+   capacitor and the quad gates delays the LO: 180 ohm gave 31 degrees,
+   420 ohm 15 degrees and 625 ohm 2.6 degrees at tt (first drawing,
+   schematic core). With the drawn core and its separate cascodes, 350 ohm
+   gave 27.4 degrees at slow_hot and 520 ohm 16.8 degrees, so the resistor
+   is 520 ohm, sized at slow_hot, where the resistors are low and the quad
+   slowest. The skew is then 9 to 17 degrees at every corner.
+
+The logic tests lost their stand-in's nets
+   The selftest bench now reads ``vrf_cm``, ``vlo_cm``, the gates and the
+   core's outputs, and senses the load current through a kit resistor. The
+   logic tests run that bench on a logic-only stand-in of the top, which
+   had none of those nets and no kit models, so ngspice stopped on every
+   case. The stand-in now holds those nets at fixed levels and defines a
+   plain resistor under the kit resistor's name, and the cases follow the
+   bench's new reset and TEST times.

@@ -76,8 +76,8 @@ def test_three_wrong_bits(tmp_path):
 
 def test_late_test_counts_from_reset(tmp_path):
     edits = [
-        ("pwl(0 0 0.7u 0 0.701u {vdd})", "pwl(0 0 0.4u 0 0.401u {vdd})"),
-        ("pwl(0 0 0.3u 0 0.301u {vdd})", "pwl(0 0 0.6u 0 0.601u {vdd})"),
+        ("pwl(0 0 1.7u 0 1.701u {vdd})", "pwl(0 0 1.4u 0 1.401u {vdd})"),
+        ("pwl(0 0 1.5u 0 1.501u {vdd})", "pwl(0 0 1.6u 0 1.601u {vdd})"),
     ]
     status, figures = run_bench(tmp_path, bench_edits=edits)
     assert status == 0
@@ -85,7 +85,7 @@ def test_late_test_counts_from_reset(tmp_path):
 
 
 def test_missing_reset_release_fails(tmp_path):
-    edits = [("pwl(0 0 0.7u 0 0.701u {vdd})", "pwl(0 0 2.5u 0)")]
+    edits = [("pwl(0 0 1.7u 0 1.701u {vdd})", "pwl(0 0 3.7u 0)")]
     status, figures = run_bench(tmp_path, bench_edits=edits)
     assert status != 0
     assert "clocks_to_pass" not in figures
