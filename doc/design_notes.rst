@@ -379,3 +379,21 @@ The logic tests lost their stand-in's nets
    case. The stand-in now holds those nets at fixed levels and defines a
    plain resistor under the kit resistor's name, and the cases follow the
    bench's new reset and TEST times.
+
+The planted circuit fault no longer reached the benches
+   The first stage's fault lengthened the core's degeneration in its
+   schematic. Once the benches simulate the core's extraction, a change to
+   the core's schematic moves no figure, and LVS does not compare resistor
+   bodies, so the fault would not have been caught. The same slip is now
+   planted in the bias's replica, which stays a schematic; the CI run read
+   -54.1 dB for ``gain_typical`` with it.
+
+CI takes 43 minutes
+   The drawn core is 106 devices, every finger and dummy apart, and 90
+   capacitors, against 16 devices in the schematic, and each transient of
+   the whole circuit costs about twice as much CPU time a nanosecond. The
+   sign bench also runs 100 ns longer so that the slow corner settles. The
+   sign bench's step was raised from 10 to 20 ps, which changed the margin by
+   0.5% and the skew by 0.1 degree at tt and saved a quarter of its time.
+   The whole sign-off still took 2557 s on 8 cores, against an aim of
+   25 minutes.

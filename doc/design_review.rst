@@ -124,8 +124,11 @@ are in the README.
        10.5 dB, and no corner held that point.
      - Blocks ``gain`` once extracted
      - The corner ``slow_hot`` holds it. The quad is shorter (L 0.15) for
-       less capacitance at its source, and the quad current is 10% lower
-       with 11% larger loads, so the load drop is unchanged.
+       less capacitance at its source, the quad current is about 15% lower
+       and the loads 28% larger than the first build's, and the drawn core
+       keeps its quad-source wiring short. The extracted core gives
+       10.43 dB at ``slow_hot``; the 11 dB aimed at on the schematic was not
+       reached (see the design notes' attempts).
      - every row at ``slow_hot``
    * - B3
      - The RF path lagged the LO path by about 45 degrees at 3.0 GHz, so the
@@ -178,8 +181,10 @@ are in the README.
      - Gain at ``slow_hot`` bought with load drop would cost the slow
        corner's quad headroom.
      - Erodes ``p1db`` at slow
-     - The load drop is unchanged; the gain comes from the quad-source node
-       and a lower quad current against larger loads (k stays above 1).
+     - The load drop at slow rises only from 0.74 to 0.78 V, and the least
+       quad VDS at -12 dBm there is 107 mV. Most of the gain comes from the
+       quad-source node and a lower quad current against larger loads, with
+       k at least 1.09 at every corner and temperature end.
      - ``p1db`` bench prints ``quad_vds_min_mv``; ``headroom`` bench
    * - C4
      - A signed skew against a lone maximum fails a centred design.
