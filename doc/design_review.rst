@@ -124,8 +124,8 @@ are in the README.
        10.5 dB, and no corner held that point.
      - Blocks ``gain`` once extracted
      - The corner ``slow_hot`` holds it. The quad is shorter (L 0.15) for
-       less capacitance at its source, the quad current is about 15% lower
-       and the loads 28% larger than the first build's, and the drawn core
+       less capacitance at its source, the quad current is about 16% lower
+       and the loads 22% larger than the first build's, and the drawn core
        keeps its quad-source wiring short. The extracted core gives
        10.43 dB at ``slow_hot``; the 11 dB aimed at on the schematic was not
        reached (see the design notes' attempts).

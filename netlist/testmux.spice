@@ -50,14 +50,14 @@ Xtlo lo_s ngate VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=2 ad=6.96 as=6.96 pd=48.6
 * Copy vrf_cm to the RF mid tap
 * The gates' 1 to 3.5 pF behind the switches set the buffer's dominant pole.
 * low threshold, so the tail keeps 0.25 V below vrf_cm at the slow corner;
-* L 4 in the pair and mirror holds the copy within about 3 mV at every corner
+* L 4 in the pair and mirror holds the copy within 3.5 mV at every corner
 Xcrf1 rf_d vrf_cm rf_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 Xcrf2 rf_lo rf_mid rf_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 Xmrf1 rf_d rf_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 Xmrf2 rf_hi rf_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * RF divider
-* 2.5 kohm a half at 10 uA, taps 25 mV either side of vrf_cm
+* 2.5 kohm a half at about 10 uA, taps 21 to 28 mV either side of vrf_cm
 XRrfh rf_hi rf_mid VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
 XRrfl rf_mid rf_lo VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
 
@@ -68,7 +68,7 @@ Xmlo1 lo_d lo_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40
 Xmlo2 lo_hi lo_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * LO divider
-* 17 kohm a half at 10 uA, taps 0.17 V either side of vlo_cm
+* 17 kohm a half at about 10 uA, taps 0.15 to 0.19 V either side of vlo_cm
 XRloh lo_hi lo_mid VSS sky130_fd_pr__res_high_po w=0.69 l=35
 XRlol lo_mid lo_lo VSS sky130_fd_pr__res_high_po w=0.69 l=35
 
