@@ -1,18 +1,19 @@
 * Picquad IF low-pass
 
 * The first section is the core load with C1, so this block holds C1, the
-* series resistors and C2. Both poles sit near 700 MHz at the typical corner.
+* series resistors and C2. The poles sit near 500 and 600 MHz at the
+* typical corner, by hand from these values and the 1.66 kohm loads.
 .subckt lowpass op on bp bn VSS
 
 * first section
-* 160 fF with the 1.16 kohm load and about 30 fF of quad drains
+* 160 fF with the 1.66 kohm load and about 30 fF of quad drains
 XC1p op VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 XC1n on VSS sky130_fd_pr__cap_mim_m3_1 w=8.8 l=8.8
 
 * second section
-* 2 kohm with 100 fF and the buffer gate
-XR2p op bp VSS sky130_fd_pr__res_high_po w=1 l=6
-XR2n on bn VSS sky130_fd_pr__res_high_po w=1 l=6
+* 2 kohm, at 1.41 um a characterised width, with 100 fF and the buffer gate
+XR2p op bp VSS sky130_fd_pr__res_high_po w=1.41 l=8.5
+XR2n on bn VSS sky130_fd_pr__res_high_po w=1.41 l=8.5
 XC2p bp VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XC2n bn VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
