@@ -383,10 +383,11 @@ The logic tests lost their stand-in's nets
 The planted circuit fault no longer reached the benches
    The first stage's fault lengthened the core's degeneration in its
    schematic. Once the benches simulate the core's extraction, a change to
-   the core's schematic moves no figure, and LVS does not compare resistor
-   bodies, so the fault would not have been caught. The same slip is now
-   planted in the bias's replica, which stays a schematic; the CI run read
-   -54.1 dB for ``gain_typical`` with it.
+   the core's schematic moves no figure. The fault was first moved to the
+   bias's replica, which stays a schematic, and the CI run read -54.1 dB for
+   ``gain_typical`` with it. LVS, it then turned out, does compare the
+   resistors' sizes, so the first stage's slip in the core's schematic is
+   planted again and caught by LVS of the drawn core; both faults are kept.
 
 CI takes 43 minutes
    The drawn core is 106 devices, every finger and dummy apart, and 90

@@ -1,17 +1,5 @@
 # Gilbert core layout
 
-"""Draws the Gilbert core of netlist/gilbert_core.spice on sky130A layers.
-
-Rows from the bottom: degeneration resistors, transconductor pair, the
-two cross-quad rows, the n-well with the bleed cascodes and above them the
-bleed sources, and the res_high_po loads. Every row is mirror-symmetric
-about the core's centre line. The quad-source nets sp and sn carry the RF
-signal, so they run on narrow tracks over their own strips only, down two
-short met3 verticals in the gaps between the quad's islands, with no met1
-of another net under or beside them.
-Usage: python3 layout/gilbert_core.py OUT.gds
-"""
-
 import sys
 
 import gdstk

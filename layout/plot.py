@@ -1,10 +1,5 @@
 # Layout plot
 
-"""Draws a small PNG of a GDS cell for the datasheet.
-
-Usage: python3 layout/plot.py IN.gds OUT.png
-"""
-
 import sys
 
 import gdstk

@@ -96,6 +96,7 @@ slow_hot and 11.06 dB at fast, as in the whole circuit.
 |---|---|---|
 | `tests/faults/replica_degeneration_decimal.patch` | the bias's replica degeneration, 10 times too long | row `gain_typical`, which read -54.1 dB at tt |
 | `tests/faults/quad_gate_swap.patch` | one quad device's gate strap on the other LO phase in the layout script | LVS of the drawn core |
+| `tests/faults/degeneration_decimal.patch` | the core's degeneration, 10 times too long in its schematic (the first stage's fault) | LVS of the drawn core |
 
 ### Run times
 
