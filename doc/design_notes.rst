@@ -2,8 +2,12 @@ Design notes
 ============
 
 Each note records a design failure met while building Picquad, with its
-cause and fix. Figures are from the schematic at the corner named, in runs
-of ``signoff sim`` or of plain ngspice on the same netlists.
+cause and fix. Figures are from runs of ``signoff sim`` or of plain ngspice
+at the corner named, outside CI. Up to the second stage they are from the
+schematic. From the second stage on, a note says where the Gilbert core
+was simulated from its extraction; every other figure there is from the
+schematic, and the comparator's and the test block's come from their own
+block benches or the selftest bench.
 
 Core and bias
 -------------
@@ -168,7 +172,7 @@ Every bench read a circuit that was still starting
    A follower from VDD to ``vrf_cm``, whose gate is the replica's pair
    drain, now charges the node while the replica pair is off and is cut
    off once that drain falls to the quad source. The start-up time fell to
-   140 ns at tt and 210 ns at slow.
+   140 ns at tt and 210 ns at slow, in the same exploration runs.
 
 The settling checks failed while the comparator strobed
    The sign bench first compared 10 ns averages at 360 and 410 ns, with
