@@ -393,12 +393,12 @@ The planted circuit fault no longer reached the benches
    resistors' sizes, so the first stage's slip in the core's schematic is
    planted again and caught by LVS of the drawn core; both faults are kept.
 
-CI takes 43 minutes
+CI takes about 40 minutes
    The drawn core is 106 devices, every finger and dummy apart, and 90
    capacitors, against 16 devices in the schematic, and each transient of
    the whole circuit costs about twice as much CPU time a nanosecond. The
    sign bench also runs 100 ns longer so that the slow corner settles. The
    sign bench's step was raised from 10 to 20 ps, which changed the margin by
    0.5% and the skew by 0.1 degree at tt and saved a quarter of its time.
-   The whole sign-off still took 2557 s on 8 cores, against an aim of
-   25 minutes.
+   The whole sign-off still took 2328 to 2557 s on 8 cores in two CI runs,
+   against an aim of 25 minutes.

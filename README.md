@@ -23,7 +23,7 @@ to 85 C.
 ## Results
 
 Every figure below comes from `signoff run` (signoff 1.6c, ngspice 45) in
-`.ci/run` on a clean clone of commit 237fd2a on 2026-12-21. The Gilbert
+`.ci/run` on a clean clone of commit a91a7dc on 2026-12-21. The Gilbert
 core is simulated from its extracted layout (Magic, capacitance only), and
 every other block from its hand-written schematic, so a figure of the whole
 circuit is "extracted core" in the sense of the specification. No figure
@@ -34,7 +34,7 @@ samples at tt.
 
 | Figure | Limit | tt | slow | slow_hot | fast | Mismatch (worst of 30) |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.1 GHz to 100 MHz (dB) | at least 12 at tt, 10 at every corner | 12.20 | 13.32 | 10.43 | 11.06 |  |
+| Conversion gain, 3.1 GHz to 100 MHz (dB) | at least 12 at tt, 10 at every corner | 12.21 | 13.34 | 10.43 | 11.07 |  |
 | Input P1dB (dBm) | -12 or better | -8.4 | -9.8 | -7.8 | -8.7 |  |
 | Zero-IF sign margin at -24 dBm (mV) | at least 5 | 116.5 | 138.1 | 90.8 | 98.5 | 94.4 |
 | Correct sign decisions, of 2 | 2 | 2 | 2 | 2 | 2 | 2 |
@@ -49,7 +49,7 @@ samples at tt.
 | Impedance peaking at vrf_cm (dB) | at most 1 (project row) | 0 | 0 | 0 | 0 |  |
 | Test copy loops: peaking (dB), estimated phase margin RF / LO (degrees) | at most 1; at least 60 (project rows) | 0; 93 / 81 | 0; 96 / 86 | 0; 95 / 83 | 0; 91 / 77 | |
 | Test mode: vrf_cm and vlo_cm shift when TEST rises (mV) | printed | 0.002, 0.011 | 0.002, 0.010 | 0.002, 0.009 | -0.006, -0.023 | |
-| Output noise at 1 MHz, folded estimate (nV/rtHz) | at most 20 (stretch) | 38.7 | 35.9 | 36.2 | 38.6 |  |
+| Output noise at 1 MHz, folded estimate (nV/rtHz) | at most 20 (stretch) | 38.6 | 35.9 | 36.2 | 38.6 |  |
 | Logic bench failures | 0 | 0 | | | | |
 
 The power, I_Q and least quad VDS are printed at every corner, and the
@@ -87,8 +87,8 @@ dummy strip at each end. `signoff run signoff/gilbert_core.toml` checks it
 in the kit's KLayout deck and Magic's full rules, matches it in netgen LVS,
 and holds it to the specification's gain row with every other block on its
 schematic. In the same CI run both DRC decks found no error, LVS matched,
-and the gain row gave 12.20 dB at tt, 13.32 dB at slow, 10.43 dB at
-slow_hot and 11.06 dB at fast, as in the whole circuit.
+and the gain row gave 12.21 dB at tt, 13.34 dB at slow, 10.43 dB at
+slow_hot and 11.07 dB at fast, as in the whole circuit.
 
 ### Planted faults
 
@@ -100,7 +100,7 @@ slow_hot and 11.06 dB at fast, as in the whole circuit.
 
 ### Run times
 
-The same CI run took 2557 s of wall time for both `signoff run`s on 8
+The same CI run took 2328 s of wall time for both `signoff run`s on 8
 cores, against the aim of 25 minutes, which it misses. The sign bench
 dominates: its 30 mismatch samples run the whole circuit, whose drawn core
 is now 106 devices (every finger and dummy apart) and 90 capacitors in
@@ -110,19 +110,19 @@ the corners, the temperature ends and the mismatch samples, was:
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run |
 |---|---|---|---|---|
-| picquad | gain | 4 | 1213 | 303 |
-| picquad | p1db | 4 | 2491 | 623 |
-| picquad | sign | 35 | 10381 | 297 |
-| picquad | selftest | 12 | 340 | 28 |
-| picquad | headroom | 42 | 11 | 0.3 |
-| picquad | noise | 4 | 9 | 2 |
-| picquad | bias_loop | 12 | 3 | 0.3 |
+| picquad | gain | 4 | 1109 | 277 |
+| picquad | p1db | 4 | 2356 | 589 |
+| picquad | sign | 35 | 9335 | 267 |
+| picquad | selftest | 12 | 277 | 23 |
+| picquad | headroom | 42 | 10 | 0.2 |
+| picquad | noise | 4 | 8 | 2 |
+| picquad | bias_loop | 12 | 2 | 0.2 |
 | picquad | testcopy_loop | 4 | 7 | 2 |
-| gilbert_core | gain | 4 | 1229 | 307 |
+| gilbert_core | gain | 4 | 1118 | 280 |
 
 The logic bench runs in Icarus and is not timed there. The planted
-circuit fault's rerun of the gain bench took 309 s of wall time and the
-layout fault's LVS 4 s, both included in the 2557 s.
+circuit fault's rerun of the gain bench took 253 s of wall time and the
+two faults caught by LVS 4 s together, all included in the 2328 s.
 
 ## Use
 
