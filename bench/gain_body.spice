@@ -36,7 +36,7 @@ Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 P
 * load current sense
 * Two strips of the loads' own size, with each load's drop across them,
 * carry that load's current; the core's devices are not read by name.
-.param lstrip=13.5
+.include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
 XRsensepa sensetop sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 XRsensepb sensepm sensep 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}

@@ -28,7 +28,7 @@ Vfrzn ln vlo_cm dc -0.2
 * load current sense
 * Two strips of the loads' own size, with the op load's drop across them,
 * carry that load's current; the core's devices are not read by name.
-.param lstrip=13.5
+.include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
 XRsensea sensetop sensem 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 XRsenseb sensem sense 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}

@@ -36,16 +36,17 @@ xpicquad vdd vss iref rfp rfn lop lon outp outn tclk trst_n test
 + sig3 sig2 sig1 sig0 pass done dec picquad
 
 * Read the quad current from the loads
-* Each replica is the core's load (two res_high_po strips 5.73 x 13.5 um)
+* Each replica is the core's load (two res_high_po strips of the loads' size)
 * held at that load's own terminal voltages, so it carries the load's current.
 * Only VDD and the core's output nets are read, which keep their names
 * in an extracted core.
-xrrpa vdd rrpm 0 sky130_fd_pr__res_high_po_5p73 l=13.5
-xrrpb rrpm rrp 0 sky130_fd_pr__res_high_po_5p73 l=13.5
+.include bench/load_strip.spice
+xrrpa vdd rrpm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+xrrpb rrpm rrp 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 vrrp rrp rrp_e 0
 errp rrp_e 0 xpicquad.op 0 1
-xrrna vdd rrnm 0 sky130_fd_pr__res_high_po_5p73 l=13.5
-xrrnb rrnm rrn 0 sky130_fd_pr__res_high_po_5p73 l=13.5
+xrrna vdd rrnm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+xrrnb rrnm rrn 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 vrrn rrn rrn_e 0
 errn rrn_e 0 xpicquad.on 0 1
 

@@ -8,9 +8,12 @@ runs outside the project's benches (B1 to B6), and the plan of the second
 stage was reviewed for faults between its parts (C1 to C5). Each finding below held for the plan, and the
 plan or the design was changed. The last column names the bench or check of
 this project that covers it; rows and benches are those of
-``signoff/picquad.toml``. Figures in the failing cases are the review's own
-estimates from the plan, not simulations; the design's simulated figures
-are in the README.
+``signoff/picquad.toml``. Figures in the failing cases of R1 to R11 and S1
+to S2 are the review's own estimates from the plan, and those of B1 to B6
+come from the first build's schematic in runs outside the project's
+benches. Figures in the fix column of B1 to C5 come from the CI run that
+the README names, with the Gilbert core extracted, except where a row
+names another source.
 
 .. list-table::
    :header-rows: 1
@@ -144,7 +147,8 @@ are in the README.
      - Erodes the sign rows
      - Low-threshold input pair and latch PMOS, a wider tail switch. It
        decides in under 3 ns from 0.5 to 1.3 V at every corner but the slow
-       one at 1.3 V, which the buffer output reaches only during start-up.
+       one at 1.3 V (the comparator's block bench, schematic), which the
+       buffer output reaches only during start-up.
      - ``sign`` bench prints ``decision_ns`` (row ``decision_time``); the
        comparator's block bench outside CI
    * - B5
@@ -181,7 +185,8 @@ are in the README.
      - Gain at ``slow_hot`` bought with load drop would cost the slow
        corner's quad headroom.
      - Erodes ``p1db`` at slow
-     - The load drop at slow rises only from 0.74 to 0.78 V, and the least
+     - The load drop at slow rises only from 0.74 to 0.78 V (the CI run's
+       I_Q with the loads' value at that corner), and the least
        quad VDS at -12 dBm there is 107 mV. Most of the gain comes from the
        quad-source node and a lower quad current against larger loads, with
        k at least 1.09 at every corner and temperature end.

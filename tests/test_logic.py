@@ -40,6 +40,7 @@ def run_bench(folder, sign_model="d_xnor", bench_edits=()):
     title, rest = deck.split("\n", 1)
     deck = f"{title}\n.param vdd=1.8\n{rest}"
     deck = deck.replace(".include netlist/picquad.spice", ".include picquad.spice")
+    deck = deck.replace(".include bench/load_strip.spice", f".include {ROOT / 'bench' / 'load_strip.spice'}")
     for old, new in bench_edits:
         assert old in deck
         deck = deck.replace(old, new)

@@ -156,18 +156,13 @@ def test_startup_of_a_known_step(tmp_path):
     assert figures["startup_ns"] == pytest.approx(40.0, abs=0.5)
 
 
-def test_startup_counts_from_the_ramp_end(tmp_path):
-    time, columns = startup_record(12.0, 50e-9, 6.0)
-    figures, code = startup(tmp_path, time, columns, 30e-9)
+@pytest.mark.parametrize("early_gain, ramp_end, expected", [(6.0, 30e-9, 20.0), (11.95, 10e-9, 0.0)],
+                         ids=["from-the-ramp-end", "step-inside-the-tolerance"])
+def test_startup_cases(tmp_path, early_gain, ramp_end, expected):
+    time, columns = startup_record(12.0, 50e-9, early_gain)
+    figures, code = startup(tmp_path, time, columns, ramp_end)
     assert code == 0
-    assert figures["startup_ns"] == pytest.approx(20.0, abs=0.5)
-
-
-def test_startup_ignores_a_step_inside_the_tolerance(tmp_path):
-    time, columns = startup_record(12.0, 50e-9, 11.95)
-    figures, code = startup(tmp_path, time, columns, 10e-9)
-    assert code == 0
-    assert figures["startup_ns"] == pytest.approx(0.0, abs=0.5)
+    assert figures["startup_ns"] == pytest.approx(expected, abs=0.5)
 
 
 def test_startup_counts_a_silent_output(tmp_path):
@@ -412,22 +407,15 @@ def strobe_record(delays, winner="p"):
     return time, {"vout": vout, "dec": dec, "clk": clk, "latchp": latch_p, "latchn": latch_n}
 
 
-@pytest.mark.parametrize("delays, worst", [((3e-9, 7e-9), 7.0), ((8e-9, 2e-9), 8.0)],
-                         ids=["second-slower", "first-slower"])
-def test_decision_time_picks_the_slower(tmp_path, delays, worst):
-    time, columns = strobe_record(delays)
+@pytest.mark.parametrize("delays, winner, worst",
+                         [((3e-9, 7e-9), "p", 7.0), ((8e-9, 2e-9), "p", 8.0), ((4e-9, 4e-9), "n", 4.0)],
+                         ids=["second-slower", "first-slower", "other-output"])
+def test_decision_time_picks_the_slower(tmp_path, delays, winner, worst):
+    time, columns = strobe_record(delays, winner)
     write_record(tmp_path / "sign.dat", time, columns)
     figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, 140e-9, folder=tmp_path)
     assert code == 0
     assert figures["decision_ns"] == pytest.approx(worst, abs=0.05)
-
-
-def test_decision_time_reads_either_output(tmp_path):
-    time, columns = strobe_record((4e-9, 4e-9), winner="n")
-    write_record(tmp_path / "sign.dat", time, columns)
-    figures, code = measure("sign.py", *sign_arguments("sign.dat"), "--strobes", 40e-9, 140e-9, folder=tmp_path)
-    assert code == 0
-    assert figures["decision_ns"] == pytest.approx(4.0, abs=0.05)
 
 
 def test_no_decision_within_the_strobe_fails(tmp_path):
