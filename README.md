@@ -120,6 +120,10 @@ the corners, the temperature ends and the mismatch samples, was:
 | picquad | testcopy_loop | 4 | 7 | 2 |
 | gilbert_core | gain | 4 | 1118 | 280 |
 
+A later CI run on commit 0052d2f, which moved the load strip length into
+one bench include, printed the same figures to the last digit and took
+3344 s of wall time on the same machine, with nothing else running.
+
 The logic bench runs in Icarus and is not timed there. The planted
 circuit fault's rerun of the gain bench took 253 s of wall time and the
 two faults caught by LVS 4 s together, all included in the 2328 s.
