@@ -1,5 +1,6 @@
 # Gilbert core layout
 
+import math
 import sys
 
 import gdstk
@@ -11,6 +12,31 @@ CASC_W, CASC_L, CASC_NF = 6.0, 0.15, 4       # XMc1, XMc2, small drains at sp an
 QUAD_W, QUAD_L, QUAD_NF = 5.0, 0.15, 8       # XMq1 to XMq4
 RDEG_W, RDEG_L = 10.0, 7.5                   # XRs1, XRs2, res_generic_po
 RLOAD_W, RLOAD_L = 5.73, 27.0                # XRl1, XRl2, res_high_po in two strips
+
+# DC currents a side at the typical corner (mA)
+I_PAIR = 1.15      # XMp1, XMp2, each through its degeneration
+I_BLEED = 0.64     # XMb1 and XMc1, XMb2 and XMc2
+I_QUAD = 0.5       # quad side and its load, in one device once the LO has switched
+I_SUPPLY = 2.4     # whole core, in at VDD and out at VSS
+FAST = 1.15        # fast corner at 1.98 V over typical
+
+# Kit limits at 90 C, from the technology LEF (mA a cut, mA an um of width)
+LIMIT_CUT = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48}
+LIMIT_WIDTH = {"met1": 2.8, "met2": 2.8, "met3": 6.8}
+
+# Current paths drawn, for tests/test_layout.py: name, mA, layer, box
+PATHS = []
+
+
+def n_cuts(layer, ma):
+    """Cuts that carry ma at the fast corner."""
+    return math.ceil(ma * FAST / LIMIT_CUT[layer] - 1e-9)
+
+
+def carry(name, ma, layer, box):
+    """Record a current path: the cuts inside box, or the metal across a line."""
+    PATHS.append({"name": name, "ma": ma, "layer": layer, "box": tuple(snap(v) for v in box)})
+
 
 # Layers (GDS layer, datatype)
 LAYERS = {
@@ -33,10 +59,14 @@ TRK = 0.4          # met2 track
 TRK_S = 0.3        # met2 track of a quad-source net: 0.6 mA, less capacitance
 M3W = 0.6          # met3 vertical
 M3W_S = 0.4        # met3 vertical of a quad-source net
+PAIR_TRK = 0.6     # met2 drain track of the pair: 1.15 mA
+PLATE = 3.95       # met2 source plate of the pair, up into its row
+BAR = 1.2          # met2 supply bar: 2.4 mA
 M1SPAN = 0.35      # met1 on a strip, each side of its track
 WIN = 0.45         # met1 opened each side of another net's track
 HEAD_HR = 2.08     # res_high_po head past its marker, as the kit's cell draws it
 HEAD_PO = 1.02     # res_generic_po head past its marker: three licon rows
+RGAP_PO = 0.7      # gap between degeneration units
 RGAP = 0.48        # res_high_po strip gap
 
 cell = gdstk.Cell("gilbert_core")
@@ -83,13 +113,30 @@ def via2(x, y):
     rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
-def pad12(x, y):
-    """Stack met1 to met3 at one point."""
-    via1(x, y)
-    via2(x, y)
-    rect("met1", x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    rect("met2", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
-    rect("met3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+def pad12(x, y, n1=(1, 1), n2=(1, 1)):
+    """Stack met1 to met3 at one point, with n1 via1 and n2 via2 cuts (x, y)."""
+    w1, h1 = (n1[0] - 1) * 0.32 + 0.15, (n1[1] - 1) * 0.32 + 0.15
+    w2, h2 = (n2[0] - 1) * 0.4 + 0.2, (n2[1] - 1) * 0.4 + 0.2
+    cuts("via", 0.15, 0.32, x - w1 / 2, y - h1 / 2, x + w1 / 2, y + h1 / 2)
+    cuts("via2", 0.2, 0.4, x - w2 / 2, y - h2 / 2, x + w2 / 2, y + h2 / 2)
+    rect("met1", x - max(0.2, w1 / 2 + 0.085), y - max(0.2, h1 / 2 + 0.085),
+         x + max(0.2, w1 / 2 + 0.085), y + max(0.2, h1 / 2 + 0.085))
+    a = max(0.3, w1 / 2 + 0.085, w2 / 2 + 0.085)
+    b = max(0.3, h1 / 2 + 0.085, h2 / 2 + 0.085)
+    rect("met2", x - a, y - b, x + a, y + b)
+    rect("met3", x - max(0.3, w2 / 2 + 0.065), y - max(0.3, h2 / 2 + 0.065),
+         x + max(0.3, w2 / 2 + 0.065), y + max(0.3, h2 / 2 + 0.065))
+    return (x - max(w1, w2) / 2 - 0.01, y - max(h1, h2) / 2 - 0.01,
+            x + max(w1, w2) / 2 + 0.01, y + max(h1, h2) / 2 + 0.01)
+
+
+def via2_row(x, y, n, h=0.4):
+    """Join a met3 vertical to a met2 track by n via2 cuts along the track."""
+    w = (n - 1) * 0.4 + 0.2
+    cuts("via2", 0.2, 0.4, x - w / 2, y - 0.1, x + w / 2, y + 0.1)
+    rect("met3", x - w / 2 - 0.065, y - h / 2, x + w / 2 + 0.065, y + h / 2)
+    rect("met2", x - w / 2 - 0.085, y - 0.14, x + w / 2 + 0.085, y + 0.14)
+    return x - w / 2 - 0.01, y - 0.11, x + w / 2 + 0.01, y + 0.11
 
 
 def contact_col(xc, y0, y1, metal=()):
@@ -159,7 +206,8 @@ def row_w(islands):
     return sum(len(s) * SD + sum(f[0] for f in fs) for fs, s in islands) + ISO * (len(islands) - 1)
 
 
-def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(), lone=-1):
+def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(), lone=-1,
+            levels=None, widths=None, double=()):
     """Draw one row of MOS islands centred on x, gates vertical.
 
     islands: list of (fingers, strips); fingers are (L, gate net) and
@@ -172,8 +220,10 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
     other nets' tracks so that no met1 of one net lies under or beside
     another's; the others get met1 only near their track, for low
     capacitance. `ext` stretches a track sideways. A dummy island of its
-    own sends its gate to the side `lone` (-1 below). Returns the track
-    heights, the gate buses, the dummies' strips and the row's extent.
+    own sends its gate to the side `lone` (-1 below). `levels` sets track
+    heights as fractions of w, `widths` track widths, and nets in `double`
+    get two via1 cuts a strip. Returns the track heights, the gate buses,
+    the strips, the dummies' strips and the row's extent.
     """
     rails = ("VSS", "VDD")
     total = row_w(islands)
@@ -191,7 +241,7 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
         gaps.append(xs + ISO / 2)
         xs += ISO
     rect(implant, x0 - 0.125, y - 0.125, x0 + total + 0.125, y + w + 0.125)
-    trk = {net: y + w * (i + 0.5) / len(tracks) for i, net in enumerate(tracks)}
+    trk = {net: y + w * (levels or {}).get(net, (i + 0.5) / len(tracks)) for i, net in enumerate(tracks)}
     for xc, net in strips:
         if net in full:
             spans = open_spans(y, y + w, [(t - WIN, t + WIN) for n, t in trk.items() if n != net])
@@ -245,13 +295,17 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
         xa = min(xc for xc, n in strips if n == net) - 0.2
         xb = max(xc for xc, n in strips if n == net) + 0.2
         lo, hi = (ext or {}).get(net, (None, None))
-        half = (TRK_S if net in narrow else TRK) / 2
+        half = (widths or {}).get(net, TRK_S if net in narrow else TRK) / 2
         rect("met2", min(lo or xa, xa), yc - half, max(hi or xb, xb), yc + half)
         for xc, n in strips:
-            if n == net:
+            if n == net and net in double:
+                via1(xc, yc - 0.16)
+                via1(xc, yc + 0.16)
+                rect("met2", xc - 0.15, yc - 0.32, xc + 0.15, yc + 0.32)
+            elif n == net:
                 via1(xc, yc)
     dummies = [xc for xc, n in strips if n in rails and n not in tracks]
-    return {"tracks": trk, "buses": buses, "dummies": dummies, "gaps": gaps[:-1], "x0": x0, "x1": x0 + total,
+    return {"tracks": trk, "buses": buses, "dummies": dummies, "strips": strips, "gaps": gaps[:-1], "x0": x0, "x1": x0 + total,
             "xl": xl, "y0": ybar[-1], "y1": ybar[1] + BARH}
 
 
@@ -320,11 +374,13 @@ def build():
     qdum = [(QUAD_L, "VSS")], ["VSS", "VSS"]
     row1 = [qdum] + [units(u, QUAD_L) for u in (a, b + br, ar)] + [qdum]
     row2 = [qdum] + [units(u, QUAD_L) for u in (b, a + ar, br)] + [qdum]
-    # Interdigitate the pair in four-finger islands, ABAB mirrored
+    # Group the pair's four-finger islands AABBBBAA, each group over its own
+    # half of that side's degeneration, so the sources reach it straight down
     assert PAIR_NF % 8 == 0, "the pair needs fingers in multiples of 8"
     pa, pb = units([("sp", "gp", "dp")] * 2, PAIR_L), units([("sn", "gn", "dn")] * 2, PAIR_L)
     pdum = [(PAIR_L, "VSS")], ["VSS", "VSS"]
-    pair = [pdum] + mirrored(pa, pb, PAIR_NF // 4) + [pdum]
+    m = PAIR_NF // 8
+    pair = [pdum] + [pa] * m + [pb] * 2 * m + [pa] * m + [pdum]
     # Interdigitate the bleed sources in one diffusion, two-finger units ABAB mirrored
     assert BLEED_NF % 4 == 0, "the bleed needs fingers in multiples of 4"
     ua, ub = ([(BLEED_L, "vbp")] * 2, ["bc1", "VDD"]), ([(BLEED_L, "vbp")] * 2, ["bc2", "VDD"])
@@ -348,18 +404,60 @@ def build():
     x0, x1 = -xh - TAPW, xh + TAPW
     xo = xs[4]                                  # op and on run straight down from strips 2 and 5
 
-    # Place the degeneration resistors side by side, VSS below
+    # Split each degeneration into two halves in parallel, ABBA under the
+    # pair's groups, VSS below
+    xp0 = -row_w(pair) / 2
+    spans = [(xp0 + row_w(pair[:1 + g * m]) + ISO, xp0 + row_w(pair[:1 + (g + 1) * m])) for g in range(4)]
+    xu = [(a + b) / 2 - RDEG_W / 4 for a, b in spans]
+    assert xu[1] - xu[0] - RDEG_W / 2 >= RGAP_PO - 1e-6, "degeneration halves too close"
     y = TAPW + 1.0
-    rg = 1.0
-    r_lo, r_hi = zip(*[res_generic_po(x, y, RDEG_W, RDEG_L) for x in (-rg / 2 - RDEG_W, rg / 2)])
-    for x in (-rg / 2 - RDEG_W, rg / 2):
-        rect("met1", x + 0.02, TAPW / 2, x + RDEG_W - 0.02, r_lo[0])
-    xd = rg / 2 + RDEG_W / 2
-    y = y + 2 * HEAD_PO + RDEG_L + 1.0
+    r_lo, r_hi = zip(*[res_generic_po(x, y, RDEG_W / 2, RDEG_L) for x in xu])
+    y = y + 2 * HEAD_PO + RDEG_L + 0.6
 
-    # Draw the pair row, then the two quad rows
-    yp = y + GEXT + BARH + 0.2
-    rp = mos_row(0, yp, PAIR_W, pair, {"gp"}, "nsdm", ["sp", "dp", "dn", "sn"], {"dp", "dn"})
+    # Draw the pair row, drains on tracks at its top, sources down to the plates
+    yp = y + GEXT + BARH
+    lv = {"sp": (PLATE + 0.6) / PAIR_W, "sn": (PLATE + 1.5) / PAIR_W}
+    rp = mos_row(0, yp, PAIR_W, pair, {"gp"}, "nsdm", ["sp", "sn"], {"dp", "dn"},
+                 levels=lv, widths={"sp": PAIR_TRK, "sn": PAIR_TRK})
+    carry("pair drain track sp", I_PAIR, "met2", (xu[0] + 1, yp + PLATE + 0.06, xu[0] + 1, yp + PLATE + 1.06))
+
+    # Join each group's sources on a met2 plate down to its degeneration half
+    def plate(g0, g1, net):
+        sx = [xc for xc, n in rp["strips"] if n == net and spans[g0][0] < xc < spans[g1][1]]
+        xa, xb = min(sx) - 0.13, max(sx) + 0.13
+        rect("met2", xa, r_hi[g0] - HEAD_PO / 2, xb, yp + PLATE)
+        for xc in sx:
+            cuts("via", 0.15, 0.32, xc - 0.075, yp + 0.13, xc + 0.075, yp + PLATE - 0.1)
+        for g in range(g0, g1 + 1):
+            ya = r_hi[g] - HEAD_PO / 2
+            cuts("via", 0.15, 0.32, xu[g] + 0.12, ya + 0.15, xu[g] + RDEG_W / 2 - 0.12, ya + HEAD_PO - 0.15)
+            half = (spans[g][0] - 0.2, yp, spans[g][1] + 0.2, yp + PLATE)
+            carry(f"pair sources to plate, group {g}", I_PAIR / 2, "via", half)
+            carry(f"plate to degeneration {g}", I_PAIR / 2, "via",
+                  (xu[g], ya, xu[g] + RDEG_W / 2, ya + HEAD_PO))
+            carry(f"degeneration {g} top head", I_PAIR / 2, "mcon", (xu[g], ya, xu[g] + RDEG_W / 2, ya + HEAD_PO))
+        name("met2", (xa + xb) / 2, yp + PLATE / 2, net)
+        carry(f"plate {net} {g0}", I_PAIR / 2, "met2", (xa - 0.2, yp - 0.3, xb + 0.2, yp - 0.3))
+        return (xa + xb) / 2
+
+    xa_dp = [plate(0, 0, "dp"), plate(3, 3, "dp")]
+    plate(1, 2, "dn")
+    # Link the two dp plates on met3 over the dn plate; only LVS needs it
+    yl0 = yp + 1.0
+    rect("met3", xa_dp[0] - 1.1, yl0, xa_dp[1] + 1.1, yl0 + 1.0)
+    for x in xa_dp:
+        cuts("via2", 0.2, 0.4, x - 1.0, yl0 + 0.1, x + 1.0, yl0 + 0.9)
+
+    # Take each half's VSS head to the VSS bar
+    bar_vss = (x0, 0, x1, BAR)
+    rect("met2", *bar_vss)
+    for g, x in enumerate(xu):
+        rect("met1", x + 0.02, TAPW / 2, x + RDEG_W / 2 - 0.02, r_lo[g])
+        cuts("via", 0.15, 0.32, x + 0.12, 0.3, x + RDEG_W / 2 - 0.12, BAR - 0.1)
+        carry(f"degeneration {g} to the VSS bar", I_PAIR / 2, "via", (x, 0, x + RDEG_W / 2, BAR))
+        ya = r_lo[g] - HEAD_PO / 2
+        carry(f"degeneration {g} bottom head", I_PAIR / 2, "mcon", (x, ya, x + RDEG_W / 2, ya + HEAD_PO))
+    carry("VSS bar", I_SUPPLY, "met2", (x0 + 0.5, -0.1, x0 + 0.5, BAR + 0.1))
     # Tap VSS between the pair and the quad, for latch-up distance
     yt0 = rp["y1"] + 0.6
     tap(x0 + TAPW, yt0, x1 - TAPW, yt0 + TAPW, "p")
@@ -387,12 +485,21 @@ def build():
     yn = yt + TAPW + 0.6
     yc = yn + 0.2 + TAPW + 0.4
     rc = mos_row(0, yc, CASC_W, casc, {"vbpc"}, "psdm", ["sp", "sn", "bc1", "bc2"], (),
-                 {"bc1": (xv - 1.1, None), "bc2": (None, -xv + 1.1)}, {"sp", "sn"}, lone=1)
+                 {"bc1": (xv - 1.1, None), "bc2": (None, -xv + 1.1)}, {"sp", "sn"}, lone=1,
+                 double={"sp", "sn"})
+    for xc, n in rc["strips"]:
+        if n in ("sp", "sn"):
+            yd = rc["tracks"][n]
+            carry(f"cascode drain strip {n}", 2 * I_BLEED / CASC_NF, "via", (xc - 0.1, yd - 0.3, xc + 0.1, yd + 0.3))
     # Set the bleed row just above the cascodes' gate bar: the bleed dummies'
     # bars, below their row, lie beyond the cascode row's ends
     assert row_w(bleed) / 2 - 2 * SD - BLEED_L > rc["x1"] + 0.5, "bleed dummy bars meet the cascodes"
     yb = rc["y1"] + 0.45
-    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "VDD", "bc2"], {"VDD"})
+    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "bc2", "VDD"], {"VDD"})
+    for xc, n in rb["strips"]:
+        if n == "VDD" and rb["x0"] + 0.2 < xc < rb["x1"] - 0.2:
+            yd = rb["tracks"][n]
+            carry("bleed source strip", 2 * I_BLEED / BLEED_NF, "via", (xc - 0.1, yd - 0.2, xc + 0.1, yd + 0.2))
     nx0, nx1 = min(rb["xl"], rc["xl"]) - 0.6 - TAPW, max(rb["x1"], rc["x1"]) + 0.6 + TAPW
     ny1 = rb["y1"] + 0.3 + TAPW
     ring(nx0, yn + 0.2, nx1, ny1, "n")
@@ -405,6 +512,13 @@ def build():
     rect("met2", nx0, yv - TRK / 2, nx1, yv + TRK / 2)
     for x in (nx0 + TAPW / 2, nx1 - TAPW / 2):
         via1(x, yv)
+    # Carry the bleed's VDD up to the VDD bar on a plate over the gate bus
+    bar_vdd = (x0, ny1 - TAPW + 0.1, x1, ny1 - TAPW + 0.1 + BAR)
+    rect("met2", *bar_vdd)
+    rect("met2", rb["x0"] + 0.2, yv - TRK / 2, rb["x1"] - 0.2, bar_vdd[1] + 0.1)
+    cuts("via", 0.15, 0.32, nx0 + 0.2, ny1 - TAPW + 0.185, nx1 - 0.2, ny1 - 0.13)
+    carry("bleed VDD plate", 2 * I_BLEED, "met2", (rb["x0"] - 0.1, yv + 0.5, rb["x1"] + 0.1, yv + 0.5))
+    carry("VDD bar", I_SUPPLY, "met2", (x0 + 0.5, bar_vdd[1] - 0.1, x0 + 0.5, bar_vdd[3] + 0.1))
     yt2 = ny1 + 0.2 + 0.6
     tap(x0 + TAPW, yt2, x1 - TAPW, yt2 + TAPW, "p")
 
@@ -422,19 +536,25 @@ def build():
             rect("met1", xe, yh - 0.6, xs[i], yh + 0.6)
     # Join strips 2 and 4 on met2, 3 and 5 on met3, at the top
     ya, yb2 = heads[0][1] + 0.5, heads[0][1] - 0.5
+    nv1, nv2 = n_cuts("via", I_QUAD), n_cuts("via2", I_QUAD)
     rect("met2", xs[1] - 0.4, ya - 0.3, xs[3] + 0.4, ya + 0.3)
     for i in (1, 3):
-        cuts("via", 0.15, 0.32, xs[i] - 0.3, ya - 0.2, xs[i] + 0.3, ya + 0.2)
+        w1 = (nv1 - 1) * 0.32 + 0.15
+        cuts("via", 0.15, 0.32, xs[i] - w1 / 2, ya - 0.075, xs[i] + w1 / 2, ya + 0.075)
+        carry(f"load strip {i} top to met2", I_QUAD, "via", (xs[i] - 1, ya - 0.2, xs[i] + 1, ya + 0.2))
     rect("met3", xs[2] - 0.4, yb2 - 0.3, xs[4] + 0.4, yb2 + 0.3)
     for i in (2, 4):
-        pad12(xs[i], yb2)
+        box = pad12(xs[i], yb2, (nv1, 1), (nv2, 1))
+        carry(f"load strip {i} top to met3, via", I_QUAD, "via", box)
+        carry(f"load strip {i} top to met3, via2", I_QUAD, "via2", box)
     # Take VDD from strips 3 and 4 down to the n-well ring
     yh = heads[2][0]
     rect("met1", xs[2], yh - 0.6, xs[3], yh + 0.6)
     for i in (2, 3):
         rect("met2", xs[i] - 0.4, ny1 - TAPW / 2 - 0.2, xs[i] + 0.4, yh + 0.3)
-        cuts("via", 0.15, 0.32, xs[i] - 0.3, yh - 0.2, xs[i] + 0.3, yh + 0.2)
-        cuts("via", 0.15, 0.32, xs[i] - 0.3, ny1 - TAPW / 2 - 0.1, xs[i] + 0.3, ny1 - TAPW / 2 + 0.1)
+        w1 = (nv1 - 1) * 0.32 + 0.15
+        cuts("via", 0.15, 0.32, xs[i] - w1 / 2, yh - 0.075, xs[i] + w1 / 2, yh + 0.075)
+        carry(f"load strip {i} to VDD", I_QUAD, "via", (xs[i] - 0.4, yh - 0.2, xs[i] + 0.4, yh + 0.2))
 
     # Join the rows with met3 verticals: sp and sn, op and on, dp and dn, lp and ln
     def vertical(x, ya, yb, hits, w=M3W):
@@ -445,21 +565,26 @@ def build():
     # Keep sp and sn short and narrow: cascode drains, quad rows, pair drains
     for x, net in ((xv, "sp"), (-xv, "sn")):
         hits = [r["tracks"][net] for r in (rc, rq1, rq2, rp)]
-        vertical(x, hits[0], hits[-1], hits, M3W_S)
+        vertical(x, hits[0], hits[-1], hits[1:3], M3W_S)
         name("met3", x, hits[1], net)
+        carry(f"cascode drains to {net}", I_BLEED, "via2", via2_row(x, hits[0], n_cuts("via2", I_BLEED)))
+        carry(f"{net} to the pair drains", I_PAIR, "via2", via2_row(x, hits[-1], n_cuts("via2", I_PAIR)))
+        for r, yq in zip((rq1, rq2), hits[1:3]):
+            carry(f"quad row to {net}", I_QUAD / 2, "via2", (x - 0.15, yq - 0.15, x + 0.15, yq + 0.15))
+        carry(f"{net} vertical", I_PAIR, "met3", (x - 1, (hits[2] + hits[3]) / 2, x + 1, (hits[2] + hits[3]) / 2))
     # Join the cascode sources to the bleed drains outside the sp and sn verticals
     for x, net in ((xv - 0.9, "bc1"), (-xv + 0.9, "bc2")):
         hits = [rc["tracks"][net], rb["tracks"][net]]
-        vertical(x, hits[0], hits[1], hits, M3W_S)
+        vertical(x, hits[0], hits[1], [], M3W_S)
         name("met3", x, (hits[0] + hits[1]) / 2, net)
+        for yh in hits:
+            carry(f"{net} vertical end", I_BLEED, "via2", via2_row(x, yh, n_cuts("via2", I_BLEED)))
     for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):
-        pad12(x, heads[i][0])
+        box = pad12(x, heads[i][0], (nv1, 1), (1, nv2))
+        carry(f"{net} at its load, via", I_QUAD, "via", box)
+        carry(f"{net} at its load, via2", I_QUAD, "via2", box)
         hits = [rq1["tracks"][net], rq2["tracks"][net]]
         vertical(x, heads[i][0], hits[-1], hits)
-    for x, net, yr in ((-xd, "dp", r_hi[0]), (xd, "dn", r_hi[1])):
-        pad12(x, yr)
-        vertical(x, yr, rp["tracks"][net], [rp["tracks"][net]])
-        name("met3", x, rp["tracks"][net], net)
     xg = {"lp": rq1["xl"] - 0.55, "ln": rq1["xl"] - 1.45}
     for net in ("lp", "ln"):
         ys = [r["buses"][net][1] for r in (rq1, rq2)]
@@ -480,8 +605,8 @@ def build():
     for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):
         yh = heads[i][0]
         label("met3", x, yh, net, ((x - 0.3, yh - 0.3), (x + 0.3, yh + 0.3)))
-    label("met1", 0, TAPW / 2, "VSS", ((x0 + 1, 0), (x1 - 1, TAPW)))
-    label("met1", 0, ny1 - TAPW / 2, "VDD", ((nx0 + 1, ny1 - TAPW), (nx1 - 1, ny1)))
+    label("met2", 0, BAR / 2, "VSS", ((x0 + 1, 0), (x1 - 1, BAR)))
+    label("met2", 0, (bar_vdd[1] + bar_vdd[3]) / 2, "VDD", ((x0 + 1, bar_vdd[1]), (x1 - 1, bar_vdd[3])))
 
 
 if __name__ == "__main__":

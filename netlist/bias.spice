@@ -54,7 +54,8 @@ XRlo vlo_cm vrf_cm VSS sky130_fd_pr__res_high_po w=1.41 l=25.5
 * replica half-cell
 * one part in 7.2 of the core: pair, degeneration, bleed with cascode, both quad devices
 XMrp rx vrf_cm rs VSS sky130_fd_pr__nfet_01v8 w=13.33 l=0.25 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.9
-XRrs rs VSS sky130_fd_pr__res_generic_po w=1.39 l=7.5
+* degeneration: 7.2 times the core's 36 ohm and the 7.5 ohm a side that its drawn heads and contacts add (rc extraction)
+XRrs rs VSS sky130_fd_pr__res_generic_po w=1.39 l=9.05
 XMrb rbc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.5 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
 XMrbc rx vbpc rbc VDD sky130_fd_pr__pfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 XMrq vrf_cm vlo_cm rx VSS sky130_fd_pr__nfet_01v8 w=11.11 l=0.15 nf=2 ad=1.61 as=3.22 pd=12.3 ps=24.7
