@@ -12,6 +12,7 @@ all: typical
 include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
+include mk/flow.mk
 
 # Build everything that the benches read
 build: rtl gmid gds
@@ -44,7 +45,7 @@ signoff:
 
 # Run the comparator's block benches at every corner, outside CI
 blocks:
-	$(SIGNOFF) sim bench/blocks/blocks.toml comparator comparator_offset --out build/blocks
+	$(SIGNOFF) sim bench/blocks/blocks.toml comparator comparator_offset comparator_resolve --out build/blocks
 	@cat build/blocks/spec/table.md
 
 pending:

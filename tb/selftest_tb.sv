@@ -13,6 +13,7 @@ module selftest_tb;
     localparam int FLIP_STATE = 1;
     localparam int STUCK_HIGH = 2;
     localparam int DIRECT = 3;
+    localparam int PATTERN = 4;
 
     logic       tclk = 1'b0;
     logic       trst_n = 1'b1;
@@ -25,6 +26,7 @@ module selftest_tb;
     int checks = 0;
     int model_mode = GOOD;
     int flipped_state = 0;
+    logic [3:0] decisions = 4'b0000;
     int edges = 0;
     int done_edge = -1;
     int pass_edge = -1;
@@ -67,6 +69,7 @@ module selftest_tb;
             GOOD:       dec = (rf_pol == lo_pol);
             FLIP_STATE: dec = (rf_pol == lo_pol) ^ ({rf_pol, lo_pol} == flipped_state[1:0]);
             STUCK_HIGH: dec = 1'b1;
+            PATTERN:    dec = decisions[2'd3 - {rf_pol, lo_pol}];
             default:    ;
         endcase
     end
@@ -207,6 +210,31 @@ module selftest_tb;
             check("DONE high", done === 1'b1);
             check("PASS low", pass === 1'b0);
             check("signature has the wrong bit", sig === (4'b1001 ^ (4'b1000 >> state)));
+        end
+
+        // Run every pattern of decisions
+        // State n's decision belongs in SIG[3-n], and only 1001 passes.
+        $display("every decision pattern");
+        begin
+            int pattern_misses;
+            pattern_misses = 0;
+            for (int pattern = 0; pattern < 16; pattern++) begin
+                model_mode = PATTERN;
+                decisions = pattern[3:0];
+                test = 1'b0;
+                #10;
+                test = 1'b1;
+                #10;
+                restart_counts();
+                clocks_until_done(CLOCK_LIMIT);
+                if (done !== 1'b1 || sig !== decisions || pass !== (decisions == 4'b1001)
+                        || done_edge != EXPECTED_CLOCKS) begin
+                    pattern_misses++;
+                    $display("  pattern %b: SIG %b PASS %b DONE %b at clock %0d",
+                             decisions, sig, pass, done, done_edge);
+                end
+            end
+            check("SIG and PASS right for all 16 patterns", pattern_misses == 0);
         end
 
         // Rerun without TRST_N after a pass
