@@ -1,0 +1,280 @@
+# Behavioural model on synthetic sweeps
+
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from model import picquad  # noqa: E402
+
+GM = 7e-3
+LOAD = 1500.0
+SPAN = 0.45
+
+
+def cubic_pair(g1=GM, g3=0.02, span=SPAN, step=0.005):
+    """A pair of known gain and intercept: i = g1 v - g3 v^3, swept at both LO polarities."""
+    voltage = np.round(np.arange(-span, span + step / 2, step), 12)
+    current = g1 * voltage - g3 * voltage ** 3
+    return voltage, current, -current
+
+
+def ideal_mixer(g1=GM, g3=0.02, sign=1.0, lo_amplitude=0.4):
+    """A mixer with a sharp switch, no poles, no divider and a linear buffer."""
+    voltage, positive, negative = cubic_pair(g1=g1, g3=g3)
+    pair = picquad.PairTransfer(voltage, sign * positive, sign * negative)
+    lo = np.round(np.arange(-0.7, 0.705, 0.01), 12)
+    probe = 1e-3
+    share = np.tanh(lo / 0.002)
+    commutation = picquad.Commutation(lo, share * pair.slope * probe, -share * pair.slope * probe, probe, pair.slope)
+    conductance = picquad.OutputConductance(lo, np.full_like(lo, LOAD))
+    outputs = np.round(np.arange(0.0, 2.0, 0.01), 12)
+    headroom = picquad.Headroom(outputs, 5e-3 * np.minimum(outputs / 0.3, 1.0), 1.5)
+    buffer_voltage = np.round(np.arange(-4.0, 4.01, 0.05), 12)
+    buffer = picquad.Buffer(buffer_voltage, buffer_voltage, pole=1e15)
+    transfer = {n: complex(lo_amplitude / 0.4) for n in range(1, 32, 2)}
+    return picquad.Mixer(lambda f: 1.0, lambda f: 1.0, pair, commutation, conductance, transfer,
+                         source_capacitance=0.0, quad_gm=1.0, load_conductance=1.0 / LOAD,
+                         lowpass_elements=(1e-21, 1.0, 1e-21), buffer=buffer, headroom=headroom)
+
+
+def analytic_iip3_dbm(g1=GM, g3=0.02):
+    amplitude = math.sqrt(4.0 * g1 / (3.0 * g3))
+    return 10.0 * math.log10(amplitude ** 2 / (2 * picquad.SOURCE_RESISTANCE) / 1e-3)
+
+
+# Gain chain
+
+def test_ideal_gain_is_two_over_pi_gm_rl():
+    mixer = ideal_mixer()
+    expected = 20 * math.log10(2 / math.pi * GM * LOAD)
+    assert mixer.gain_db() == pytest.approx(expected, abs=0.05)
+    assert mixer.single_tone([-40.0])[0] + 40.0 == pytest.approx(expected, abs=0.05)
+
+
+def test_factor_of_two_in_gm_is_seen():
+    full = ideal_mixer()
+    half = ideal_mixer(g1=GM / 2, g3=0.01)
+    assert half.pair.slope == pytest.approx(GM / 2, rel=1e-3)
+    assert full.gain_db() - half.gain_db() == pytest.approx(20 * math.log10(2), abs=0.05)
+
+
+def test_reversed_sign_keeps_the_gain_and_flips_the_slope():
+    forward = ideal_mixer()
+    reversed_ = ideal_mixer(sign=-1.0)
+    assert reversed_.pair.slope == pytest.approx(-forward.pair.slope)
+    assert reversed_.gain_db() == pytest.approx(forward.gain_db(), abs=1e-6)
+
+
+def test_swapped_polarities_reverse_the_pair():
+    voltage, positive, negative = cubic_pair()
+    forward = picquad.PairTransfer(voltage, positive, negative)
+    swapped = picquad.PairTransfer(voltage, negative, positive)
+    assert swapped.slope == pytest.approx(-forward.slope)
+
+
+def test_weak_lo_loses_commutation():
+    strong = ideal_mixer()
+    weak = ideal_mixer(lo_amplitude=0.004)
+    assert strong.conversion() == pytest.approx(2 / math.pi, rel=0.01)
+    assert weak.conversion() < 0.9 * strong.conversion()
+
+
+# Intercept and compression
+
+def test_cubic_pair_gives_its_intercept():
+    mixer = ideal_mixer()
+    assert mixer.iip3_dbm() == pytest.approx(analytic_iip3_dbm(), abs=0.3)
+
+
+def test_twice_the_cubic_term_lowers_the_intercept_by_three_db():
+    assert ideal_mixer(g3=0.04).iip3_dbm() == pytest.approx(analytic_iip3_dbm(g3=0.04), abs=0.3)
+    assert ideal_mixer().iip3_dbm() - ideal_mixer(g3=0.04).iip3_dbm() == pytest.approx(3.01, abs=0.3)
+
+
+def test_tones_in_either_order_give_the_same_products():
+    mixer = ideal_mixer()
+    amplitude = picquad.dbm_to_amplitude(-25.0)
+    first = mixer.output([(picquad.RF_FREQUENCY, amplitude), (picquad.SECOND_TONE, amplitude)])
+    second = mixer.output([(picquad.SECOND_TONE, amplitude), (picquad.RF_FREQUENCY, amplitude)])
+    for frequency in (90e6, 100e6, 110e6, 120e6):
+        assert abs(first(frequency)) == pytest.approx(abs(second(frequency)), rel=1e-9)
+
+
+def line(levels, gain, product_offset):
+    levels = np.asarray(levels, dtype=float)
+    return levels + gain, 3 * levels + product_offset
+
+
+def test_worst_product_is_taken_in_either_order():
+    levels = np.arange(-50.0, -20.0, 1.0)
+    fundamental, lower = line(levels, 12.0, 2.0)
+    _, upper = line(levels, 12.0, 6.0)
+    low_first = picquad.worst_intercept(levels, fundamental, lower, upper)
+    high_first = picquad.worst_intercept(levels, fundamental, upper, lower)
+    assert low_first == pytest.approx(3.0, abs=1e-9)
+    assert high_first == pytest.approx(3.0, abs=1e-9)
+
+
+def test_intercept_reads_below_the_bend():
+    levels = np.arange(-50.0, -5.0, 1.0)
+    fundamental, product = line(levels, 12.0, 0.0)
+    product = np.where(levels > -20.0, product + 3 * (levels + 20.0), product)
+    value, bend = picquad.intercept(levels, fundamental, product)
+    assert bend == pytest.approx(-19.0)
+    assert value == pytest.approx(6.0, abs=1e-9)
+
+
+def test_compression_point_of_a_known_curve():
+    levels = np.arange(-30.0, 0.0, 0.5)
+    output = levels + 12.0 - np.where(levels > -10.0, (levels + 10.0) * 0.25, 0.0)
+    assert picquad.compression_point(levels, output) == pytest.approx(-6.0, abs=1e-9)
+
+
+def test_uncompressed_curve_fails():
+    levels = np.arange(-30.0, 0.0, 0.5)
+    with pytest.raises(picquad.ModelError):
+        picquad.compression_point(levels, levels + 12.0)
+
+
+# Garbled sweeps
+
+def test_garbled_pair_sweep_fails():
+    voltage, positive, negative = cubic_pair()
+    positive = positive.copy()
+    positive[40] = float("nan")
+    with pytest.raises(picquad.ModelError):
+        picquad.PairTransfer(voltage, positive, negative)
+
+
+def test_unordered_sweep_fails():
+    voltage, positive, negative = cubic_pair()
+    voltage = voltage.copy()
+    voltage[[10, 11]] = voltage[[11, 10]]
+    with pytest.raises(picquad.ModelError):
+        picquad.PairTransfer(voltage, positive, negative)
+
+
+def test_lopsided_sweep_fails():
+    voltage, positive, negative = cubic_pair()
+    with pytest.raises(picquad.ModelError):
+        picquad.PairTransfer(voltage + 0.01, positive, negative)
+
+
+def test_short_sweep_fails():
+    voltage, positive, negative = cubic_pair(step=0.15)
+    with pytest.raises(picquad.ModelError):
+        picquad.PairTransfer(voltage, positive, negative)
+
+
+def test_noisy_pair_sweep_fails():
+    voltage, positive, negative = cubic_pair()
+    noisy = positive + 1e-4 * np.random.default_rng(3).standard_normal(len(voltage))
+    with pytest.raises(picquad.ModelError):
+        picquad.PairTransfer(voltage, noisy, negative)
+
+
+def test_commutation_that_never_switches_fails():
+    lo = np.round(np.arange(-0.7, 0.705, 0.01), 12)
+    with pytest.raises(picquad.ModelError):
+        picquad.Commutation(lo, np.full_like(lo, 1e-6), np.full_like(lo, -1e-6), 1e-3, GM)
+
+
+def test_gates_beyond_the_sweep_fail():
+    mixer = ideal_mixer()
+    with pytest.raises(picquad.ModelError):
+        mixer.single_tone([10.0])
+
+
+# Offset
+
+def test_offset_parts_add_in_quadrature():
+    total, parts = picquad.offset_sigma(
+        load_drop=0.8, load_sigma=2e-3, load_share=1.0, standing_current=0.0, duty_slope=2.5, quad_sigma=2e-3,
+        imbalance_sigma=0.0, output_resistance=1500.0, buffer_gain=1.0, follower_sigma=3e-3, sink_sigma=0.0,
+        sink_gain=1.0)
+    assert parts["loads"] == pytest.approx(math.sqrt(2) * 1.6e-3)
+    assert parts["followers"] == pytest.approx(math.sqrt(2) * 3e-3)
+    assert total == pytest.approx(math.hypot(parts["loads"], parts["followers"]))
+
+
+def test_imbalance_reaches_the_output_only_through_the_duty_error():
+    common = dict(load_drop=0.0, load_sigma=0.0, load_share=1.0, standing_current=0.0, quad_sigma=2e-3,
+                  imbalance_sigma=4e-6, output_resistance=1500.0, buffer_gain=1.0, follower_sigma=0.0,
+                  sink_sigma=0.0, sink_gain=1.0)
+    with_duty, _ = picquad.offset_sigma(duty_slope=2.5, **common)
+    without, _ = picquad.offset_sigma(duty_slope=0.0, **common)
+    assert without == 0.0
+    assert with_duty == pytest.approx(4e-6 * 2.5 * math.sqrt(2) * 2e-3 * 1500.0)
+
+
+def test_duty_slope_of_a_trapezoid_lo():
+    mixer = ideal_mixer()
+    # The 0.4 V trapezoid crosses zero at 16 V/ns, so an offset of x moves
+    # both crossings by x / 16 V/ns and the mean share by 4 x / (16 V/ns T).
+    assert mixer.duty_slope == pytest.approx(4 * (1 / 16e9) / (1 / 3e9), rel=0.1)
+
+
+# Bench helpers
+
+sys.path.insert(0, os.path.join(ROOT, "bench"))
+import model_bench  # noqa: E402
+
+
+def test_table_with_a_garbled_cell_fails(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep iop ion\n 0.0 1e-3 2e-3\n 0.1 1e-3 x\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(path), ["iop", "ion"])
+
+
+def test_table_without_its_column_fails(tmp_path):
+    path = tmp_path / "sweep.dat"
+    path.write_text(" v-sweep iop\n 0.0 1e-3\n 0.1 2e-3\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_table(str(path), ["iop", "ion"])
+
+
+def test_missing_echo_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_echo("conductance_x 1 2\n", "conductance")
+
+
+def test_kit_expression_draws_one_sigma():
+    names = {"sw_mm": 4e-3, "swx": "{sw_mm*MC_MM_SWITCH*AGAUSS(0,1.0,1)/sqrt(l*w*mult)}",
+             "w": 4.0, "l": 0.25, "mult": 1.0, "mc_mm_switch": 1.0}
+    drawn = model_bench.evaluate("{2*swx}", dict(names, gauss=1.0))
+    assert drawn == pytest.approx(2 * 4e-3)
+    assert model_bench.evaluate("{2*swx}", dict(names, gauss=0.0)) == 0.0
+
+
+def write_subckt(path, lines):
+    path.write_text(".subckt core VDD VSS lp ln op on\n" + "\n".join(lines) + "\n.ends core\n")
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_matched_sigma_takes_the_narrower_group_in_either_order(tmp_path, monkeypatch, order):
+    monkeypatch.setattr(model_bench, "kit_mismatch", lambda folder, device, width, length: 1e-2 / math.sqrt(width))
+    lines = ["X1 on lp sp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15", "X2 on lp sp VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15",
+             "X3 op ln sp VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15"][::order]
+    write_subckt(tmp_path / "cells.spice", lines)
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    sigma, groups = model_bench.matched_sigma("", devices, "nfet_01v8", {"lp", "ln"}, {"op", "on"})
+    assert groups == 2
+    assert sigma == pytest.approx(1e-2)
+
+
+def test_load_chain_that_breaks_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(model_bench, "kit_resistor_mismatch", lambda folder, device, width, length: 1e-2)
+    write_subckt(tmp_path / "cells.spice", ["X1 VDD mid VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                                            "X2 mid op VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                                            "X3 nowhere on VSS sky130_fd_pr__res_high_po_5p73 l=10"])
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    assert model_bench.load_sigma("", devices, "op") == pytest.approx(1e-2 / math.sqrt(2))
+    with pytest.raises(model_bench.BenchError):
+        model_bench.load_sigma("", devices, "on")
