@@ -34,6 +34,11 @@ HEADROOM_STEP = 0.01
 GATE_STEP = 2e-3
 LO_HARMONICS = 31
 
+# Transient of the core with the modelled LO, RF in volts at the pair's gates
+# It runs 19 LO periods; the three phases are averaged over whole periods.
+DYNAMIC_RF = 0.01
+DYNAMIC_STEP = 5e-12
+
 # Sweeps of the buffer, in volts
 BUFFER_SPAN = 1.2
 BUFFER_STEP = 0.02
@@ -113,13 +118,17 @@ def ngspice(deck, folder, name, parameters=None, outputs=()):
             os.remove(os.path.join(folder, output))
     log = os.path.join(folder, name + ".log")
     begin = os.times()
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    # Keep ngspice's notes apart, so that they cannot split an echoed line
+    notes = os.path.join(folder, name + ".notes")
+    with open(log, "w") as handle, open(notes, "w") as note_handle:
+        result = subprocess.run(["ngspice", "-b", path], cwd=folder, stdout=handle, stderr=note_handle)
     end = os.times()
     cpu = (end.children_user + end.children_system) - (begin.children_user + begin.children_system)
     with open(log) as handle:
         text = handle.read()
-    errors = [line for line in text.splitlines() if NGSPICE_ERROR.match(line.strip())]
+    with open(notes) as handle:
+        note_text = handle.read()
+    errors = [line for line in (text + "\n" + note_text).splitlines() if NGSPICE_ERROR.match(line.strip())]
     if result.returncode != 0 or errors:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}): "
                          f"{errors[0] if errors else 'see ' + log}")
@@ -184,6 +193,8 @@ def read_echo(text, tag):
                 raise BenchError(f"cannot read the line {line!r}")
     if not rows:
         raise BenchError(f"the deck echoed no {tag}")
+    if len(set(map(len, rows))) != 1:
+        raise BenchError(f"the deck's {tag} rows differ in length")
     return np.array(rows)
 
 
@@ -424,18 +435,64 @@ def operating_point(folder):
     return cpu, values, transfer, divider_function(pins, "gates"), divider_function(source, "gates")
 
 
-def core_sweeps(folder, values, amplitude):
+def lo_coefficients(lo_transfer, amplitude):
+    """Cosine and sine amplitudes of the LO at the quad gates, by harmonic."""
+    coefficients = {}
+    for harmonic, value in picquad.driver_harmonics(LO_HARMONICS, amplitude).items():
+        coefficients[f"lo_a{harmonic}"] = value * lo_transfer[harmonic].real
+        coefficients[f"lo_b{harmonic}"] = -value * lo_transfer[harmonic].imag
+    return coefficients
+
+
+def dynamic_conversion(rows, amplitude=DYNAMIC_RF):
+    """Complex conversion K of the transient, Re(A K)/2 at DC for an RF A cos(wt + phase).
+
+    The in-phase and anti-phase windows give the signal and the offset, so
+    the offset is taken out of the quadrature window.
+    """
+    if len(rows) != 1 or len(rows[0]) != 3:
+        raise BenchError("the transient echoed no single row of three windows")
+    in_phase, anti_phase, quadrature = rows[0]
+    signal = (in_phase - anti_phase) / 2.0
+    if not abs(signal) > 0:
+        raise BenchError("the transient's output did not follow the RF")
+    quadrature -= (in_phase + anti_phase) / 2.0
+    return 2.0 * (signal - 1j * quadrature) / amplitude
+
+
+def output_resistance(free, held):
+    """Output resistance with the LO running: free output voltage over held output current.
+
+    Both are the in-phase signal, the offset taken out with the RF turned over.
+    """
+    if len(free) != 1 or len(free[0]) != 2 or len(held) != 1 or len(held[0]) != 3:
+        raise BenchError("the free and held transients echoed no single row each")
+    voltage = (free[0][0] - free[0][1]) / 2.0
+    current = (held[0][0] - held[0][1]) / 2.0
+    if not abs(current) > 0:
+        raise BenchError("the held transient's output did not follow the RF")
+    # Current drawn from op more than from on pulls op below on
+    resistance = -voltage / current
+    if not resistance > 0:
+        raise BenchError(f"the output resistance with the LO running reads {resistance:.4g} ohm")
+    return resistance
+
+
+def core_sweeps(folder, values, amplitude, lo_transfer):
     parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": RF_STEP, "rfprobe": RF_PROBE,
                   "lospan": LO_SPAN, "lostep": LO_STEP, "gstep": CONDUCTANCE_STEP, "vlow": HEADROOM_LOW,
                   "vop": values["op_v"], "vtop": values["op_v"] + 2 * HEADROOM_STEP, "vstep": HEADROOM_STEP,
-                  "bleedstep": GATE_STEP}
+                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "tstep": DYNAMIC_STEP}
+    parameters.update(lo_coefficients(lo_transfer, lo_vpp() / 2))
     outputs = ["model_pair_pos.dat", "model_pair_neg.dat", "model_commutation_pos.dat",
                "model_commutation_neg.dat", "model_headroom.dat", "model_bleed.dat"]
     cpu, log = ngspice("bench/model_core.spice", folder, "model_core", parameters, outputs=outputs)
     tables = {name: read_table(os.path.join(folder, name), ["iop", "ion"] if "headroom" not in name
                                else ["iop", "istrip"]) for name in outputs}
     conductance = read_echo(log, "conductance")
-    return cpu, tables, conductance
+    dynamic = dynamic_conversion(read_echo(log, "dynamic"))
+    resistance = output_resistance(read_echo(log, "freerun"), read_echo(log, "dynamic"))
+    return cpu, tables, conductance, dynamic, resistance
 
 
 def output_sweeps(folder, values, amplitude):
@@ -457,7 +514,8 @@ def differential(table):
     return table["ion"] - table["iop"]
 
 
-def build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out):
+def build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out, dynamic=None,
+                resistance=None):
     """The model at this corner, from the blocks' sweeps and operating point."""
     pair = picquad.PairTransfer(tables["model_pair_pos.dat"]["scale"], differential(tables["model_pair_pos.dat"]),
                                 differential(tables["model_pair_neg.dat"]))
@@ -503,7 +561,8 @@ def build_mixer(values, lo_transfer, divider, divider_source, tables, conductanc
 
     mixer = picquad.Mixer(divider, divider_source, pair, commutation, conductance, lo_transfer,
                           source_capacitance, quad_gm, load_conductance, lowpass, buffer, headroom,
-                          lo_amplitude=lo_vpp() / 2)
+                          lo_amplitude=lo_vpp() / 2, dynamic=dynamic,
+                          output_resistance=resistance)
     details = {"source_capacitance": source_capacitance, "quad_gm": quad_gm, "lowpass": lowpass, "pole": pole,
                "output_conductance_plateau": output_admittance.real}
     return mixer, details
@@ -532,9 +591,9 @@ def offset(folder, mixer, values, tables, out):
     imbalance = math.hypot(abs(mixer.pair.slope) * pair, bleed_gm * bleed)
     sigma, parts = picquad.offset_sigma(
         load_drop=values["vdd_v"] - values["op_v"], load_sigma=max(loads),
-        load_share=mixer.load_conductance / mixer.average_conductance, standing_current=values["strip_i"],
+        load_share=mixer.load_conductance / mixer.output_conductance, standing_current=values["strip_i"],
         duty_slope=mixer.duty_slope, quad_sigma=quad, imbalance_sigma=imbalance,
-        output_resistance=1.0 / mixer.average_conductance, buffer_gain=abs(mixer.buffer.gain),
+        output_resistance=1.0 / mixer.output_conductance, buffer_gain=abs(mixer.buffer.gain),
         follower_sigma=follower, sink_sigma=sink, sink_gain=sink_gain)
     progress("offset sigma parts: " + ", ".join(f"{name} {value * 1e3:.3f} mV" for name, value in parts.items()))
     progress(f"threshold sigma: quad {quad * 1e3:.2f} mV, pair {pair * 1e3:.2f} mV, bleed {bleed * 1e3:.2f} mV, "
@@ -590,6 +649,17 @@ def transistor_gain(folder):
     return cpu, value, settle
 
 
+def write_two_tone(path, mixer, start=-50.0, step=1.0):
+    """Write the two-tone sweep up to the pair's input range, for the datasheet's plot."""
+    levels = np.arange(start, mixer.input_range_dbm(2), step)
+    fundamental, lower, upper = mixer.two_tone(levels)
+    with open(path, "w") as handle:
+        handle.write("level_dbm,fundamental_dbm,lower_dbm,upper_dbm\n")
+        for row in zip(levels, fundamental, lower, upper):
+            handle.write(",".join(f"{value:.6g}" for value in row) + "\n")
+    progress(f"wrote {len(levels)} two-tone levels to {path}")
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {environment('SIGNOFF_VDD')} V, "
@@ -606,14 +676,19 @@ def main():
     progress(f"LO plateau at the quad gates {amplitude * 1e3:.1f} mV differential, peak {np.abs(lo).max() * 1e3:.1f} mV")
 
     # Sweeps of the core, lowpass and buffer
-    spent, tables, conductance = core_sweeps(folder, values, amplitude)
+    spent, tables, conductance, dynamic, resistance = core_sweeps(folder, values, amplitude, lo_transfer)
     cpu += spent
     spent, out = output_sweeps(folder, values, amplitude)
     cpu += spent
-    mixer, details = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out)
+    mixer, details = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out, dynamic,
+                                 resistance)
+    correction = mixer.correction
+    progress(f"quad RF path at the LO frequency against the frozen pole: {picquad.db(abs(correction)):+.3f} dB, "
+             f"{math.degrees(np.angle(correction)):+.2f} degrees")
     progress(f"pair gm {mixer.pair.slope * 1e3:.3f} mS, quad gm {details['quad_gm'] * 1e3:.2f} mS against "
              f"{details['source_capacitance'] * 1e15:.1f} fF, loads {1 / mixer.load_conductance:.0f} ohm, "
-             f"average output conductance {mixer.average_conductance * 1e3:.3f} mS")
+             f"average output conductance {mixer.average_conductance * 1e3:.3f} mS, "
+             f"{mixer.output_conductance * 1e3:.3f} mS with the LO running")
     c1, r2, c2 = details["lowpass"]
     progress(f"lowpass C1 {c1 * 1e15:.1f} fF, R2 {r2:.0f} ohm, C2 {c2 * 1e15:.1f} fF; buffer gain "
              f"{mixer.buffer.gain:.4f}, pole {details['pole'] / 1e9:.3f} GHz; headroom {mixer.headroom.swing * 1e3:.0f} mV")
@@ -628,6 +703,7 @@ def main():
     p1db = mixer.p1db_dbm()
     iip3 = mixer.iip3_dbm()
     progress(f"model P1dB {p1db:.2f} dBm, IIP3 {iip3:.2f} dBm")
+    write_two_tone(os.path.join(folder, "model_two_tone.csv"), mixer)
     small = mixer.single_tone([-40.0])[0] + 40.0
     progress(f"time-domain gain at -40 dBm {small:.3f} dB against the chain's {gain:.3f} dB")
     if abs(small - gain) > 0.1:

@@ -21,6 +21,7 @@ Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn bias
 Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 input_network
 Xmux VDD 0 0 0 0 vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
 Xcore VDD 0 gp gn lp ln op on vbleed vbpc gilbert_core
+Xlpf op on bp bn 0 lowpass
 
 * bleed gate step
 Vbleed vbleed vbp dc 0
@@ -28,10 +29,40 @@ Vbleed vbleed vbp dc 0
 * force the gates
 Egp gp vrf_cm rfd 0 0.5
 Egn gn vrf_cm rfd 0 -0.5
-Vrfd rfd 0 dc 0
+Vrfd rfw 0 dc 0
 Elp lp vlo_cm lod 0 0.5
 Eln ln vlo_cm lod 0 -0.5
-Vlod lod 0 dc 0
+Vlod lodw 0 dc 0
+
+* modelled LO and a small RF for the transient, off in the sweeps
+* The LO is the driver's odd harmonics through the LO path's transfer.
+* With the outputs held, the RF is in phase with the LO driver until 9 LO
+* periods, turned over until 14, then advanced by 90 degrees, as in the
+* sign bench; with the outputs free, in phase until 18 periods, then
+* turned over. It rises over the first 100 ps.
+Vtran tranon 0 dc 0
+Vrfphase rfphase 0 pwl(0 0 {9/3e9} 0 {9/3e9+1p} 3.14159265 {14/3e9} 3.14159265 {14/3e9+1p} 1.57079633)
+Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265)
+Vfree freesel 0 dc 0
+Vrframp rframp 0 pwl(0 0 100p 1)
+Brf rfd rfw V = v(tranon)*v(rframp)*{rfac}*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
+Blo lod lodw V = v(tranon)*(
++ {lo_a1}*cos(1*1.88495559215388e10*TIME) + {lo_b1}*sin(1*1.88495559215388e10*TIME) +
++ {lo_a3}*cos(3*1.88495559215388e10*TIME) + {lo_b3}*sin(3*1.88495559215388e10*TIME) +
++ {lo_a5}*cos(5*1.88495559215388e10*TIME) + {lo_b5}*sin(5*1.88495559215388e10*TIME) +
++ {lo_a7}*cos(7*1.88495559215388e10*TIME) + {lo_b7}*sin(7*1.88495559215388e10*TIME) +
++ {lo_a9}*cos(9*1.88495559215388e10*TIME) + {lo_b9}*sin(9*1.88495559215388e10*TIME) +
++ {lo_a11}*cos(11*1.88495559215388e10*TIME) + {lo_b11}*sin(11*1.88495559215388e10*TIME) +
++ {lo_a13}*cos(13*1.88495559215388e10*TIME) + {lo_b13}*sin(13*1.88495559215388e10*TIME) +
++ {lo_a15}*cos(15*1.88495559215388e10*TIME) + {lo_b15}*sin(15*1.88495559215388e10*TIME) +
++ {lo_a17}*cos(17*1.88495559215388e10*TIME) + {lo_b17}*sin(17*1.88495559215388e10*TIME) +
++ {lo_a19}*cos(19*1.88495559215388e10*TIME) + {lo_b19}*sin(19*1.88495559215388e10*TIME) +
++ {lo_a21}*cos(21*1.88495559215388e10*TIME) + {lo_b21}*sin(21*1.88495559215388e10*TIME) +
++ {lo_a23}*cos(23*1.88495559215388e10*TIME) + {lo_b23}*sin(23*1.88495559215388e10*TIME) +
++ {lo_a25}*cos(25*1.88495559215388e10*TIME) + {lo_b25}*sin(25*1.88495559215388e10*TIME) +
++ {lo_a27}*cos(27*1.88495559215388e10*TIME) + {lo_b27}*sin(27*1.88495559215388e10*TIME) +
++ {lo_a29}*cos(29*1.88495559215388e10*TIME) + {lo_b29}*sin(29*1.88495559215388e10*TIME) +
++ {lo_a31}*cos(31*1.88495559215388e10*TIME) + {lo_b31}*sin(31*1.88495559215388e10*TIME))
 
 * hold the outputs
 Vhp holdp 0 dc {vop}
@@ -61,6 +92,19 @@ Esensep sensep 0 op 0 1
 .csparam vtop={vtop}
 .csparam vstep={vstep}
 .csparam bleedstep={bleedstep}
+.csparam vop={vop}
+.csparam tstep={tstep}
+.csparam tstop={19/3e9}
+.csparam win1={4/3e9}
+.csparam end1={9/3e9}
+.csparam win2={10/3e9}
+.csparam end2={14/3e9}
+.csparam win3={15/3e9}
+.csparam end3={19/3e9}
+.csparam fwin1={12/3e9}
+.csparam turn={18/3e9}
+.csparam fwin2={30/3e9}
+.csparam fstop={36/3e9}
 
 .control
 set num_threads=1
@@ -129,6 +173,40 @@ dc Vbleed $&bleed_neg $&bleedstep $&bleedstep
 let iop = i(Vhp)
 let ion = i(Vhn)
 wrdata model_bleed.dat iop ion
+
+* drive the modelled LO and the RF with the outputs held
+* ngspice has no periodic AC, so short transients give the quad's
+* conversion at the LO frequency.
+alter Vbleed dc = 0
+alter Vlod dc = 0
+alter Vrfd dc = 0
+alter Vhp dc = $&vop
+alter Lhp = 1e-12
+alter Lhn = 1e-12
+alter Vtran dc = 1
+tran $&tstep $&tstop 0 $&tstep
+let iout = i(Vhn) - i(Vhp)
+let inphase = 0
+let antiphase = 0
+let quadrature = 0
+meas tran inphase avg iout from=$&win1 to=$&end1
+meas tran antiphase avg iout from=$&win2 to=$&end2
+meas tran quadrature avg iout from=$&win3 to=$&end3
+echo "dynamic $&inphase $&antiphase $&quadrature"
+
+* free the outputs and run the RF in phase, then turned over
+* Over the run the inductors pass only the operating current, so the loads, the
+* lowpass and the quad set the outputs, ripple at twice the LO included.
+alter Lhp = 1
+alter Lhn = 1
+alter Vfree dc = 1
+tran $&tstep $&fstop 0 $&tstep
+let vout = v(op) - v(on)
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg vout from=$&fwin1 to=$&turn
+meas tran antiphase avg vout from=$&fwin2 to=$&fstop
+echo "freerun $&inphase $&antiphase"
 
 rusage time
 .endc

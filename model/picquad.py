@@ -317,7 +317,7 @@ class Mixer:
 
     def __init__(self, divider, divider_source, pair, commutation, conductance, lo_transfer,
                  source_capacitance, quad_gm, load_conductance, lowpass_elements, buffer, headroom,
-                 lo_amplitude=0.4):
+                 lo_amplitude=0.4, dynamic=None, output_resistance=None):
         self.divider = divider
         self.divider_source = divider_source
         self.pair = pair
@@ -348,11 +348,34 @@ class Mixer:
         shifted = [np.mean(commutation(lo_fine + sign * step)) for sign in (1, -1)]
         self.duty_slope = abs(shifted[0] - shifted[1]) / (2 * step)
 
-        # Lowpass with the loads shunted by the quad's average conductance
-        self.lowpass = Lowpass(self.average_conductance, *lowpass_elements)
+        # Lowpass with the loads shunted by the quad
+        # The average of G(v) over the cycle misses the outputs' ripple at
+        # twice the LO, which takes the conducting device into triode at the
+        # LO peak, so a measured resistance with the LO running replaces it.
+        self.output_conductance = self.average_conductance
+        if output_resistance is not None:
+            if not output_resistance > 0 or not math.isfinite(output_resistance):
+                raise ModelError(f"the output resistance is {output_resistance}")
+            self.output_conductance = 1.0 / output_resistance
+        self.lowpass = Lowpass(self.output_conductance, *lowpass_elements)
+
+        # Quad's RF path at the LO frequency against the frozen quad-source pole
+        # The quad's source node does not follow the LO quasi-statically, so a
+        # measured conversion at the LO frequency replaces the pole's value
+        # there, and the pole keeps only its shape in frequency.
+        self.correction = 1.0 + 0j
+        if dynamic is not None:
+            static = self.pair.slope * np.conj(self.lo_fundamental)
+            if not abs(dynamic) > 0 or not abs(static) > 0:
+                raise ModelError("the dynamic conversion or the static one is zero")
+            self.correction = complex(dynamic / static) / self.source_pole(LO_FREQUENCY)
 
     def source_pole(self, frequency):
         return 1.0 / (1.0 + 2j * np.pi * frequency * self.source_capacitance / self.quad_gm)
+
+    def rf_path(self, frequency):
+        """Quad-source pole, scaled to the measured conversion at the LO frequency."""
+        return self.source_pole(frequency) * self.correction
 
     def conversion(self):
         """IF current over RF current for a commutating switch: 2/pi when ideal."""
@@ -365,8 +388,8 @@ class Mixer:
             "input_divider_db": db(abs(self.divider(RF_FREQUENCY))),
             "core_db": db(2.0 / math.pi * abs(self.pair.slope) * load),
             "commutation_db": db(self.conversion() / (2.0 / math.pi)),
-            "quad_output_db": db(self.load_conductance / self.average_conductance),
-            "quad_source_db": db(abs(self.source_pole(RF_FREQUENCY))),
+            "quad_output_db": db(self.load_conductance / self.output_conductance),
+            "quad_source_db": db(abs(self.rf_path(RF_FREQUENCY))),
             "lowpass_db": db(abs(self.lowpass.shape(IF_FREQUENCY))),
             "buffer_db": db(abs(self.buffer.gain)),
             "buffer_pole_db": db(abs(self.buffer.response(IF_FREQUENCY))),
@@ -378,7 +401,7 @@ class Mixer:
 
     def skew_deg(self, frequency=LO_FREQUENCY):
         """RF-to-LO skew, positive where the RF path lags, with both in phase at their sources."""
-        rf = self.divider_source(frequency) * self.source_pole(frequency)
+        rf = self.divider_source(frequency) * self.rf_path(frequency)
         return math.degrees(cmath.phase(self.lo_fundamental / rf))
 
     def output(self, tones):
@@ -400,7 +423,7 @@ class Mixer:
 
         # Pair current through the quad-source pole
         current = np.fft.rfft(self.pair(gates))
-        current *= self.source_pole(frequencies)
+        current *= self.rf_path(frequencies)
 
         # Commutate and keep the IF band on a shorter record
         commutated = np.fft.rfft(self.share * np.fft.irfft(current, len(time)))
@@ -412,7 +435,7 @@ class Mixer:
         frequencies = np.fft.rfftfreq(short, RECORD / short)
 
         # Swing the outputs against their headroom
-        resistance = 1.0 / self.average_conductance
+        resistance = 1.0 / self.output_conductance
         positive = self.headroom.settle(signal / 2.0, resistance)
         negative = self.headroom.settle(-signal / 2.0, resistance)
         core = np.fft.rfft(negative - positive)

@@ -24,7 +24,7 @@ def cubic_pair(g1=GM, g3=0.02, span=SPAN, step=0.005):
     return voltage, current, -current
 
 
-def ideal_mixer(g1=GM, g3=0.02, sign=1.0, lo_amplitude=0.4):
+def ideal_mixer(g1=GM, g3=0.02, sign=1.0, lo_amplitude=0.4, **measured):
     """A mixer with a sharp switch, no poles, no divider and a linear buffer."""
     voltage, positive, negative = cubic_pair(g1=g1, g3=g3)
     pair = picquad.PairTransfer(voltage, sign * positive, sign * negative)
@@ -40,7 +40,7 @@ def ideal_mixer(g1=GM, g3=0.02, sign=1.0, lo_amplitude=0.4):
     transfer = {n: complex(lo_amplitude / 0.4) for n in range(1, 32, 2)}
     return picquad.Mixer(lambda f: 1.0, lambda f: 1.0, pair, commutation, conductance, transfer,
                          source_capacitance=0.0, quad_gm=1.0, load_conductance=1.0 / LOAD,
-                         lowpass_elements=(1e-21, 1.0, 1e-21), buffer=buffer, headroom=headroom)
+                         lowpass_elements=(1e-21, 1.0, 1e-21), buffer=buffer, headroom=headroom, **measured)
 
 
 def analytic_iip3_dbm(g1=GM, g3=0.02):
@@ -191,6 +191,45 @@ def test_gates_beyond_the_sweep_fail():
         mixer.single_tone([10.0])
 
 
+# Quad's RF path and output with the LO running
+
+def static_conversion(mixer):
+    return mixer.pair.slope * np.conj(mixer.lo_fundamental)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_measured_conversion_sets_the_rf_path(sign):
+    plain = ideal_mixer(sign=sign)
+    lagging = ideal_mixer(sign=sign, dynamic=static_conversion(plain) * 0.5 * np.exp(-1j * math.radians(30)))
+    assert lagging.chain()["quad_source_db"] == pytest.approx(-6.02, abs=0.01)
+    assert lagging.skew_deg() - plain.skew_deg() == pytest.approx(30.0, abs=0.01)
+    assert lagging.single_tone([-40.0])[0] == pytest.approx(plain.single_tone([-40.0])[0] - 6.02, abs=0.05)
+
+
+def test_leading_conversion_gives_a_negative_skew():
+    plain = ideal_mixer()
+    leading = ideal_mixer(dynamic=static_conversion(plain) * np.exp(1j * math.radians(20)))
+    assert leading.skew_deg() - plain.skew_deg() == pytest.approx(-20.0, abs=0.01)
+
+
+def test_zero_conversion_fails():
+    with pytest.raises(picquad.ModelError):
+        ideal_mixer(dynamic=0j)
+
+
+def test_output_resistance_replaces_the_average_conductance():
+    plain = ideal_mixer()
+    halved = ideal_mixer(output_resistance=LOAD / 2)
+    assert halved.chain()["quad_output_db"] == pytest.approx(-6.02, abs=0.01)
+    assert halved.gain_db() == pytest.approx(plain.gain_db() - 6.02, abs=0.01)
+
+
+@pytest.mark.parametrize("resistance", [0.0, -LOAD, float("nan")])
+def test_bad_output_resistance_fails(resistance):
+    with pytest.raises(picquad.ModelError):
+        ideal_mixer(output_resistance=resistance)
+
+
 # Offset
 
 def test_offset_parts_add_in_quadrature():
@@ -278,3 +317,59 @@ def test_load_chain_that_breaks_fails(tmp_path, monkeypatch):
     assert model_bench.load_sigma("", devices, "op") == pytest.approx(1e-2 / math.sqrt(2))
     with pytest.raises(model_bench.BenchError):
         model_bench.load_sigma("", devices, "on")
+
+
+def test_dynamic_conversion_of_known_windows():
+    # Re(A K)/2 with K = 8 mS at -30 degrees, an offset of 1 uA, A = 10 mV
+    k = 8e-3 * np.exp(-1j * math.radians(30))
+    offset = 1e-6
+    rows = [[(k * 0.01).real / 2 + offset, -(k * 0.01).real / 2 + offset, (1j * k * 0.01).real / 2 + offset]]
+    measured = model_bench.dynamic_conversion(np.array(rows), 0.01)
+    assert abs(measured) == pytest.approx(8e-3, rel=1e-9)
+    assert math.degrees(np.angle(measured)) == pytest.approx(-30.0, abs=1e-6)
+
+
+def test_dynamic_conversion_with_windows_swapped_turns_over():
+    rows = np.array([[-4e-5, 4e-5, 1e-6]])
+    turned = model_bench.dynamic_conversion(rows[:, [1, 0, 2]], 0.01)
+    assert turned.real == pytest.approx(8e-3)
+    assert turned.imag == pytest.approx(-2e-4)
+
+
+@pytest.mark.parametrize("rows", [np.array([[1e-5, 1e-5, 0.0]]), np.array([[1e-5, -1e-5]]),
+                                  np.array([[1e-5, -1e-5, 0.0], [1e-5, -1e-5, 0.0]])])
+def test_garbled_dynamic_windows_fail(rows):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.dynamic_conversion(rows, 0.01)
+
+
+def test_output_resistance_of_known_windows():
+    # 40 uA drawn more from op pulls op 60 mV below on across 1.5 kohm a side
+    held = np.array([[4e-5 + 2e-7, -4e-5 + 2e-7, 0.0]])
+    free = np.array([[-0.06 + 1e-3, 0.06 + 1e-3]])
+    assert model_bench.output_resistance(free, held) == pytest.approx(1500.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.output_resistance(-free, held)
+
+
+@pytest.mark.parametrize("free, held", [(np.array([[0.06, -0.06, 0.0]]), np.array([[4e-5, -4e-5, 0.0]])),
+                                        (np.array([[-0.06, 0.06]]), np.array([[4e-5, 4e-5, 0.0]]))])
+def test_garbled_output_windows_fail(free, held):
+    with pytest.raises(model_bench.BenchError):
+        model_bench.output_resistance(free, held)
+
+
+def test_ragged_echo_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.read_echo("dynamic 1 2 3\ndynamic 1 2\n", "dynamic")
+
+
+def test_lo_coefficients_rebuild_the_lo_at_the_gates():
+    transfer = {n: 0.5 * np.exp(-1j * 0.3 * n) for n in range(1, 32, 2)}
+    coefficients = model_bench.lo_coefficients(transfer, 0.4)
+    time = np.arange(64) / 64 / picquad.LO_FREQUENCY
+    rebuilt = sum(coefficients[f"lo_a{n}"] * np.cos(2 * np.pi * n * picquad.LO_FREQUENCY * time)
+                  + coefficients[f"lo_b{n}"] * np.sin(2 * np.pi * n * picquad.LO_FREQUENCY * time)
+                  for n in range(1, 32, 2))
+    expected = picquad.lo_waveform(transfer, picquad.driver_harmonics(31, 0.4), time)
+    assert np.allclose(rebuilt, expected, atol=1e-12)
