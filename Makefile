@@ -2,8 +2,8 @@
 
 SIGNOFF ?= signoff
 CONFIG := signoff/picquad.toml
-CONFIGS := signoff/picquad.toml signoff/gilbert_core.toml
-BENCHES := gain p1db sign selftest noise headroom bias_loop testcopy_loop logic
+CONFIGS := signoff/picquad.toml signoff/gilbert_core.toml signoff/gilbert_core_rc.toml
+BENCHES := gain p1db sign selftest noise headroom bias_loop testcopy_loop logic model flow
 
 .PHONY: all typical build test pytest signoff pending blocks clean
 

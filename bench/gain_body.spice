@@ -17,8 +17,10 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges
-Vlop los_p 0 pulse(-0.2 0.2 0 50p 50p 116.67p 333.33p)
-Vlon los_n 0 pulse(0.2 -0.2 0 50p 50p 116.67p 333.33p)
+* The period and high time are written exactly, so the LO runs at 3.0 GHz.
+.param lo_vpp=0.8
+Vlop los_p 0 pulse({-lo_vpp/4} {lo_vpp/4} 0 50p 50p {1/6e9-50p} {1/3e9})
+Vlon los_n 0 pulse({lo_vpp/4} {-lo_vpp/4} 0 50p 50p {1/6e9-50p} {1/3e9})
 Rlop los_p LOP 50
 Rlon los_n LON 50
 

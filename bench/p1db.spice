@@ -2,26 +2,31 @@ Picquad input 1 dB compression
 
 .include netlist/picquad.spice
 
-* supply and reference from power-up
-Vdd VDD 0 pwl(0 0 100n {vdd})
-Iref VDD IREF pwl(0 0 100n 20u)
+* supply and reference
+* The run starts from the operating point; the gain bench shows the
+* start-up from a supply ramp.
+Vdd VDD 0 {vdd}
+Iref VDD IREF 20u
 
-* RF from -30 to -4 dBm in 2 dB steps, 50 ns a level from 500 ns
+* RF from -30 to -4 dBm in 2 dB steps, 50 ns a level from 200 ns
 * Peak differential amplitude at the pins into 100 ohm.
-Vamp amp 0 pwl(0 0.0141421 550n 0.0141421 550.5n 0.0178039 600n 0.0178039 600.5n 0.0224138
-+ 650n 0.0224138 650.5n 0.0282173 700n 0.0282173 700.5n 0.0355234 750n 0.0355234
-+ 750.5n 0.0447214 800n 0.0447214 800.5n 0.0563009 850n 0.0563009 850.5n 0.0708786
-+ 900n 0.0708786 900.5n 0.0892308 950n 0.0892308 950.5n 0.112335 1000n 0.112335
-+ 1000.5n 0.141421 1050n 0.141421 1050.5n 0.178039 1100n 0.178039 1100.5n 0.224138
-+ 1150n 0.224138 1150.5n 0.282173)
+Vamp amp 0 pwl(0 0.0141421 250n 0.0141421 250.5n 0.0178039 300n 0.0178039 300.5n 0.0224138
++ 350n 0.0224138 350.5n 0.0282173 400n 0.0282173 400.5n 0.0355234 450n 0.0355234
++ 450.5n 0.0447214 500n 0.0447214 500.5n 0.0563009 550n 0.0563009 550.5n 0.0708786
++ 600n 0.0708786 600.5n 0.0892308 650n 0.0892308 650.5n 0.112335 700n 0.112335
++ 700.5n 0.141421 750n 0.141421 750.5n 0.178039 800n 0.178039 800.5n 0.224138
++ 850n 0.224138 850.5n 0.282173)
 Brfp rfs_p 0 V = 0.5*v(amp)*sin(2*3.14159265358979*3.1e9*TIME)
 Brfn rfs_n 0 V = -0.5*v(amp)*sin(2*3.14159265358979*3.1e9*TIME)
 Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges
-Vlop los_p 0 pulse(-0.2 0.2 0 50p 50p 116.67p 333.33p)
-Vlon los_n 0 pulse(0.2 -0.2 0 50p 50p 116.67p 333.33p)
+* The period and high time are written exactly, so the LO runs at 3.0 GHz.
+* It starts half way up its first edge, so the operating point sees the LO
+* at its mean and the coupling capacitors start charged to it.
+Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
+Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
 Rlop los_p LOP 50
 Rlon los_n LON 50
 
@@ -42,7 +47,7 @@ save v(RFP) v(RFN) v(OUTP) v(OUTN) v(xdut.op) v(xdut.on) v(xdut.xcore.sp) v(xdut
 + v(xdut.vrf_cm) v(xdut.vlo_cm)
 
 * run the whole sweep in one transient
-tran 10p 1200n 0 10p
+tran 10p 900n 0 10p
 
 * check that the bias and output have settled
 * Each is averaged over one IF period, 50 ns before the first level's window and at its start.
@@ -52,8 +57,8 @@ let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) opcm outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=450n to=460n
-  meas tran late avg $node from=500n to=510n
+  meas tran early avg $node from=150n to=160n
+  meas tran late avg $node from=200n to=210n
   if late = 0
     echo "p1db: $node was not measured"
     quit 1
@@ -75,10 +80,10 @@ let vds1 = v(xdut.on)-v(xdut.xcore.sp)
 let vds2 = v(xdut.op)-v(xdut.xcore.sp)
 let vds3 = v(xdut.op)-v(xdut.xcore.sn)
 let vds4 = v(xdut.on)-v(xdut.xcore.sn)
-meas tran vds1min min vds1 from=960n to=1000n
-meas tran vds2min min vds2 from=960n to=1000n
-meas tran vds3min min vds3 from=960n to=1000n
-meas tran vds4min min vds4 from=960n to=1000n
+meas tran vds1min min vds1 from=660n to=700n
+meas tran vds2min min vds2 from=660n to=700n
+meas tran vds3min min vds3 from=660n to=700n
+meas tran vds4min min vds4 from=660n to=700n
 let least1 = (vds1min + vds2min - abs(vds1min - vds2min))/2
 let least2 = (vds3min + vds4min - abs(vds3min - vds4min))/2
 let quad_vds_min_mv = 500*(least1 + least2 - abs(least1 - least2))

@@ -2,31 +2,36 @@ Picquad zero-IF sign test, skew and decision time
 
 .include netlist/picquad.spice
 
-* supply and reference from power-up
-Vdd VDD 0 pwl(0 0 100n {vdd})
-Iref VDD IREF pwl(0 0 100n 20u)
+* supply and reference
+* The run starts from the operating point; the gain bench shows the
+* start-up from a supply ramp.
+Vdd VDD 0 {vdd}
+Iref VDD IREF 20u
 
 * RF at 3.0 GHz and -24 dBm
-* In phase with the LO until 602 ns, turned over until 702 ns, then
+* In phase with the LO until 302 ns, turned over until 402 ns, then
 * advanced by 90 degrees. The in-phase sine peaks at the middle of the
 * LO's high plateau.
 .param arf=28.18m
-Vphase phase 0 pwl(0 0 602n 0 602.5n 3.14159265 702n 3.14159265 702.5n 1.57079633)
-Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*(TIME-25p) + v(phase))
-Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*(TIME-25p) + v(phase))
+Vphase phase 0 pwl(0 0 302n 0 302.5n 3.14159265 402n 3.14159265 402.5n 1.57079633)
+Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
+Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges
-Vlop los_p 0 pulse(-0.2 0.2 0 50p 50p 116.67p 333.33p)
-Vlon los_n 0 pulse(0.2 -0.2 0 50p 50p 116.67p 333.33p)
+* The period and high time are written exactly, so the LO runs at 3.0 GHz.
+* It starts half way up its first edge, so the operating point sees the LO
+* at its mean and the coupling capacitors start charged to it.
+Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
+Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
 Rlop los_p LOP 50
 Rlon los_n LON 50
 
 * sense mode with a 10 MHz TCLK
-* TCLK starts at the first strobe that is read, high from 550 to 600 ns and
-* from 650 to 700 ns, so no strobe disturbs the settling check before it.
-Vtclk tclk_s 0 pulse(0 {vdd} 549.5n 1n 1n 49n 100n)
+* TCLK starts at the first strobe that is read, high from 250 to 300 ns and
+* from 350 to 400 ns, so no strobe disturbs the settling check before it.
+Vtclk tclk_s 0 pulse(0 {vdd} 249.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -57,7 +62,7 @@ save v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
 * run the three phases in one transient
 * A 20 ps step reads the margin within 0.5% and the skew within 0.1 degree
 * of a 10 ps step at tt, in three quarters of the time.
-tran 20p 750n 0 20p
+tran 20p 450n 0 20p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over 10 ns, 50 ns before the in-phase window and at its start.
@@ -67,8 +72,8 @@ let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=460n to=470n
-  meas tran late avg $node from=510n to=520n
+  meas tran early avg $node from=160n to=170n
+  meas tran late avg $node from=210n to=220n
   if late = 0
     echo "sign: $node was not measured"
     quit 1

@@ -10,15 +10,19 @@ XCrp gp RFP sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 XCrn gn RFN sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * LO delay
-* The pole at the quad source makes the RF path lag; this resistor with the
-* coupling capacitor and the quad gates delays the LO to match it.
-XRdlp LOP lpd sky130_fd_pr__res_generic_po w=1 l=10.4
-XRdln LON lnd sky130_fd_pr__res_generic_po w=1 l=10.4
+* The pole at the quad source makes the RF path lag, so the LO is delayed
+* to match in two poles: the driver's 50 ohm into a shunt capacitor at the
+* pin, then this resistor into the quad gates. Two short poles give the
+* delay with less LO loss than one long one, sized at slow_hot where the
+* RF lag is largest.
+XCsp LOP VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCsn LON VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XRdlp LOP lpd sky130_fd_pr__res_generic_po w=1 l=4.25
+XRdln LON lnd sky130_fd_pr__res_generic_po w=1 l=4.25
 
 * LO coupling
-* 0.9 pF against about 0.3 pF of quad gates passes two thirds of the LO.
-* A full 0.8 V swing lifts the quad sources with the conducting gate and
-* squeezes the quad's VDS, which cost 1.3 dB of gain at the typical corner.
+* 0.9 pF against about 0.3 pF of quad gates and wiring; a larger one loads
+* vlo_cm and slows the start-up more than it raises the LO swing
 XClp lp lpd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 XCln ln lnd sky130_fd_pr__cap_mim_m3_1 w=21 l=21
 
