@@ -5,7 +5,7 @@ CONFIG := signoff/picquad.toml
 CONFIGS := signoff/picquad.toml signoff/gilbert_core.toml signoff/gilbert_core_rc.toml
 BENCHES := gain p1db sign selftest noise headroom bias_loop testcopy_loop logic model flow
 
-.PHONY: all typical build test pytest signoff pending blocks clean
+.PHONY: all typical build test pytest signoff pending blocks crossings clean
 
 all: typical
 
@@ -47,6 +47,14 @@ signoff:
 blocks:
 	$(SIGNOFF) sim bench/blocks/blocks.toml comparator comparator_offset comparator_resolve --out build/blocks
 	@cat build/blocks/spec/table.md
+
+# Run the gain and, with the core's wiring resistance, the quad standing
+# current at every crossing of process, supply, temperature and passives,
+# outside CI
+CROSSINGS := --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
+crossings: build
+	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim bench/crossings/crossings_rc.toml headroom $(CROSSINGS) --out build/crossings_rc
 
 pending:
 	@echo "pending: open items in signoff/pending"

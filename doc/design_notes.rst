@@ -402,3 +402,180 @@ CI takes about 40 minutes
    0.5% and the skew by 0.1 degree at tt and saved a quarter of its time.
    The whole sign-off still took 2328 to 2557 s on 8 cores in two CI runs,
    against an aim of 25 minutes.
+
+Third stage: gain over the whole range
+--------------------------------------
+
+The corner fast_low_supply (ff, 1.62 V, 85 C, resistors and capacitors
+high) read 8.50 dB on the extracted core with the second stage's design,
+against the specification's 10 dB. Each figure below comes from an
+exploration deck run with ``signoff sim`` outside CI: the gain bench's
+circuit started from the operating point, 130 ns long, with the core
+extracted (capacitance only) and every other block on its schematic. That
+deck read the second stage's gain bench figures to within 0.01 dB at every
+corner.
+
+The quad was first suspected to be in triode at the LO peak, as the design
+review found. Lowering ``vlo_cm`` by 50, 100 and 140 mV (``XRlo`` 20, 15
+and 10 um long) gave 8.59, 8.56 and 8.34 dB, so what the quad gains the
+pair loses. Two runs then found the cause:
+
+* The gain at fast_low_supply follows the LO drive: 6.38, 8.50, 9.70 and
+  10.61 dB with the LO at 0.6, 0.8, 1.0 and 1.4 V peak-to-peak. The LO
+  delay of the skew repair, 520 ohm into the quad gates, filtered the LO to
+  0.27 V peak-to-peak at each gate, and with fast devices and the least
+  headroom the quad's output conductance during the long crossover shunts
+  the loads.
+* The loads on a supply 0.2 V higher (schematic core) gave 0.93 dB more,
+  so the headroom matters too.
+
+The attempts, each at fast_low_supply with the skew at slow_hot beside it,
+where the RF lag is largest and the skew row nearest its limit of 20
+degrees:
+
+1. A shorter LO delay resistor with a larger coupling capacitor: 10.00 dB
+   with 290 ohm, but the skew at slow_hot rose to 23.4 degrees. Without the
+   resistor, 11.00 dB and 42 degrees. The skew row binds first.
+2. The LO delay split in two poles, the driver's 50 ohm into a 0.29 pF
+   shunt capacitor at each LO pin and then a shorter resistor into the
+   quad gates. Two short poles give the same delay with less loss of the LO
+   fundamental than one long one: 10.26 dB at 17.3 degrees with a 200 ohm
+   resistor, against 9.47 dB at 15.7 degrees for the single pole of the
+   same delay.
+3. A lower quad current (the replica's mirror at 26.7, 23.3, 20 and 16.7 uA
+   in place of 30 uA, with the replica's degeneration lengthened for the
+   drawn wiring, see below): 9.33, 9.72, 10.00 and 10.23 dB. The least k
+   with resistance extracted, at slow, fell to 1.20 and 1.15.
+4. A 1.8 pF LO coupling capacitor in place of 0.9 pF added 0.07 dB, but it
+   loads ``vlo_cm`` and the gain bench's quad current then moved 0.55% over
+   the 50 ns before its window at slow; it is back at 0.9 pF, where it moves
+   0.07%.
+
+The design keeps attempts 2 and 3 (0.29 pF shunt, 205 ohm resistor, 0.9 pF
+coupling, 16.7 uA mirror, ``XRlo`` 22 um). The gain bench then read
+10.22 dB at fast_low_supply, 12.94 dB at tt, 13.91 dB at slow, 11.04 dB at
+slow_hot and 11.80 dB at fast (``signoff sim`` of the gain bench at the five
+corners, extracted core). The aim of 10.5 dB at every corner is not
+reached: the skew row and k at the slow corner bound both levers, and
+fast_low_supply stays 0.2 dB above the specification's 10 dB.
+
+The LO ran at 3.00001 GHz
+   Every bench wrote the LO's period as 333.33 ps, so against the sign
+   bench's exact 3.0 GHz RF it drifted 6 to 8 degrees by the windows and the
+   skew read high. The period and high time are now written as
+   ``{1/3e9}`` and ``{1/6e9-50p}``. The corrected skew was 1.6 degrees at tt
+   and 9.2 at slow_hot with the second stage's 520 ohm delay, and the LO
+   delay was sized again from it (attempt 2 above).
+
+The gain follows the LO drive
+   With the LO at 0.6 and 1.0 V peak-to-peak the gain at tt moved by
+   -0.86 and +0.28 dB (exploration deck, extracted core), against -1.43 and
+   +0.70 dB before. The aim of 0.5 dB is met for a strong LO and missed for
+   a weak one, because the delay that the skew row needs still filters the
+   LO. The gain bench prints both figures as stretch rows.
+
+Benches that start from the operating point read a drift
+   The p1db and sign benches were made to start from the operating point,
+   which saves the 400 ns of start-up that only the gain bench needs to
+   show. Their settling checks then failed at slow by 0.12 to 0.15%: the
+   LO's first edge recharges the LO coupling capacitors. The LO now starts
+   half way up its first edge, so the operating point sees it at its mean,
+   and the windows start 200 ns after time zero.
+
+Third stage: current paths in the drawn core
+--------------------------------------------
+
+Degeneration wiring starved the quad
+   Single via and via2 cuts and narrow tracks put 19.6 ohm a side between
+   each degeneration resistor and its pair, and 4.7 ohm more on VSS. A
+   capacitance-only extraction cannot see them, and with resistance
+   extracted the quad current fell to 359 uA at tt. The degeneration is now
+   split in halves ordered ABBA under the pair's AABBBBAA groups, met2
+   plates are fed by via arrays, the supplies are 1.2 um met2 bars, and
+   every cut array and strap is sized from its current and the kit's limits
+   in the layout script, which ``tests/test_layout.py`` checks. Magic's
+   resistance extraction then gave 6.1 ohm a side, about 4.5 ohm of it in
+   the resistor heads' poly contacts, so the aim of 1 ohm is missed. Longer
+   heads with six contact rows read 7.6 ohm and were not kept.
+
+The replica's degeneration follows the drawn wiring
+   Scaling ``XRrs`` by the whole 10.8 ohm that the extraction gives a side
+   raised the quad current to 552 uA with resistance extracted, so part of
+   the contact resistance is probably already in the transistor model.
+   ``XRrs`` was sized on the measured current instead, 7.5 ohm a side. The
+   capacitance-only extraction that every other bench simulates cannot see
+   that resistance, so it reads the quad current about 15% high, which is
+   pessimistic for the load's headroom and optimistic for k. The
+   resistance-extracted configuration ``signoff/gilbert_core_rc.toml``
+   holds k at every corner.
+
+Wide met2 plates broke the wide-metal spacing rule
+   Plates over 3 um need 0.28 um to other met2, and the plates sat 0.2 um
+   from the sp track and 0.15 um from the vbp stub. The pair's drain tracks
+   were moved up, the bleed plate pulled in and the VDD bar lifted.
+
+Third stage: logic flow and comparator
+--------------------------------------
+
+The flow's DRC deck setting was ignored
+   The platform's ``config.mk`` sets ``KLAYOUT_DRC_FILE`` after the design's
+   own configuration, so the first run used the platform deck on 4 threads.
+   ``flow/run.sh`` passes the one-thread copy on make's command line.
+
+The first slack figures read zero
+   ``sta::worst_slack_cmd max`` printed 0.0000 at both corners while the
+   listed paths showed 47.9 ns. The script uses ``sta::worst_slack -max``
+   and ``-min``, and ``flow/figures.py`` refuses a slack that differs from
+   the worst listed path by more than 2 ps.
+
+The antenna count fell back to an earlier line
+   With the final count garbled, the parser read the previous count, which
+   its own test caught. It reads only the last line of that kind and fails
+   if it is not a whole number.
+
+The resolve bench's signs were one strobe late
+   Its input changed 100 ns late, and its own expected-sign check flagged
+   20 of 40 decisions, with the comparator following the applied input
+   every time. The input now changes 25 ns before each strobe.
+
+A sub-millivolt decision at the fast corner (review finding E5)
+   The cause was not found. The nominal comparator's offset is at most
+   0.13 mV in its offset bench (fast), and the new resolve bench, which
+   drives it through the buffer's followers so that kickback shows,
+   resolves 0.5 mV of either sign at 0.5 to 1.3 V at tt, slow_hot, fast and
+   fast_low_supply (40 of 40), and 36 of 40 at slow, where the four misses
+   are the known 1.3 V case. The kickback is gone before the next strobe.
+   The whole circuit resolved +0.94 and -0.87 mV at fast. 2 mV of 6.1 GHz
+   ripple in step with the strobe decided a 0.5 mV input at 0.5 V, so a
+   pulse-stream residue at the strobe is one candidate; the pulse-stream
+   deck that showed the finding is not in the project.
+
+Third stage: the model
+----------------------
+
+Model DC sweeps were slow under signoff
+   signoff's ``.spiceinit`` sets ``ngbehavior=hsa``, under which a 91-point
+   pair sweep took 11037 Newton iterations against 569, and the core sweeps
+   took 44 s in place of 7 s. The sweeps are coarser (10 mV on the RF gates,
+   20 mV on the LO gates), which moved the gain by 0.005 dB and IIP3 by
+   0.13 dB at tt.
+
+The pair transfer's fit missed the sweep
+   The quad side that carries less current cuts off at about 0.13 V
+   differential at the gates, a knee that an odd 9th-order polynomial
+   missed by 1.8% of full scale. The fit is taken only inside the knee and
+   the sweep is interpolated beyond it.
+
+The headroom limit gave third-order products of slope 2
+   Clipping the headroom share at 1 left a one-sided curvature at the
+   operating point. The share is held at 1 until the conducting quad device
+   has lost 1% of its current.
+
+The quad-source capacitance read 250 fF
+   The outputs were held only at DC (through 1 H), so ``op`` swung at
+   3.1 GHz. The node is read with the outputs held by sources: 169 to
+   175 fF.
+
+The duty slope came out in steps
+   With a sharp switch a crossing lasts less than one sample of a
+   128-sample LO period. It is computed on a grid of 16384 samples.

@@ -5,7 +5,9 @@ The plan was reviewed before any design work, from the specification, the
 plan and the locked limits alone. A second reading of the plan added two
 cases (S1 and S2). The first build was then read again and measured in
 runs outside the project's benches (B1 to B6), and the plan of the second
-stage was reviewed for faults between its parts (C1 to C5). Each finding below held for the plan, and the
+stage was reviewed for faults between its parts (C1 to C5). The plan of the
+third stage was reviewed (D1 to D5), and the drawn core was read again and
+measured outside the project's benches (E1 to E7). Each finding below held for the plan, and the
 plan or the design was changed. The last column names the bench or check of
 this project that covers it; rows and benches are those of
 ``signoff/picquad.toml``. Figures in the failing cases of R1 to R11 and S1
@@ -204,3 +206,90 @@ names another source.
        test mode, and the dividers hang from test-only copies.
      - ``selftest`` bench prints how far ``vrf_cm``, ``vlo_cm`` and I_Q move
        when TEST rises
+   * - D1
+     - The model left out the quad's output conductance during crossover,
+       about 1.8 dB at slow_hot.
+     - Blocks ``model_agreement``
+     - The model reads G(v) from a current pushed into ``op`` and ``on`` in
+       its LO sweep, and the output resistance with the LO running from a
+       short core transient, which it puts across the loads.
+     - ``model`` bench at every corner: ``gain_error_db`` and each term
+   * - D2
+     - The model fault as first planned was caught by no row.
+     - Leaves the model fault open
+     - The project row ``model_gain`` holds ``model.gain_db`` to 10 dB, and
+       the fault draws C2 of the lowpass ten times too large.
+     - ``[[fault]]`` on ``model_gain``
+   * - D3
+     - The stage added 7 to 10 minutes to a CI already over its aim.
+     - Erodes the CI time
+     - The p1db and sign benches start from the operating point, the sign
+       bench's record is 450 ns in place of 750 ns and the p1db bench's
+       900 ns in place of 1200 ns, the model's transistor run is 120 ns and
+       the flow runs on one core.
+     - CI wall time and each bench's CPU time in the README
+   * - D4
+     - A DC sweep of the pair transfer with the loads in place compresses
+       early.
+     - Wrong figure
+     - The sweep holds ``op`` and ``on`` by sources that read the current.
+       The model's P1dB still reads 1.3 dB optimistic at tt, which is listed
+       as open.
+     - ``model.p1db_dbm`` beside ``p1db.p1db_dbm``
+   * - D5
+     - The offset sigma counted the bleed's mismatch directly.
+     - Wrong figure
+     - Pair and bleed imbalance enter only through the quad's duty error.
+     - ``model.offset_sigma_mv`` beside the sign bench's 30 samples
+   * - E1
+     - The gain fell to 8.51 dB at ff, 1.62 V, 85 C, passives high.
+     - Blocks the gain row
+     - The corner ``fast_low_supply`` is in both limit files. The LO delay
+       is split in two poles, so the quad gates see more LO for the same
+       delay, and the quad current is 19% lower, with k held by the
+       resistance-extracted configuration. The design notes give each
+       attempt.
+     - Every row at ``fast_low_supply``; ``make crossings``
+   * - E2
+     - The gain followed the LO drive (-1.43 and +0.70 dB at 0.6 and
+       1.0 V peak-to-peak).
+     - Erodes gain over LO tolerance
+     - The two-pole LO delay gives -0.88 and +0.38 dB. The aim of 0.5 dB for
+       a weak LO is listed as open.
+     - Stretch rows ``gain_lo_low`` and ``gain_lo_high``
+   * - E3
+     - Wiring resistance in the degeneration path took the quad current
+       31% low with resistance extracted.
+     - Blocks the gain row
+     - Via arrays and met2 plates bring it to 6.1 ohm a side, and the
+       replica's degeneration is lengthened to match. The aim of 1 ohm is
+       listed as open.
+     - ``signoff/gilbert_core_rc.toml`` (k at every corner);
+       ``make core-rc-gain``
+   * - E4
+     - Single cuts and a narrow supply entry exceeded the kit's current
+       limits.
+     - Reliability
+     - Every cut array and strap is sized from its current in the layout
+       script.
+     - ``tests/test_layout.py``
+   * - E5
+     - The comparator resolved a sub-millivolt input to one side at the
+       fast corner.
+     - Erodes sign margin
+     - Not reproduced: the nominal comparator resolves 0.5 mV through the
+       buffer's followers at every corner but slow at 1.3 V. Listed as
+       open.
+     - ``comparator_resolve`` block bench (``make blocks``)
+   * - E6
+     - The output common mode follows the supply.
+     - Datasheet
+     - The datasheet states the supply rejection, with the differential
+       figure over 30 mismatch samples.
+     - ``supply`` bench of the datasheet configuration
+   * - E7
+     - The benches' LO ran at 3.00001 GHz, so the skew read high.
+     - Wrong figure
+     - Every bench writes the period and high time exactly, and the LO
+       delay was sized again.
+     - ``sign`` bench's ``skew_deg`` at every corner; ``model.skew_deg``
