@@ -48,12 +48,12 @@ blocks:
 	$(SIGNOFF) sim bench/blocks/blocks.toml comparator comparator_offset comparator_resolve --out build/blocks
 	@cat build/blocks/spec/table.md
 
-# Run the gain and, with the core's wiring resistance, the quad standing
-# current at every crossing of process, supply, temperature and passives,
+# Run the gain, the skew and, with the core's wiring resistance, the quad
+# standing current at every crossing of process, supply, temperature and passives,
 # outside CI
 CROSSINGS := --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
 crossings: build
-	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op skew_op $(CROSSINGS) --out build/crossings
 	$(SIGNOFF) sim bench/crossings/crossings_rc.toml headroom $(CROSSINGS) --out build/crossings_rc
 
 pending:
