@@ -13,6 +13,7 @@ include mk/rtl.mk
 include mk/gmid.mk
 include mk/layout.mk
 include mk/flow.mk
+include mk/datasheet.mk
 
 # Build everything that the benches read
 build: rtl gmid gds

@@ -1,0 +1,258 @@
+Picquad datasheet
+=================
+
+Picquad is a SKY130 hard block for the receive path of a UWB impulse-radar
+sensor. It multiplies the received pulse stream (RF) by its delayed copy
+(LO) in a double-balanced Gilbert cell and gives you a bipolar zero-IF
+output for your detector. PMOS bleed sources supply part of the
+transconductor current, so the switching quad commutates less current and
+the loads can be larger for gain. A DC self-test lets a production tester
+check all four quadrants with DC levels and a slow clock.
+
+.. code-block:: text
+
+    IREF 20 uA -> [bias] -- vrf_cm vlo_cm vbp vbpc vbn vtn ----------------------+
+                                                                                |
+    RFP/RFN -> [input_network] -> gp/gn --+                                     |
+                     ^                    +-> [gilbert_core] -> op/on -> [lowpass] -> bp/bn -> [buffer] -> OUTP/OUTN
+    LOP/LON -> [input_network] -> lp/ln --+    pair, Rdeg, quad,                                   |
+                     ^                          bleed, loads                                       v
+                [testmux] <- test_en rf_pol lo_pol -- [selftest logic] <- comp_dec -- [comparator] <- comp_clk
+                                                           ^ TCLK TRST_N TEST   -> SIG[3:0] PASS DONE DEC
+
+With RF and LO at the same frequency, the DC output is the conversion gain
+times the RF amplitude times the cosine of their phase difference, so the
+sign of OUTP minus OUTN tells you whether the received pulse correlates
+with its copy. In normal operation each high phase of TCLK strobes the
+block's comparator, and DEC gives you that sign as a logic level.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V
+   * - IREF
+     - input
+     - 20 uA reference current into the block
+   * - RFP, RFN
+     - input
+     - RF from the LNA, AC-coupled inside the block, 100 ohm differential source
+   * - LOP, LON
+     - input
+     - Delayed copy, AC-coupled inside the block, 0.8 V peak-to-peak differential at 3.0 GHz
+   * - OUTP, OUTN
+     - output
+     - Buffered zero-IF output
+   * - TCLK
+     - input
+     - Test clock, 10 MHz. In normal operation each high phase strobes the comparator.
+   * - TRST_N
+     - input
+     - Test reset, active low
+   * - TEST
+     - input
+     - High starts the self-test and holds test mode
+   * - SIG[3:0]
+     - output
+     - Comparator decisions of the four quadrant states
+   * - PASS, DONE
+     - output
+     - Signature matched, sequence finished
+   * - DEC
+     - output
+     - Latched comparator decision, high when OUTP is above OUTN
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Reference current
+     - 20 uA into IREF
+   * - RF input
+     - 3.1 GHz for the gain figures, from 100 ohm differential. Input dBm are referred to 100 ohm differential at RFP and RFN, so -12 dBm is 112 mV peak.
+   * - LO input
+     - 3.0 GHz, 0.8 V peak-to-peak differential from a 100 ohm driver with 50 ps edges
+   * - Output load
+     - 250 fF on each of OUTP and OUTN, with the block's comparator
+   * - TCLK
+     - 10 MHz, or held low when you need no decision
+
+The corners behind every table are tt (1.8 V, 27 C), slow (ss, 1.62 V,
+-40 C, resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, low),
+fast (ff, 1.98 V, 85 C, low) and fast_low_supply (ff, 1.62 V, 85 C, high).
+Mismatch figures come from 30 fixed-seed samples at tt.
+
+Electrical characteristics
+--------------------------
+
+The table below was printed by ``tools/datasheet_table.py`` (``make
+datasheet-table``) from the runs named under it. Each row gives the least
+and greatest value over the corners and samples that the runs held, with
+the corner where each was found, and says whether the figure comes from
+the extracted Gilbert core (every other block from its schematic), from
+the behavioural model, or from the self-test logic's RTL. Gain is the
+differential output at the buffer over the differential input at the
+pins.
+
+This draft holds the typical corner only. It comes from two runs of
+``signoff sim signoff/picquad.toml`` at tt with no mismatch samples, one
+of the gain, sign, selftest, noise, headroom, bias_loop, testcopy_loop and
+logic benches (``build/datasheet/typical``) and one of the model bench
+(``build/datasheet/model_tt``). Rows that the configuration holds at another
+corner and temperature were run at tt and that temperature, as the
+Minimum and Maximum columns show.
+
+ELECTRICAL_TABLE
+
+Test mode
+---------
+
+A production tester needs only DC levels and TCLK. You hold RF and LO
+quiet, raise TRST_N, then raise TEST. While TEST is high, transmission
+gates in the test block connect the RF gates to levels about 25 mV either
+side of their bias and the LO gates to levels far enough apart to switch
+the quad fully, with the polarities of the state in hand. The dividers
+that make these levels draw current only in test mode. The run starts two
+TCLK rising edges after TEST rises. Each state lasts four clocks. The first
+three let the output settle, the fourth strobes the comparator in its high
+phase, and its decision is stored at the rising edge that ends it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - State (RF polarity, LO polarity)
+     - Stored in
+     - Expected decision
+   * - 00
+     - SIG[3]
+     - 1
+   * - 01
+     - SIG[2]
+     - 0
+   * - 10
+     - SIG[1]
+     - 0
+   * - 11
+     - SIG[0]
+     - 1
+
+DONE rises at the 18th TCLK rising edge after TEST, and PASS with it when
+SIG is 1001. TEST low or TRST_N low clears the run at once.
+
+In run ``build/datasheet/typical`` (selftest bench, extracted core, logic
+as RTL through d_cosim) the self-test passed at tt at 27, -40 and 85 C,
+with no signature error and PASS at the 18th clock. The output at the
+comparator during the strobes was at least 561 mV, and ``vrf_cm`` and
+``vlo_cm`` moved by at most 0.01 mV when TEST rose.
+
+The drawn core
+--------------
+
+.. image:: img/gilbert_core.png
+   :alt: Gilbert core layout
+
+The Gilbert core (pair, degeneration, quad, bleed sources with their
+cascodes, and loads) is drawn by ``layout/gilbert_core.py`` and is
+40.5 um by 77.9 um (3154 um2), the bounding box of the GDS that
+``make gds`` writes from the script of commit a85a2ab. From the bottom up
+you find the degeneration resistors, the interdigitated pair with dummies,
+the cross-quad (ABBA over BAAB, dummies at each end), the bleed cascodes
+and the bleed sources in one n-well tapped to VDD, and the interleaved
+loads with a dummy strip at each end.
+
+Curves
+------
+
+.. image:: img/p1db.png
+   :alt: Output fundamental against input power
+
+The output fundamental at 100 MHz against the RF input at 3.1 GHz, at tt
+with the core extracted (run ``build/datasheet/p1db_tt``, p1db bench of
+``signoff/picquad.toml``). The input steps from -30 to -4 dBm in 2 dB
+steps of 50 ns each. The gain falls 1 dB from its small-signal 12.94 dB at
+an input of -8.09 dBm, the input P1dB, against the specification's -12
+dBm. The dashed line continues the small-signal gain. The least quad VDS
+over the sweep was 218 mV.
+
+.. image:: img/two_tone.png
+   :alt: Two-tone products against input power
+
+Two tones of equal level at 3.1 and 3.11 GHz, with the LO at 3.0 GHz,
+from the behavioural model at tt (run ``build/datasheet/model_tt``, model
+bench). The fundamental at 100 MHz and the third-order products at 90 and
+120 MHz are drawn against the level of each tone at the pins. The lines of
+slope 1 and 3 through the levels at least 10 dB below the bend meet at an
+IIP3 of +6.4 dBm (the 90 MHz product), against the specification's -3 dBm.
+The sweep ends at -12 dBm a tone, where the gates reach the end of the
+pair's swept transfer. The same run gave a model gain of 12.87 dB against
+12.94 dB from its own transistor run.
+
+.. image:: img/phase.png
+   :alt: Zero-IF output against the RF-to-LO phase
+
+The zero-IF output (OUTP minus OUTN) with RF and LO both at exactly
+3.0 GHz and the RF at -24 dBm, against the RF's phase ahead of the LO at
+the pins, at tt with the core extracted (run ``build/datasheet/phase_tt``,
+phase bench). Each point is the output averaged over 10 ns after 10 ns of
+settling. A cosine fits the twelve points with an amplitude of 129.6 mV
+and an offset of 0.14 mV, largest at 10.0 degrees, so the output changes
+sign near 100 and 280 degrees. The 10.0 degrees are the RF-to-LO skew,
+which the sign bench of run ``build/datasheet/typical`` read as 10.3
+degrees. The in-phase output was 127.8 mV.
+
+Supply rejection
+----------------
+
+The loads hang from VDD and the buffer follows them, so the output common
+mode follows the supply. The differential output rejects it, apart from
+what mismatch converts. The figures below are for 10 mV peak of sine
+ripple on VDD at tt, with no RF and the nominal LO, from the supply bench
+(``bench/datasheet/supply.spice``) with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ripple frequency
+     - Output common-mode ripple
+     - Common-mode rejection
+     - Differential ripple, no mismatch
+     - Differential rejection, no mismatch
+     - Differential ripple over 30 samples
+   * - 1 MHz
+     - 7.77 mV
+     - 2.2 dB
+     - 0.28 uV
+     - 90.9 dB
+     - not run
+   * - 100 MHz
+     - 9.34 mV
+     - 0.59 dB
+     - 3.6 uV
+     - 68.8 dB
+     - mean 14.6 uV, sigma 10.4 uV, largest 44.0 uV (47.1 dB)
+
+The 1 MHz figures come from run ``build/datasheet/supply_1m`` and the
+100 MHz figures from run ``build/datasheet/supply_mismatch``, whose 30
+fixed-seed mismatch samples give the last column. Each run reads the
+ripple over one period, checks it against a second window, and fails
+when the two differ by more than 2% (or 0.1 uV). The common mode follows
+the supply almost fully, so your detector must take the output
+differentially. Over the 30 samples the differential rejection at 100 MHz
+is at least 47.1 dB. The 1 MHz case was run without mismatch, because one
+period of 1 MHz with the LO running costs about ten times the CPU time of
+the 100 MHz run (631 s against 50 to 81 s).

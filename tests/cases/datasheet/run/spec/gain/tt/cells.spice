@@ -1,0 +1,2 @@
+* The cells of bench gain
+* gilbert_core, extracted by Magic

@@ -1,0 +1,2 @@
+* The cells of bench supply
+* gilbert_core, extracted by Magic
