@@ -83,7 +83,7 @@ def inline(path, depth=0):
     for line in lines:
         match = INCLUDE.match(line)
         if not match:
-            out.append(line.replace("$ROOT", ROOT))
+            out.append(line)
             continue
         name = match.group(1).strip("\"'")
         for candidate in (os.path.join(ROOT, name), os.path.join(os.path.dirname(path), name)):
@@ -104,6 +104,12 @@ def prepare(deck, folder, name, parameters):
             f".include {environment('SIGNOFF_NETLIST')}"]
     text += [f".param {key}={value:.9g}" for key, value in parameters.items()]
     text += body
+    # Reach the project through a link in the run folder, because ngspice
+    # lowercases a .model line and with it a path such as d_cosim's image
+    link = os.path.join(folder, "project")
+    if not os.path.islink(link):
+        os.symlink(ROOT, link)
+    text = [line.replace("$ROOT", "./project") for line in text]
     path = os.path.join(folder, name + ".sp")
     with open(path, "w") as handle:
         handle.write("\n".join(text) + "\n")
