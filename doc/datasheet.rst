@@ -109,15 +109,348 @@ the behavioural model, or from the self-test logic's RTL. Gain is the
 differential output at the buffer over the differential input at the
 pins.
 
-This draft holds the typical corner only. It comes from two runs of
+This draft holds the typical corner only. It comes from three runs of
 ``signoff sim signoff/picquad.toml`` at tt with no mismatch samples, one
 of the gain, sign, selftest, noise, headroom, bias_loop, testcopy_loop and
-logic benches (``build/datasheet/typical``) and one of the model bench
-(``build/datasheet/model_tt``). Rows that the configuration holds at another
-corner and temperature were run at tt and that temperature, as the
-Minimum and Maximum columns show.
+logic benches (``build/datasheet/typical``), one of the model bench
+(``build/datasheet/model_tt``) and one of the p1db bench
+(``build/datasheet/p1db_tt``), and from the two supply runs of
+``bench/datasheet/datasheet.toml`` that the section on supply rejection
+names. Rows that the configuration holds at another corner and
+temperature were run at tt and that temperature, as the Minimum and
+Maximum columns show.
 
-ELECTRICAL_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Unit
+     - Limit
+     - Minimum
+     - Typical (tt)
+     - Maximum
+     - Samples
+     - Source
+   * - Conversion gain, RF 3.1 GHz to IF 100 MHz, at the buffer output
+     - dB
+     - at least 12
+     - 12.94 (tt)
+     - 12.94
+     - 12.94 (tt)
+     -
+     - extracted core
+   * - Conversion gain, RF 3.1 GHz to IF 100 MHz, extracted core once drawn
+     - dB
+     - at least 10
+     - 12.94 (tt)
+     - 12.94
+     - 12.94 (tt)
+     -
+     - extracted core
+   * - Input 1 dB compression point, 100 ohm differential at the input pins
+     - dBm
+     - at least -12
+     - -8.095 (tt)
+     - -8.095
+     - -8.095 (tt)
+     -
+     - extracted core
+   * - IIP3 from the model, two tones giving 100 and 110 MHz IF
+     - dBm
+     - at least -3
+     - 6.386 (tt)
+     - 6.386
+     - 6.386 (tt)
+     -
+     - model
+   * - Zero-IF sign test at -24 dBm: smaller correct-sign DC output of the in-phase and anti-phase runs
+     - mV
+     - at least 5
+     - 126.4 (tt)
+     - 126.4
+     - 126.4 (tt)
+     -
+     - extracted core
+   * - Zero-IF sign test: correct comparator decisions, of two
+     -
+     - at least 2
+     - 2 (tt)
+     - 2
+     - 2 (tt)
+     -
+     - extracted core
+   * - Self-test with DC levels and a 10 MHz clock: pass flag raised
+     -
+     - at least 1
+     - 1 (tt)
+     - 1
+     - 1 (tt)
+     -
+     - extracted core
+   * - Self-test signature bits that differ from the four-quadrant sign table
+     -
+     - at most 0
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - extracted core
+   * - Test clocks from reset release to the pass flag
+     -
+     - at most 32
+     - 18 (tt)
+     - 18
+     - 18 (tt)
+     -
+     - extracted core
+   * - Total power in normal operation
+     - mW
+     - at most 10
+     - 5.517 (tt)
+     - 5.517
+     - 5.517 (tt)
+     -
+     - extracted core
+   * - Model conversion gain against the transistors at the same corner
+     - dB
+     - at most 1
+     - 0.06696 (tt)
+     - 0.06696
+     - 0.06696 (tt)
+     -
+     - model
+   * - IIP3 from the model
+     - dBm
+     - at least 0 (stretch)
+     - 6.386 (tt)
+     - 6.386
+     - 6.386 (tt)
+     -
+     - model
+   * - Differential output noise at 1 MHz, an estimate from .noise with the quad frozen
+     - nV/rtHz
+     - at most 20 (stretch)
+     - 38.42 (tt)
+     - 38.42
+     - 38.42 (tt)
+     -
+     - extracted core
+   * - Self-checking logic bench and reset test in Icarus
+     -
+     - at most 0
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - RTL
+   * - Conversion gain from the model, RF 3.1 GHz to IF 100 MHz
+     - dB
+     - at least 10
+     - 12.87 (tt)
+     - 12.87
+     - 12.87 (tt)
+     -
+     - model
+   * - Gain within 0.1 dB of its settled value after the supply ramp
+     - ns
+     - at most 300
+     - 130 (tt)
+     - 130
+     - 130 (tt)
+     -
+     - extracted core
+   * - Conversion gain with the LO at 0.6 V peak-to-peak differential
+     - dB
+     - at least 12 (stretch)
+     - 12.06 (tt lo_vpp=0.6)
+     - 12.06
+     - 12.06 (tt lo_vpp=0.6)
+     -
+     - extracted core
+   * - Conversion gain with the LO at 1.0 V peak-to-peak differential
+     - dB
+     - at least 12 (stretch)
+     - 13.32 (tt lo_vpp=1.0)
+     - 13.32
+     - 13.32 (tt lo_vpp=1.0)
+     -
+     - extracted core
+   * - RF-to-LO skew at 3.0 GHz, positive where the RF path lags
+     - deg
+     - -20 to 20
+     - 10.26 (tt)
+     - 10.26
+     - 10.26 (tt)
+     -
+     - extracted core
+   * - Comparator decision after the strobe's rising edge, sign test input
+     - ns
+     - at most 10
+     - 0.5137 (tt)
+     - 0.5137
+     - 0.5137 (tt)
+     -
+     - extracted core
+   * - Zero-IF sign test margin at the fast corner and -40 C
+     - mV
+     - at least 5
+     - 146.5 (tt temp=-40)
+     - 146.5
+     - 146.5 (tt temp=-40)
+     -
+     - extracted core
+   * - Zero-IF sign test decisions at the fast corner and -40 C
+     -
+     - at least 2
+     - 2 (tt temp=-40)
+     - 2
+     - 2 (tt temp=-40)
+     -
+     - extracted core
+   * - Comparator decision time at the fast corner and -40 C
+     - ns
+     - at most 10
+     - 0.4809 (tt temp=-40)
+     - 0.4809
+     - 0.4809 (tt temp=-40)
+     -
+     - extracted core
+   * - Self-test pass flag at both ends of the temperature range
+     -
+     - at least 1
+     - 1 (tt temp=-40)
+     -
+     - 1 (tt temp=-40)
+     -
+     - extracted core
+   * - Self-test signature errors at both ends of the temperature range
+     -
+     - at most 0
+     - 0 (tt temp=-40)
+     -
+     - 0 (tt temp=-40)
+     -
+     - extracted core
+   * - Test clocks to the pass flag at both ends of the temperature range
+     -
+     - at most 32
+     - 18 (tt temp=-40)
+     -
+     - 18 (tt temp=-40)
+     -
+     - extracted core
+   * - Peaking of the impedance at vrf_cm above its low-frequency value
+     - dB
+     - at most 1
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - extracted core
+   * - Peaking of the impedance at vrf_cm at both ends of the temperature range
+     - dB
+     - at most 1
+     - 0 (tt temp=-40)
+     -
+     - 0 (tt temp=-40)
+     -
+     - extracted core
+   * - Peaking of the transfer from vrf_cm to the RF copy's mid tap in test mode, worst polarity state
+     - dB
+     - at most 1
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - extracted core
+   * - Peaking of the transfer from vlo_cm to the LO copy's mid tap in test mode, worst polarity state
+     - dB
+     - at most 1
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - extracted core
+   * - Phase margin of the RF copy buffer, estimated from its closed-loop transfer (reads low)
+     - deg
+     - at least 60
+     - 92.95 (tt)
+     - 92.95
+     - 92.95 (tt)
+     -
+     - extracted core
+   * - Phase margin of the LO copy buffer, estimated from its closed-loop transfer (reads low)
+     - deg
+     - at least 60
+     - 80.02 (tt)
+     - 80.02
+     - 80.02 (tt)
+     -
+     - extracted core
+   * - Quad standing current over the pair's swing at the -12 dBm peak
+     -
+     - at least 1
+     - 1.322 (tt)
+     - 1.322
+     - 1.322 (tt)
+     -
+     - extracted core
+   * - Quad standing current at the -12 dBm peak at both ends of the temperature range
+     -
+     - at least 1
+     - 1.205 (tt temp=-40)
+     -
+     - 1.446 (tt temp=85)
+     -
+     - extracted core
+   * - Output common-mode ripple from 10 mV of supply ripple
+     - mV
+     - printed
+     - 7.752 (tt fripple=1000000.0)
+     -
+     - 9.345 (tt fripple=100000000.0)
+     -
+     - extracted core
+   * - Supply ripple over output common-mode ripple
+     - dB
+     - printed
+     - 0.5886 (tt fripple=100000000.0)
+     -
+     - 2.212 (tt fripple=1000000.0)
+     -
+     - extracted core
+   * - Differential output ripple from 10 mV of supply ripple
+     - uV
+     - printed
+     - 0.2771 (tt fripple=1000000.0)
+     -
+     - 3.615 (tt fripple=100000000.0)
+     -
+     - extracted core
+   * - Supply ripple over differential output ripple
+     - dB
+     - printed
+     - 68.84 (tt fripple=100000000.0)
+     -
+     - 91.15 (tt fripple=1000000.0)
+     -
+     - extracted core
+   * - Differential output ripple from 10 mV of supply ripple at 100 MHz, fixed-seed mismatch
+     - uV
+     - printed
+     - 0.26 (tt fripple=100000000.0 sample 20)
+     -
+     - 43.97 (tt fripple=100000000.0 sample 1)
+     - 30
+     - extracted core
+   * - Spread of the differential output ripple at 100 MHz over fixed-seed mismatch
+     - uV
+     - printed
+     - 10.42 (tt fripple=100000000.0, sigma of 30 samples)
+     -
+     - 10.42 (tt fripple=100000000.0, sigma of 30 samples)
+     - 30 (sigma)
+     - extracted core
 
 Test mode
 ---------
@@ -209,11 +542,11 @@ The zero-IF output (OUTP minus OUTN) with RF and LO both at exactly
 3.0 GHz and the RF at -24 dBm, against the RF's phase ahead of the LO at
 the pins, at tt with the core extracted (run ``build/datasheet/phase_tt``,
 phase bench). Each point is the output averaged over 10 ns after 10 ns of
-settling. A cosine fits the twelve points with an amplitude of 129.6 mV
-and an offset of 0.14 mV, largest at 10.0 degrees, so the output changes
-sign near 100 and 280 degrees. The 10.0 degrees are the RF-to-LO skew,
-which the sign bench of run ``build/datasheet/typical`` read as 10.3
-degrees. The in-phase output was 127.8 mV.
+settling. A cosine fits the twelve points with an amplitude of 128.5 mV
+and an offset of 0.13 mV, largest at 10.3 degrees, so the output changes
+sign near 100 and 280 degrees. The 10.3 degrees are the RF-to-LO skew,
+which the sign bench of run ``build/datasheet/typical`` also read as 10.3
+degrees. The in-phase output was 126.7 mV, as in that sign bench.
 
 Supply rejection
 ----------------
@@ -234,10 +567,10 @@ ripple on VDD at tt, with no RF and the nominal LO, from the supply bench
      - Differential rejection, no mismatch
      - Differential ripple over 30 samples
    * - 1 MHz
-     - 7.77 mV
+     - 7.75 mV
      - 2.2 dB
      - 0.28 uV
-     - 90.9 dB
+     - 91.1 dB
      - not run
    * - 100 MHz
      - 9.34 mV
@@ -255,4 +588,4 @@ the supply almost fully, so your detector must take the output
 differentially. Over the 30 samples the differential rejection at 100 MHz
 is at least 47.1 dB. The 1 MHz case was run without mismatch, because one
 period of 1 MHz with the LO running costs about ten times the CPU time of
-the 100 MHz run (631 s against 50 to 81 s).
+the 100 MHz run (615 s against 41 to 65 s).

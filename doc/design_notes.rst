@@ -686,6 +686,22 @@ Wide met2 plates broke the wide-metal spacing rule
    from the sp track and 0.15 um from the vbp stub. The pair's drain tracks
    were moved up, the bleed plate pulled in and the VDD bar lifted.
 
+The gain with resistance extracted misses 10 dB at fast_low_supply
+   ``make core-rc-gain RC_CORNER=fast_low_supply`` ran the gain bench once
+   outside CI with the core extracted with resistance and every other block
+   on its schematic, on the netlists of commit ffb97ba. It read 9.23 dB with
+   a quad current of 387 uA a side, against 10.22 dB and 445 uA on the
+   capacitance-only extraction that the sign-off simulates, and took
+   4048 s of ngspice analysis time. The wiring that remains in the
+   degeneration path (6.1 ohm a side, and 4.7 ohm on VSS) lowers the pair's
+   gm, and the replica, lengthened by 7.5 ohm a side, sets the quad current
+   15% below what the capacitance-only runs read. The specification's gain
+   row is therefore met on the extraction that the sign-off judges but not
+   on the resistance extraction at this corner. The next step is a
+   degeneration resistor with cheaper heads (wider, with more contacts),
+   or a drawn length shortened by the wiring's share, which both
+   extractions then see alike. It is listed as open.
+
 Third stage: logic flow and comparator
 --------------------------------------
 

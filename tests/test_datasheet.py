@@ -114,7 +114,7 @@ def test_table_garbled_fails():
     ("row,where,value,unit\ngain,tt,12,dB\n", "header"),
     ("row,where,value,unit,netlist\ngain,tt,12,dB,schematic,extra\n", "cells"),
     ("row,where,value,unit,netlist\nloss,tt,12,dB,schematic\n", "no configuration"),
-    ("row,where,value,unit,netlist\ngain,nokit,12,dB,schematic\n", "no corner"),
+    ("row,where,value,unit,netlist\ngain,nocorner,12,dB,schematic\n", "no corner"),
     ("row,where,value,unit,netlist\ngain,tt,12,mV,schematic\n", "unit"),
     ("row,where,value,unit,netlist\ngain,tt,nan,dB,schematic\n", "not finite"),
     ("row,where,value,unit,netlist\n", "no value"),
