@@ -795,3 +795,19 @@ The model's P1dB reads 1.3 dB optimistic
    because at tt the model's compression comes from the pair's transfer and
    the bench's least quad VDS is 218 mV. The cause is not found, and the
    figure stays open.
+
+The model bench hung in a clone whose path had capitals
+   The model bench writes its own decks, and it wrote the project's path
+   into the d_cosim line of the self-test logic. ngspice lowercases a
+   ``.model`` line, so in a CI clone under ``/tmp/ci.0L3W`` the logic's
+   image could not be opened, and the transistor runs at slow and slow_hot
+   had not finished after signoff's 30 minutes. The decks now reach the
+   project through a link named ``project`` in the run folder, as signoff
+   does for its own decks, and the model bench at slow in a clone under a
+   path with capitals finished in its usual time.
+
+The replica's planted fault stopped applying
+   The replica's degeneration was lengthened from 7.5 to 9.05 um for the
+   drawn wiring, and the fault's patch, written against the old line, was
+   rejected by ``patch`` in the CI run of commit c505520, so that fault was
+   not rerun. The patch now writes 90.5 um in place of 9.05 um.
