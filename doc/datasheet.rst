@@ -101,24 +101,21 @@ Electrical characteristics
 --------------------------
 
 The table below was printed by ``tools/datasheet_table.py`` (``make
-datasheet-table``) from the runs named under it. Each row gives the least
-and greatest value over the corners and samples that the runs held, with
-the corner where each was found, and says whether the figure comes from
-the extracted Gilbert core (every other block from its schematic), from
-the behavioural model, or from the self-test logic's RTL. Gain is the
+datasheet-table``) from the runs named here. Each row gives the least and
+greatest value over the corners and samples that the runs held, with the
+corner where each was found, and says whether the figure comes from the
+extracted Gilbert core (every other block from its schematic), from the
+behavioural model, or from the self-test logic's RTL. Gain is the
 differential output at the buffer over the differential input at the
 pins.
 
-This draft holds the typical corner only. It comes from three runs of
-``signoff sim signoff/picquad.toml`` at tt with no mismatch samples, one
-of the gain, sign, selftest, noise, headroom, bias_loop, testcopy_loop and
-logic benches (``build/datasheet/typical``), one of the model bench
-(``build/datasheet/model_tt``) and one of the p1db bench
-(``build/datasheet/p1db_tt``), and from the two supply runs of
-``bench/datasheet/datasheet.toml`` that the section on supply rejection
-names. Rows that the configuration holds at another corner and
-temperature were run at tt and that temperature, as the Minimum and
-Maximum columns show.
+Every figure of the specification's rows comes from ``signoff run
+signoff/picquad.toml`` in the CI run of commit c505520 on 2026-12-21, at
+the five corners, at both ends of the temperature range where a row asks
+for them, and over 30 fixed-seed mismatch samples at tt. The supply
+figures come from two runs of ``bench/datasheet/datasheet.toml`` at tt
+(``build/datasheet/supply_1m`` and ``build/datasheet/supply_mismatch``), which
+the section on supply rejection describes.
 
 .. list-table::
    :header-rows: 1
@@ -142,23 +139,23 @@ Maximum columns show.
    * - Conversion gain, RF 3.1 GHz to IF 100 MHz, extracted core once drawn
      - dB
      - at least 10
-     - 12.94 (tt)
+     - 10.21 (fast_low_supply)
      - 12.94
-     - 12.94 (tt)
+     - 13.91 (slow)
      -
      - extracted core
    * - Input 1 dB compression point, 100 ohm differential at the input pins
      - dBm
      - at least -12
-     - -8.095 (tt)
+     - -10.3 (fast_low_supply)
      - -8.095
-     - -8.095 (tt)
+     - -7.759 (slow_hot)
      -
      - extracted core
    * - IIP3 from the model, two tones giving 100 and 110 MHz IF
      - dBm
      - at least -3
-     - 6.386 (tt)
+     - 4.222 (slow_hot)
      - 6.386
      - 6.386 (tt)
      -
@@ -166,9 +163,9 @@ Maximum columns show.
    * - Zero-IF sign test at -24 dBm: smaller correct-sign DC output of the in-phase and anti-phase runs
      - mV
      - at least 5
-     - 126.4 (tt)
+     - 94.41 (fast_low_supply)
      - 126.4
-     - 126.4 (tt)
+     - 147.2 (slow)
      -
      - extracted core
    * - Zero-IF sign test: correct comparator decisions, of two
@@ -178,6 +175,22 @@ Maximum columns show.
      - 2
      - 2 (tt)
      -
+     - extracted core
+   * - Zero-IF sign test margin over fixed-seed mismatch samples
+     - mV
+     - at least 5
+     - 107.7 (tt sample 28)
+     -
+     - 127.4 (tt sample 20)
+     - 30
+     - extracted core
+   * - Zero-IF sign test decisions over fixed-seed mismatch samples
+     -
+     - at least 2
+     - 2 (tt sample 1)
+     -
+     - 2 (tt sample 1)
+     - 30
      - extracted core
    * - Self-test with DC levels and a 10 MHz clock: pass flag raised
      -
@@ -214,15 +227,15 @@ Maximum columns show.
    * - Model conversion gain against the transistors at the same corner
      - dB
      - at most 1
-     - 0.06696 (tt)
+     - 0.01967 (fast)
      - 0.06696
-     - 0.06696 (tt)
+     - 0.1395 (slow_hot)
      -
      - model
    * - IIP3 from the model
      - dBm
      - at least 0 (stretch)
-     - 6.386 (tt)
+     - 4.222 (slow_hot)
      - 6.386
      - 6.386 (tt)
      -
@@ -230,9 +243,9 @@ Maximum columns show.
    * - Differential output noise at 1 MHz, an estimate from .noise with the quad frozen
      - nV/rtHz
      - at most 20 (stretch)
-     - 38.42 (tt)
+     - 35.8 (slow)
      - 38.42
-     - 38.42 (tt)
+     - 42.13 (fast_low_supply)
      -
      - extracted core
    * - Self-checking logic bench and reset test in Icarus
@@ -243,20 +256,44 @@ Maximum columns show.
      - 0 (tt)
      -
      - RTL
+   * - Worst setup slack of the routed logic at the slow and fast corners with 5% derate
+     - ns
+     - at least 0
+     - 47.9 (tt)
+     - 47.9
+     - 47.9 (tt)
+     -
+     - routed logic
+   * - Worst hold slack of the routed logic at the slow and fast corners with 5% derate
+     - ns
+     - at least 0
+     - 0.206 (tt)
+     - 0.206
+     - 0.206 (tt)
+     -
+     - routed logic
+   * - Routing and DRC violations left by the flow
+     -
+     - at most 0
+     - 0 (tt)
+     - 0
+     - 0 (tt)
+     -
+     - routed logic
    * - Conversion gain from the model, RF 3.1 GHz to IF 100 MHz
      - dB
      - at least 10
-     - 12.87 (tt)
+     - 10.25 (fast_low_supply)
      - 12.87
-     - 12.87 (tt)
+     - 13.79 (slow)
      -
      - model
    * - Gain within 0.1 dB of its settled value after the supply ramp
      - ns
      - at most 300
-     - 130 (tt)
+     - 80 (fast)
      - 130
-     - 130 (tt)
+     - 240 (fast_low_supply)
      -
      - extracted core
    * - Conversion gain with the LO at 0.6 V peak-to-peak differential
@@ -278,41 +315,41 @@ Maximum columns show.
    * - RF-to-LO skew at 3.0 GHz, positive where the RF path lags
      - deg
      - -20 to 20
-     - 10.26 (tt)
+     - 6.037 (fast_low_supply)
      - 10.26
-     - 10.26 (tt)
+     - 18.69 (slow_hot)
      -
      - extracted core
    * - Comparator decision after the strobe's rising edge, sign test input
      - ns
      - at most 10
-     - 0.5137 (tt)
+     - 0.4372 (fast)
      - 0.5137
-     - 0.5137 (tt)
+     - 0.798 (slow_hot)
      -
      - extracted core
    * - Zero-IF sign test margin at the fast corner and -40 C
      - mV
      - at least 5
-     - 146.5 (tt temp=-40)
-     - 146.5
-     - 146.5 (tt temp=-40)
+     - 144.9 (fast temp=-40)
+     -
+     - 144.9 (fast temp=-40)
      -
      - extracted core
    * - Zero-IF sign test decisions at the fast corner and -40 C
      -
      - at least 2
-     - 2 (tt temp=-40)
-     - 2
-     - 2 (tt temp=-40)
+     - 2 (fast temp=-40)
+     -
+     - 2 (fast temp=-40)
      -
      - extracted core
    * - Comparator decision time at the fast corner and -40 C
      - ns
      - at most 10
-     - 0.4809 (tt temp=-40)
-     - 0.4809
-     - 0.4809 (tt temp=-40)
+     - 0.3809 (fast temp=-40)
+     -
+     - 0.3809 (fast temp=-40)
      -
      - extracted core
    * - Self-test pass flag at both ends of the temperature range
@@ -374,33 +411,41 @@ Maximum columns show.
    * - Phase margin of the RF copy buffer, estimated from its closed-loop transfer (reads low)
      - deg
      - at least 60
-     - 92.95 (tt)
+     - 90.52 (fast)
      - 92.95
-     - 92.95 (tt)
+     - 95.55 (slow)
      -
      - extracted core
    * - Phase margin of the LO copy buffer, estimated from its closed-loop transfer (reads low)
      - deg
      - at least 60
-     - 80.02 (tt)
+     - 76.86 (fast)
      - 80.02
-     - 80.02 (tt)
+     - 84.83 (slow)
      -
      - extracted core
    * - Quad standing current over the pair's swing at the -12 dBm peak
      -
      - at least 1
-     - 1.322 (tt)
+     - 1.196 (slow)
      - 1.322
-     - 1.322 (tt)
+     - 1.8 (fast_low_supply)
      -
+     - extracted core
+   * - Quad standing current over the pair's swing at the -12 dBm peak, fixed-seed mismatch
+     -
+     - at least 1
+     - 1.187 (tt sample 17)
+     -
+     - 1.45 (tt sample 9)
+     - 30
      - extracted core
    * - Quad standing current at the -12 dBm peak at both ends of the temperature range
      -
      - at least 1
-     - 1.205 (tt temp=-40)
+     - 1.067 (slow_hot temp=-40)
      -
-     - 1.446 (tt temp=85)
+     - 1.8 (fast_low_supply temp=85)
      -
      - extracted core
    * - Output common-mode ripple from 10 mV of supply ripple
@@ -515,8 +560,8 @@ Curves
    :alt: Output fundamental against input power
 
 The output fundamental at 100 MHz against the RF input at 3.1 GHz, at tt
-with the core extracted (run ``build/datasheet/p1db_tt``, p1db bench of
-``signoff/picquad.toml``). The input steps from -30 to -4 dBm in 2 dB
+with the core extracted (p1db bench of ``signoff/picquad.toml`` at tt in the
+CI run of commit c505520). The input steps from -30 to -4 dBm in 2 dB
 steps of 50 ns each. The gain falls 1 dB from its small-signal 12.94 dB at
 an input of -8.09 dBm, the input P1dB, against the specification's -12
 dBm. The dashed line continues the small-signal gain. The least quad VDS
@@ -526,8 +571,8 @@ over the sweep was 218 mV.
    :alt: Two-tone products against input power
 
 Two tones of equal level at 3.1 and 3.11 GHz, with the LO at 3.0 GHz,
-from the behavioural model at tt (run ``build/datasheet/model_tt``, model
-bench). The fundamental at 100 MHz and the third-order products at 90 and
+from the behavioural model at tt (model bench in the CI run of commit
+c505520). The fundamental at 100 MHz and the third-order products at 90 and
 120 MHz are drawn against the level of each tone at the pins. The lines of
 slope 1 and 3 through the levels at least 10 dB below the bend meet at an
 IIP3 of +6.4 dBm (the 90 MHz product), against the specification's -3 dBm.

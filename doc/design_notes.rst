@@ -811,3 +811,12 @@ The replica's planted fault stopped applying
    drawn wiring, and the fault's patch, written against the old line, was
    rejected by ``patch`` in the CI run of commit c505520, so that fault was
    not rerun. The patch now writes 90.5 um in place of 9.05 um.
+
+CI takes about 34 minutes
+   The third stage added a corner, the model bench with its fault, the flow
+   and a configuration. The p1db and sign benches now start from the
+   operating point, with records of 900 and 450 ns in place of 1200 and
+   750 ns, and the model's transistor run is 120 ns. The three sign-off
+   runs took 2028 s of wall time on 8 cores in the CI run of commit
+   c505520, against an aim of 30 minutes; the sign bench's 36 runs took
+   6671 s of the CPU time. This is listed as open.

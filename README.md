@@ -23,54 +23,93 @@ to 85 C.
 ## Results
 
 Every figure below comes from `signoff run` (signoff 1.6c, ngspice 45) in
-`.ci/run` on a clean clone of commit a91a7dc on 2026-12-21. The Gilbert
+`.ci/run` on a clean clone of commit c505520 on 2026-12-21. The Gilbert
 core is simulated from its extracted layout (Magic, capacitance only), and
 every other block from its hand-written schematic, so a figure of the whole
-circuit is "extracted core" in the sense of the specification. No figure
-comes from a model yet. The corners are tt (1.8 V, 27 C), slow (ss,
+circuit is "extracted core" in the sense of the specification. The model's
+figures come from the behavioural model, whose parameters come from block
+simulations at the same corner. The corners are tt (1.8 V, 27 C), slow (ss,
 1.62 V, -40 C, resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C,
-low) and fast (ff, 1.98 V, 85 C, low). Mismatch runs use 30 fixed-seed
-samples at tt.
+low), fast (ff, 1.98 V, 85 C, low) and fast_low_supply (ff, 1.62 V, 85 C,
+high). Mismatch runs use 30 fixed-seed samples at tt.
 
-| Figure | Limit | tt | slow | slow_hot | fast | Mismatch (worst of 30) |
-|---|---|---|---|---|---|---|
-| Conversion gain, 3.1 GHz to 100 MHz (dB) | at least 12 at tt, 10 at every corner | 12.21 | 13.34 | 10.43 | 11.07 |  |
-| Input P1dB (dBm) | -12 or better | -8.4 | -9.8 | -7.8 | -8.7 |  |
-| Zero-IF sign margin at -24 dBm (mV) | at least 5 | 116.5 | 138.1 | 90.8 | 98.5 | 94.4 |
-| Correct sign decisions, of 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| Self-test: PASS, signature errors, clocks to PASS | 1, 0, at most 32 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | |
-| Total power (mW) | at most 10 at tt | 5.57 | 4.41 | 4.72 | 6.36 |  |
-| Start-up, gain within 0.1 dB after the supply ramp (ns) | at most 300 (project row) | 100 | 170 | 120 | 110 |  |
-| RF-to-LO skew at 3.0 GHz (degrees) | -20 to +20 (project row) | 9.3 | 9.4 | 16.8 | 12.2 | 12.7 |
-| Comparator decision after the strobe (ns) | at most 10 (project row) | 0.50 | 0.69 | 0.78 | 0.44 | 0.53 |
-| Quad current a side, I_Q (uA) | printed | 496 | 422 | 453 | 511 |  |
-| Least quad VDS at -12 dBm (mV) | printed | 220 | 107 | 328 | 479 |  |
-| Quad standing current over the -12 dBm swing, k | at least 1 (project row) | 1.39 | 1.24 | 1.35 | 1.39 | 1.23 |
-| Impedance peaking at vrf_cm (dB) | at most 1 (project row) | 0 | 0 | 0 | 0 |  |
-| Test copy loops: peaking (dB), estimated phase margin RF / LO (degrees) | at most 1; at least 60 (project rows) | 0; 93 / 81 | 0; 96 / 86 | 0; 95 / 83 | 0; 91 / 77 | |
-| Test mode: vrf_cm and vlo_cm shift when TEST rises (mV) | printed | 0.002, 0.011 | 0.002, 0.010 | 0.002, 0.009 | -0.006, -0.023 | |
-| Output noise at 1 MHz, folded estimate (nV/rtHz) | at most 20 (stretch) | 38.6 | 35.9 | 36.2 | 38.6 |  |
-| Logic bench failures | 0 | 0 | | | | |
+| Figure | Limit | tt | slow | slow_hot | fast | fast_low_supply | Mismatch (worst of 30) |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 3.1 GHz to 100 MHz (dB) | at least 12 at tt, 10 at every corner | 12.94 | 13.91 | 11.04 | 11.80 | 10.22 | |
+| Input P1dB (dBm) | -12 or better | -8.1 | -9.8 | -7.8 | -8.2 | -10.3 | |
+| Zero-IF sign margin at -24 dBm (mV) | at least 5 | 126.4 | 147.2 | 96.0 | 106.7 | 94.4 | 107.7 |
+| Correct sign decisions, of 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
+| Self-test: PASS, signature errors, clocks to PASS | 1, 0, at most 32 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | |
+| Total power (mW) | at most 10 at tt | 5.52 | 4.41 | 4.66 | 6.27 | 4.69 | |
+| Start-up, gain within 0.1 dB after the supply ramp (ns) | at most 300 (project row) | 130 | 200 | 140 | 80 | 240 | |
+| RF-to-LO skew at 3.0 GHz (degrees) | -20 to +20 (project row) | 10.3 | 9.9 | 18.7 | 13.1 | 6.0 | 13.2 |
+| Comparator decision after the strobe (ns) | at most 10 (project row) | 0.51 | 0.72 | 0.80 | 0.44 | 0.55 | 0.54 |
+| Quad current a side, I_Q (uA) | printed | 486 | 426 | 440 | 494 | 445 | |
+| Least quad VDS at -12 dBm (mV) | printed | 218 | 82 | 334 | 489 | 41 | |
+| Quad standing current over the -12 dBm swing, k | at least 1 (project row) | 1.32 | 1.20 | 1.31 | 1.34 | 1.80 | 1.19 |
+| Impedance peaking at vrf_cm (dB) | at most 1 (project row) | 0 | 0 | 0 | 0 | 0 | |
+| Test copy loops: peaking (dB), estimated phase margin RF / LO (degrees) | at most 1; at least 60 (project rows) | 0; 93 / 80 | 0; 96 / 85 | 0; 95 / 82 | 0; 91 / 77 | 0; 93 / 83 | |
+| Output noise at 1 MHz, folded estimate (nV/rtHz) | at most 20 (stretch) | 38.4 | 35.8 | 35.9 | 38.3 | 42.1 | |
+| Gain with the LO at 0.6 / 1.0 V peak-to-peak (dB) | at least 12 (stretch) | 12.06 / 13.32 | | | | | |
+| Model conversion gain (dB) | at least 10 (project row) | 12.87 | 13.79 | 10.90 | 11.78 | 10.25 | |
+| Model gain against its own transistor run (dB) | at most 1.0 | 0.07 | 0.11 | 0.14 | 0.02 | 0.04 | |
+| IIP3 from the model (dBm) | -3 or better; 0 (stretch) | 6.4 | 5.9 | 4.2 | 6.0 | 6.2 | |
+| Model P1dB (dBm), printed beside the p1db bench | printed | -6.7 | -7.9 | -7.3 | -6.5 | -7.1 | |
+| Model skew (degrees), printed beside the sign bench | printed | 7.8 | 7.0 | 17.3 | 11.1 | 4.0 | |
+| Model output offset sigma (mV) | printed | 5.4 | 5.3 | 5.0 | 5.1 | 5.4 | 7.8 (sign bench's spread of the output offset over its 30 samples) |
+| Logic bench failures | 0 | 0 | | | | | |
 
 The power, I_Q and least quad VDS are printed at every corner, and the
-power is judged at tt only. The noise figure is an estimate from `.noise`
+power is judged at tt only. The noise figures are estimates from `.noise`
 with the quad frozen, folded as the design review describes, because
 ngspice has no periodic noise analysis.
 
 The same run held the short benches at both ends of the temperature range
 at every corner, and the sign bench at the fast corner and -40 C, where
 the output common mode is highest. k was least at slow_hot and -40 C
-(1.09), the self-test passed with signature 1001 at clock 18 everywhere,
+(1.07), the self-test passed with signature 1001 at clock 18 everywhere,
 the replica loop's impedance showed no peaking, and at the fast corner and
--40 C the sign margin was 140.0 mV with both decisions correct, a skew of
-12.7 degrees and a 0.37 ns decision. With TEST high the output at the
-comparator's input during the strobes was at least 345 mV (slow_hot).
-When TEST rose, `vrf_cm` moved by at most 0.006 mV and `vlo_cm` by at most
-0.023 mV, and I_Q rose 7 to 13% because of the test levels at the gates.
+-40 C the sign margin was 144.9 mV with both decisions correct, a skew of
+10.8 degrees and a 0.38 ns decision. With TEST high the output at the
+comparator's input during the strobes was at least 338 mV (slow_hot at
+85 C). When TEST rose, `vrf_cm` moved by at most 0.006 mV and `vlo_cm` by at
+most 0.023 mV.
 
-The rows that are not met yet (the model and the logic flow) are listed in
-`signoff/pending`, with the parts of the specification that are not built
-yet and the unmet noise stretch row.
+`signoff/gilbert_core_rc.toml` runs the headroom bench on the core
+extracted with resistance. Its figures beside the capacitance-only
+extraction's, from the same CI run:
+
+| Figure | Limit | tt | slow | slow_hot | fast | fast_low_supply |
+|---|---|---|---|---|---|---|
+| k, resistance extracted | at least 1 (project row) | 1.25 | 1.14 | 1.30 | 1.30 | 1.54 |
+| k, capacitance only | at least 1 (project row) | 1.32 | 1.20 | 1.31 | 1.34 | 1.80 |
+| Quad standing current a side (uA), resistance extracted | printed | 434 | 389 | 412 | 442 | 404 |
+| Quad standing current a side (uA), capacitance only | printed | 505 | 446 | 464 | 513 | 461 |
+
+The resistance extraction sees the 6.1 ohm a side that remains between
+each degeneration resistor and its pair, and the replica's degeneration is
+lengthened by 7.5 ohm a side to match it, so the capacitance-only benches
+read the quad current about 15% high. One gain run with resistance
+extracted, at fast_low_supply and outside CI, read 9.23 dB against
+10.22 dB on the capacitance-only extraction (design notes), which misses
+the specification's 10 dB and is listed in `signoff/pending`.
+
+The self-test logic went through the stock OpenROAD flow on sky130hd in the
+same run, on one core:
+
+| Figure | Limit | Value |
+|---|---|---|
+| Worst setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 47.90 |
+| Worst hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.206 |
+| Routing and DRC violations | 0 | 0 |
+
+Outside CI, `make crossings` held the gain and the skew at every crossing of
+process, supply, temperature and passives, from 10.21 to 14.63 dB and from
+2.0 to 18.7 degrees, and k with resistance extracted at 1.04 or more. The
+tables are in `doc/design_notes.rst`.
+
+The rows that are not met yet are listed in `signoff/pending`, with the
+aims of this stage that are missed and the unmet noise stretch row.
 
 ### The drawn core
 
@@ -78,68 +117,86 @@ yet and the unmet noise stretch row.
 
 `layout/gilbert_core.py` draws the pair, degeneration, quad, bleed sources
 with their cascodes, and loads, and `make gds` writes
-`build/gds/gilbert_core.gds`. The core is 40.5 um by 78.5 um (3178 um2).
-From the bottom up you
-find the degeneration resistors, the interdigitated pair with dummies, the
-cross-quad (ABBA over BAAB, dummies at each end), the bleed cascodes and the
-bleed sources in one n-well tapped to VDD, and the interleaved loads with a
-dummy strip at each end. `signoff run signoff/gilbert_core.toml` checks it
-in the kit's KLayout deck and Magic's full rules, matches it in netgen LVS,
-and holds it to the specification's gain row with every other block on its
-schematic. In the same CI run both DRC decks found no error, LVS matched,
-and the gain row gave 12.21 dB at tt, 13.34 dB at slow, 10.43 dB at
-slow_hot and 11.07 dB at fast, as in the whole circuit.
+`build/gds/gilbert_core.gds`. The core is 40.5 um by 77.9 um (3154 um2).
+From the bottom up you find the degeneration resistors in halves ordered
+ABBA under the pair's AABBBBAA groups, the interdigitated pair with
+dummies, the cross-quad (ABBA over BAAB, dummies at each end), the bleed
+cascodes and the bleed sources in one n-well tapped to VDD, and the
+interleaved loads with a dummy strip at each end. Every path that carries
+DC current has cut arrays and strap widths sized from its current and the
+kit's limits, which `tests/test_layout.py` checks. `signoff run
+signoff/gilbert_core.toml` checks the core in the kit's KLayout deck and
+Magic's full rules, matches it in netgen LVS, and holds it to the
+specification's gain row with every other block on its schematic.
+In the same CI run both DRC decks found no error, LVS matched, both
+layout-side faults were caught, and the gain row gave 12.94 dB at tt,
+13.91 dB at slow, 11.04 dB at slow_hot, 11.80 dB at fast and 10.22 dB at
+fast_low_supply, as in the whole circuit. signoff read the core's area as
+3153.8 um2.
 
 ### Planted faults
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| `tests/faults/replica_degeneration_decimal.patch` | the bias's replica degeneration, 10 times too long | row `gain_typical`, which read -54.1 dB at tt |
+| `tests/faults/replica_degeneration_decimal.patch` | the bias's replica degeneration, 10 times too long | row `gain_typical` |
+| `tests/faults/lowpass_c2_decimal.patch` | the lowpass's C2, 10 times too large | the model's row `model_gain` |
+| `tests/faults/signature_bit_order.patch` | the self-test controller's signature in the wrong bit order | the logic bench, row `logic_bench` |
 | `tests/faults/quad_gate_swap.patch` | one quad device's gate strap on the other LO phase in the layout script | LVS of the drawn core |
 | `tests/faults/degeneration_decimal.patch` | the core's degeneration, 10 times too long in its schematic (the first stage's fault) | LVS of the drawn core |
 
+In the CI run of commit c505520 the lowpass fault took `model_gain` to
+0.15 to 4.91 dB at the five corners, the logic fault gave 5 failures in the
+logic bench,
+and LVS caught both layout-side faults. The replica fault's patch no longer
+applied to the lengthened replica resistor there, so that fault was not
+rerun. The patch is refreshed in commit 60e2bde. In `signoff run
+signoff/picquad.toml --only faults` on a clean clone of that commit the
+patch applied and the patched gain bench read -51.7 dB for `gain_typical`
+at tt, so the row catches it; that partial run was stopped before its clean
+reference runs finished, so it gave no verdict.
+
 ### Run times
 
-The same CI run took 2328 s of wall time for both `signoff run`s on 8
-cores, against the aim of 25 minutes, which it misses. The sign bench
-dominates: its 30 mismatch samples run the whole circuit, whose drawn core
-is now 106 devices (every finger and dummy apart) and 90 capacitors in
-place of the schematic's 16 devices. The CPU time of
-each bench, from ngspice's analysis time in each run's log and summed over
-the corners, the temperature ends and the mismatch samples, was:
+The same CI run took 2028 s of wall time for the three `signoff run`s on
+8 cores, against the aim of 30 minutes, which it misses by about 4 minutes
+(the replica fault, which did not apply there, adds one gain run at tt).
+The sign bench dominates: its 30 mismatch samples run the whole circuit
+with the drawn core. It now starts from the operating point and its record
+is 450 ns in place of 750 ns, and the p1db bench's is 900 ns in place of
+1200 ns. The CPU time of each bench, from ngspice's analysis time in each
+run's log and summed over the corners, the temperature ends, the LO-drive
+runs and the mismatch samples, was:
 
 | Configuration | Bench | Runs | CPU s in all | CPU s a run |
 |---|---|---|---|---|
-| picquad | gain | 4 | 1109 | 277 |
-| picquad | p1db | 4 | 2356 | 589 |
-| picquad | sign | 35 | 9335 | 267 |
-| picquad | selftest | 12 | 277 | 23 |
-| picquad | headroom | 42 | 10 | 0.2 |
-| picquad | noise | 4 | 8 | 2 |
-| picquad | bias_loop | 12 | 2 | 0.2 |
-| picquad | testcopy_loop | 4 | 7 | 2 |
-| gilbert_core | gain | 4 | 1118 | 280 |
+| picquad | gain | 7 | 1375 | 196 |
+| picquad | p1db | 5 | 1814 | 363 |
+| picquad | sign | 36 | 6671 | 185 |
+| picquad | selftest | 15 | 219 | 15 |
+| picquad | headroom | 45 | 6 | 0.1 |
+| picquad | noise | 5 | 8 | 2 |
+| picquad | bias_loop | 15 | 3 | 0.2 |
+| picquad | testcopy_loop | 5 | 7 | 1 |
+| gilbert_core | gain | 5 | 1396 | 279 |
+| gilbert_core_rc | headroom | 5 | 13 | 3 |
 
-A later CI run on commit 0052d2f, which moved the load strip length into
-one bench include, printed the same figures to the last digit and took
-3344 s of wall time on the same machine, with nothing else running.
-
-The logic bench runs in Icarus and is not timed there. The planted
-circuit fault's rerun of the gain bench took 253 s of wall time and the
-two faults caught by LVS 4 s together, all included in the 2328 s.
+The model bench (about 100 s of ngspice time a corner, printed as `cpu_s`
+in its log, five corners and five more for its fault), the logic bench and
+the flow (about 4 minutes on one core) are commands and are not in this
+table.
 
 ## Use
 
 You need the tools that the chip machine provides (ngspice 45, Icarus Verilog
-13, Magic, netgen and KLayout for the drawn checks, Python 3 with pip, GNU
-make and the `signoff` command), and the Python packages numpy, matplotlib,
-pytest and gdstk. Two commands do
-everything on a fresh machine:
+13, Magic, netgen and KLayout for the drawn checks, Yosys, OpenROAD and its
+flow scripts in `$FLOW_HOME` for the logic, Python 3 with pip, GNU make and
+the `signoff` command), and the Python packages numpy, matplotlib, pytest
+and gdstk. Two commands do everything on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make` | Builds the logic, the gm/ID tables and the core's GDS, then runs every bench of the whole circuit at the typical corner and prints the results table. |
-| `make test` | Builds everything from source, runs the unit tests, runs `signoff run` whole on `signoff/picquad.toml` and `signoff/gilbert_core.toml`, and prints `signoff/pending`. |
+| `make` | Builds the logic, the gm/ID tables and the core's GDS, then runs every bench of the whole circuit, the model and the logic's flow at the typical corner and prints the results table. |
+| `make test` | Builds everything from source, runs the unit tests, runs `signoff run` whole on `signoff/picquad.toml`, `signoff/gilbert_core.toml` and `signoff/gilbert_core_rc.toml`, and prints `signoff/pending`. |
 
 `.ci/run` installs the packages that these commands use and calls
 `make test`.
@@ -150,17 +207,30 @@ means that everything that failed is listed in `signoff/pending`, which
 holds every row not met yet and every part of the specification not built
 yet, each with its reason.
 
+These targets run outside CI, and their results are recorded in
+`doc/design_notes.rst` and `doc/datasheet.rst`:
+
+| Command | What it does |
+|---|---|
+| `make crossings` | The gain and the skew at every crossing of process, supply, temperature and passives, and the quad standing current there with the core extracted with resistance |
+| `make core-rc-gain RC_CORNER=fast_low_supply` | One gain run with the core extracted with resistance (over an hour of CPU) |
+| `make blocks` | The comparator's block benches at every corner |
+| `make flow` | The self-test logic through the OpenROAD flow into `build/flow` |
+| `make datasheet-runs`, `make datasheet-plots`, `make datasheet-table` | The datasheet's phase and supply benches, its curves from named run folders, and its electrical table from a sign-off run |
+
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `netlist/` | One hand-written subcircuit a block, and the top `picquad.spice` |
 | `rtl/` | Self-test controller and its d_cosim wrapper |
-| `bench/` | ngspice decks, one a figure, and the logic bench script |
+| `bench/` | ngspice decks, one a figure, the model's command bench, the logic bench script, and the block, crossings and datasheet configurations |
 | `measure/` | Post scripts that compute the figures from the waveforms |
+| `model/` | The behavioural model of gain, compression, offsets and noise |
+| `flow/` | The logic's OpenROAD configuration, constraints, script and report reader |
 | `layout/` | The core's gdstk script and the script that draws its PNG |
-| `tools/` | gm/ID table sweep and the bench time report |
+| `tools/` | gm/ID table sweep, the bench time report, and the datasheet's plot and table scripts |
 | `tb/` | Icarus bench of the self-test logic |
 | `tests/` | Unit tests, their cases and the planted faults |
-| `signoff/` | The two configurations, the locked limits and the pending list |
-| `doc/` | Design review table, design notes, `img/gmid.png` (drawn by `make gmid-plot` from the gm/ID tables) and `img/gilbert_core.png` (drawn by `make layout-plot` from the GDS) |
+| `signoff/` | The three configurations, the model's and the flow's parts of `picquad.toml`, the locked limits and the pending list |
+| `doc/` | Datasheet, design review table, design notes, and the PNGs: `img/gmid.png` (`make gmid-plot`), `img/gilbert_core.png` (`make layout-plot`), and the curves `img/p1db.png`, `img/phase.png` and `img/two_tone.png` (`make datasheet-plots`) |
