@@ -17,11 +17,15 @@ Rlop LOP 0 50
 Rlon LON 0 50
 
 * blocks ahead of the lowpass
-Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn bias
-Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 input_network
+
+* gain range, first unless a row sets gsel
+.param gsel=0
+Vgsel GSEL 0 {gsel*vdd}
+Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh bias
+Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 gsel input_network
 Xmux VDD 0 0 0 0 vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
-Xcore VDD 0 gp gn lp ln op on vbleed vbpc gilbert_core
-Xlpf op on bp bn 0 lowpass
+Xcore VDD 0 gp gn lp ln op on vbleed vbpc rs vbh gsel gilbert_core
+Xlpf op on bp bn 0 gselb lowpass
 
 * bleed gate step
 Vbleed vbleed vbp dc 0

@@ -17,6 +17,10 @@ vlon lo_source_n 0 0
 rlop lo_source_p lop 50
 rlon lo_source_n lon 50
 
+* Hold the gain range, the first unless a row sets gsel
+.param gsel=0
+vgsel gsel 0 {gsel*vdd}
+
 * Load the outputs
 coutp outp 0 250f
 coutn outn 0 250f
@@ -33,7 +37,7 @@ vtest test_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
 rtest test_source test 50
 
 xpicquad vdd vss iref rfp rfn lop lon outp outn tclk trst_n test
-+ sig3 sig2 sig1 sig0 pass done dec picquad
++ sig3 sig2 sig1 sig0 pass done dec gsel picquad
 
 * Read the quad current from the loads
 * Each replica is the core's load (two res_high_po strips of the loads' size)

@@ -8,10 +8,13 @@ import gdstk
 # Sizes, as in netlist/gilbert_core.spice (um)
 PAIR_W, PAIR_L, PAIR_NF = 6.0, 0.25, 16      # XMp1, XMp2
 BLEED_W, BLEED_L, BLEED_NF = 10.0, 0.5, 8    # XMb1, XMb2
+BLEED2_L, BLEED2_NF = 0.65, 4                # XMb3, XMb4, the second range's section
 CASC_W, CASC_L, CASC_NF = 6.0, 0.15, 4       # XMc1, XMc2, small drains at sp and sn
 QUAD_W, QUAD_L, QUAD_NF = 5.0, 0.15, 8       # XMq1 to XMq4
-RDEG_W, RDEG_L = 10.0, 7.5                   # XRs1, XRs2, res_generic_po
-RLOAD_W, RLOAD_L = 5.73, 27.0                # XRl1, XRl2, res_high_po in two strips
+RDEG_W, RDEG_L = 10.0, 5.35                  # XRs1, XRs2, res_generic_po
+RREP_W = 0.695                               # XRr1, XRr2, the replica's degeneration
+RLOAD_W, RLOAD_L = 5.73, 54.0                # XRl1, XRl2, res_high_po in four strips
+SHUNT_W, SHUNT_L, SHUNT_NF = 6.25, 0.15, 16  # XMs1, XMs2, the load shunts
 
 # DC currents a side at the typical corner (mA)
 I_PAIR = 1.15      # XMp1, XMp2, each through its degeneration
@@ -207,7 +210,7 @@ def row_w(islands):
 
 
 def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(), lone=-1,
-            levels=None, widths=None, double=()):
+            levels=None, widths=None, double=(), high=()):
     """Draw one row of MOS islands centred on x, gates vertical.
 
     islands: list of (fingers, strips); fingers are (L, gate net) and
@@ -222,7 +225,8 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
     capacitance. `ext` stretches a track sideways. A dummy island of its
     own sends its gate to the side `lone` (-1 below). `levels` sets track
     heights as fractions of w, `widths` track widths, and nets in `double`
-    get two via1 cuts a strip. Returns the track heights, the gate buses,
+    get two via1 cuts a strip. Gates whose net is in `high` go to a second
+    bar above the first. Returns the track heights, the gate buses,
     the strips, the dummies' strips and the row's extent.
     """
     rails = ("VSS", "VDD")
@@ -253,18 +257,19 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
     def side(i):
         net = fingers[i][2]
         if net not in rails:
-            return 1 if net in up else -1
+            return 2 if net in high else 1 if net in up else -1
         for j in (i - 1, i + 1):
             if 0 <= j < len(fingers) and fingers[j][3] == fingers[i][3] and fingers[j][2] not in rails:
-                return -side(j)
+                return -1 if side(j) > 0 else 1
         return lone
 
     ybar = {1: y + w + GEXT, -1: y - GEXT - BARH}
+    ybar[2] = ybar[1] + BARH + 0.3
     groups = []
     for i, (g0, g1, net, k) in enumerate(fingers):
         s = side(i)
         lo = ybar[-1] if s < 0 else y - ENDCAP
-        hi = ybar[1] + BARH if s > 0 else y + w + ENDCAP
+        hi = ybar[s] + BARH if s > 0 else y + w + ENDCAP
         rect("poly", g0, lo, g1, hi)
         if groups and groups[-1][2:] == [net, s] and net not in rails:
             groups[-1][1] = g1
@@ -306,7 +311,7 @@ def mos_row(x, y, w, islands, up, implant, tracks, full=(), ext=None, narrow=(),
                 via1(xc, yc)
     dummies = [xc for xc, n in strips if n in rails and n not in tracks]
     return {"tracks": trk, "buses": buses, "dummies": dummies, "strips": strips, "gaps": gaps[:-1], "x0": x0, "x1": x0 + total,
-            "xl": xl, "y0": ybar[-1], "y1": ybar[1] + BARH}
+            "xl": xl, "y0": ybar[-1], "y1": ybar[max([1] + [g[3] for g in groups])] + BARH}
 
 
 def res_high_po(x0, y0, w, l):
@@ -335,7 +340,7 @@ def res_generic_po(x0, y0, w, l):
     for ya, yb in ((y0, y0 + HEAD_PO), (y1 - HEAD_PO, y1)):
         cuts("licon", CUT, 0.34, x0 + 0.05, ya + 0.08, x0 + w - 0.05, yb - 0.08)
         rect("npc", x0 - 0.1, ya - 0.1 + 0.08, x0 + w + 0.1, yb + 0.1 - 0.08)
-        rect("li", x0 + 0.02, ya + 0.08, x0 + w - 0.02, yb - 0.08)
+        rect("li", x0, ya + 0.08, x0 + w, yb - 0.08)
         cuts("mcon", CUT, 0.36, x0 + 0.05, ya + 0.08, x0 + w - 0.05, yb - 0.08)
         rect("met1", x0 + 0.02, ya + 0.05, x0 + w - 0.02, yb - 0.05)
     return y0 + HEAD_PO / 2, y1 - HEAD_PO / 2
@@ -381,11 +386,15 @@ def build():
     pdum = [(PAIR_L, "VSS")], ["VSS", "VSS"]
     m = PAIR_NF // 8
     pair = [pdum] + [pa] * m + [pb] * 2 * m + [pa] * m + [pdum]
-    # Interdigitate the bleed sources in one diffusion, two-finger units ABAB mirrored
-    assert BLEED_NF % 4 == 0, "the bleed needs fingers in multiples of 4"
+    # Interdigitate the bleed sources in one diffusion, two-finger units ABAB
+    # mirrored, with the second section's units mirrored in the middle
+    assert BLEED_NF % 4 == 0 and BLEED2_NF % 4 == 0, "the bleed needs fingers in multiples of 4"
     ua, ub = ([(BLEED_L, "vbp")] * 2, ["bc1", "VDD"]), ([(BLEED_L, "vbp")] * 2, ["bc2", "VDD"])
+    va, vb = ([(BLEED2_L, "vbh")] * 2, ["bc1", "VDD"]), ([(BLEED2_L, "vbh")] * 2, ["bc2", "VDD"])
+    first = mirrored(ua, ub, BLEED_NF // 2)
+    half = len(first) // 2
     bf, bs = [(BLEED_L, "VDD")], ["VDD", "VDD"]
-    for u in mirrored(ua, ub, BLEED_NF // 2):
+    for u in first[:half] + mirrored(va, vb, BLEED2_NF // 2) + first[half:]:
         bf, bs = bf + u[0], bs + u[1]
     bleed = [(bf + [(BLEED_L, "VDD")], bs + ["VDD"])]
     # Interdigitate the cascodes as two-finger islands ABAB, drains inside
@@ -412,6 +421,9 @@ def build():
     assert xu[1] - xu[0] - RDEG_W / 2 >= RGAP_PO - 1e-6, "degeneration halves too close"
     y = TAPW + 1.0
     r_lo, r_hi = zip(*[res_generic_po(x, y, RDEG_W / 2, RDEG_L) for x in xu])
+    # Put the replica's two strips at the row's ends, heads alike
+    xr = [xu[0] - RGAP_PO - RREP_W, xu[3] + RDEG_W / 2 + RGAP_PO]
+    rr_lo, rr_hi = zip(*[res_generic_po(x, y, RREP_W, RDEG_L) for x in xr])
     y = y + 2 * HEAD_PO + RDEG_L + 0.6
 
     # Draw the pair row, drains on tracks at its top, sources down to the plates
@@ -458,6 +470,15 @@ def build():
         ya = r_lo[g] - HEAD_PO / 2
         carry(f"degeneration {g} bottom head", I_PAIR / 2, "mcon", (x, ya, x + RDEG_W / 2, ya + HEAD_PO))
     carry("VSS bar", I_SUPPLY, "met2", (x0 + 0.5, -0.1, x0 + 0.5, BAR + 0.1))
+    # Take the replica's VSS heads to the bar, and join its top heads on met3
+    for x, ya in zip(xr, rr_lo):
+        rect("met1", x + 0.02, TAPW / 2, x + RREP_W - 0.02, ya)
+        cuts("via", 0.15, 0.32, x + 0.12, 0.3, x + RREP_W - 0.12, BAR - 0.1)
+    yr = rr_hi[0]
+    for x in xr:
+        pad12(x + RREP_W / 2, yr)
+    rect("met3", x0, yr - 0.2, xr[1] + RREP_W / 2 + 0.3, yr + 0.2)
+    label("met3", x0 + 0.3, yr, "rs", ((x0, yr - 0.2), (x0 + 0.6, yr + 0.2)))
     # Tap VSS between the pair and the quad, for latch-up distance
     yt0 = rp["y1"] + 0.6
     tap(x0 + TAPW, yt0, x1 - TAPW, yt0 + TAPW, "p")
@@ -495,7 +516,7 @@ def build():
     # bars, below their row, lie beyond the cascode row's ends
     assert row_w(bleed) / 2 - 2 * SD - BLEED_L > rc["x1"] + 0.5, "bleed dummy bars meet the cascodes"
     yb = rc["y1"] + 0.45
-    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "bc2", "VDD"], {"VDD"})
+    rb = mos_row(0, yb, BLEED_W, bleed, {"vbp"}, "psdm", ["bc1", "bc2", "VDD"], {"VDD"}, high={"vbh"})
     for xc, n in rb["strips"]:
         if n == "VDD" and rb["x0"] + 0.2 < xc < rb["x1"] - 0.2:
             yd = rb["tracks"][n]
@@ -522,27 +543,31 @@ def build():
     yt2 = ny1 + 0.2 + 0.6
     tap(x0 + TAPW, yt2, x1 - TAPW, yt2 + TAPW, "p")
 
-    # Draw the loads above a VSS tap, inside the outer VSS ring
+    # Draw the loads above a VSS tap in two rows of strips; each column's
+    # strips meet head to head, so a load runs up one column and down another
     yl = yt2 + TAPW + 1.2
-    heads = [res_high_po(x, yl, RLOAD_W, RLOAD_L / 2) for x in (x - RLOAD_W / 2 for x in xs)]
-    ylt = yl + 2 * HEAD_HR + RLOAD_L / 2
+    strip = RLOAD_L / 4
+    heads = [res_high_po(x, yl, RLOAD_W, strip) for x in (x - RLOAD_W / 2 for x in xs)]
+    yu = yl + 2 * HEAD_HR + strip + 0.8
+    upper = [res_high_po(x, yu, RLOAD_W, strip) for x in (x - RLOAD_W / 2 for x in xs)]
+    ylt = yu + 2 * HEAD_HR + strip
     for lay, m in (("psdm", 0.11), ("npc", 0.095), ("rpm", 0.2)):
         rect(lay, xs[0] - RLOAD_W / 2 - m, yl - m, xs[5] + RLOAD_W / 2 + m, ylt + m)
-    y1 = ylt + 1.2
-    ring(x0, 0, x1, y1 + TAPW, "p")
-    # Tie the dummy strips to the ring
-    for i, xe in ((0, x0 + TAPW / 2), (5, x1 - TAPW / 2)):
-        for yh in heads[i]:
-            rect("met1", xe, yh - 0.6, xs[i], yh + 0.6)
-    # Join strips 2 and 4 on met2, 3 and 5 on met3, at the top
-    ya, yb2 = heads[0][1] + 0.5, heads[0][1] - 0.5
+    for i in range(1, 5):
+        rect("met1", xs[i] - RLOAD_W / 2 + 0.02, heads[i][1], xs[i] + RLOAD_W / 2 - 0.02, upper[i][0])
+        carry(f"load column {i} head to head", I_QUAD, "met1", (xs[i] - 3, (heads[i][1] + upper[i][0]) / 2,
+                                                              xs[i] + 3, (heads[i][1] + upper[i][0]) / 2))
+    # Join strips 1 and 3 on met2 (op2), 2 and 4 on met3 (on2), at the top
+    ya, yb2 = upper[0][1] + 0.5, upper[0][1] - 0.5
     nv1, nv2 = n_cuts("via", I_QUAD), n_cuts("via2", I_QUAD)
     rect("met2", xs[1] - 0.4, ya - 0.3, xs[3] + 0.4, ya + 0.3)
+    name("met2", xs[2], ya, "op2")
     for i in (1, 3):
         w1 = (nv1 - 1) * 0.32 + 0.15
         cuts("via", 0.15, 0.32, xs[i] - w1 / 2, ya - 0.075, xs[i] + w1 / 2, ya + 0.075)
         carry(f"load strip {i} top to met2", I_QUAD, "via", (xs[i] - 1, ya - 0.2, xs[i] + 1, ya + 0.2))
     rect("met3", xs[2] - 0.4, yb2 - 0.3, xs[4] + 0.4, yb2 + 0.3)
+    name("met3", xs[3], yb2, "on2")
     for i in (2, 4):
         box = pad12(xs[i], yb2, (nv1, 1), (nv2, 1))
         carry(f"load strip {i} top to met3, via", I_QUAD, "via", box)
@@ -555,6 +580,58 @@ def build():
         w1 = (nv1 - 1) * 0.32 + 0.15
         cuts("via", 0.15, 0.32, xs[i] - w1 / 2, yh - 0.075, xs[i] + w1 / 2, yh + 0.075)
         carry(f"load strip {i} to VDD", I_QUAD, "via", (xs[i] - 0.4, yh - 0.2, xs[i] + 0.4, yh + 0.2))
+
+    # Draw the load shunts above the loads in an n-well of their own, the
+    # two devices interdigitated as two-finger units ABAB mirrored
+    assert SHUNT_NF % 4 == 0, "the shunts need fingers in multiples of 4"
+    sa, sb = ([(SHUNT_L, "gsel")] * 2, ["op2", "VDD"]), ([(SHUNT_L, "gsel")] * 2, ["on2", "VDD"])
+    sf, ss = [(SHUNT_L, "VDD")], ["VDD", "VDD"]
+    for u in mirrored(sa, sb, SHUNT_NF // 2):
+        sf, ss = sf + u[0], ss + u[1]
+    shunt = [(sf + [(SHUNT_L, "VDD")], ss + ["VDD"])]
+    sn0 = ylt + 1.2
+    sx0, sx1 = x0 + TAPW + 0.6, x1 - TAPW - 0.6
+    rs_ = mos_row(0, sn0 + 0.2 + TAPW + 0.4 + GEXT + BARH, SHUNT_W, shunt, {"gsel"}, "psdm", ["op2", "on2", "VDD"], {"VDD"})
+    sn1 = rs_["y1"] + 0.3 + TAPW
+    ring(sx0, sn0 + 0.2, sx1, sn1, "n")
+    rect("nwell", sx0 - 0.2, sn0, sx1 + 0.2, sn1 + 0.2)
+    ysv = rs_["tracks"]["VDD"]
+    rect("met2", sx0, ysv - TRK / 2, sx1, ysv + TRK / 2)
+    for x in (sx0 + TAPW / 2, sx1 - TAPW / 2):
+        via1(x, ysv)
+    for xc, n in rs_["strips"]:
+        if n in ("op2", "on2"):
+            yd = rs_["tracks"][n]
+            carry(f"shunt drain strip {n}", 2 * I_QUAD / SHUNT_NF, "via", (xc - 0.1, yd - 0.2, xc + 0.1, yd + 0.2))
+    for xc in rs_["dummies"]:
+        yd = rs_["tracks"]["op2"]
+        rect("li", xc, yd - 0.15, sx0 + TAPW / 2 if xc < 0 else sx1 - TAPW / 2, yd + 0.15)
+    # Take op2 and on2 down to the loads' top joins, and VDD up the right side
+    for x, net, yj in ((-3.0, "op2", ya), (3.0, "on2", yb2)):
+        yt = rs_["tracks"][net]
+        rect("met3", x - M3W / 2, yj - 0.3, x + M3W / 2, yt + 0.3)
+        carry(f"shunt {net} to its join, top", I_QUAD, "via2", via2_row(x, yt, nv2))
+        if net == "op2":
+            carry(f"shunt {net} to its join, bottom", I_QUAD, "via2", via2_row(x, yj, nv2))
+    xsv = sx1 - TAPW / 2
+    nvs = n_cuts("via2", 2 * I_QUAD)
+    w2 = (nvs - 1) * 0.4 + 0.2
+    rect("met3", xsv - M3W / 2, bar_vdd[1], xsv + M3W / 2, ysv + w2 / 2 + 0.1)
+    carry("shunt VDD strap", 2 * I_QUAD, "met3", (xsv - 1, (ylt + yl) / 2, xsv + 1, (ylt + yl) / 2))
+    for yv2 in (ysv, (bar_vdd[1] + bar_vdd[3]) / 2):
+        cuts("via2", 0.2, 0.4, xsv - 0.1, yv2 - w2 / 2, xsv + 0.1, yv2 + w2 / 2)
+        rect("met2", xsv - 0.3, yv2 - w2 / 2 - 0.085, xsv + 0.3, yv2 + w2 / 2 + 0.085)
+        carry("shunt VDD strap end", 2 * I_QUAD, "via2", (xsv - 0.3, yv2 - 1, xsv + 0.3, yv2 + 1))
+    stub(rs_["xl"], rs_["buses"]["gsel"][1], x0 + 0.2)
+    yg = rs_["buses"]["gsel"][1]
+    label("met2", x0 + 0.2, yg, "gsel", ((x0, yg - 0.2), (x0 + 0.4, yg + 0.2)))
+
+    y1 = sn1 + 0.2 + 0.6
+    ring(x0, 0, x1, y1 + TAPW, "p")
+    # Tie the dummy strips to the ring
+    for i, xe in ((0, x0 + TAPW / 2), (5, x1 - TAPW / 2)):
+        for yh in heads[i] + upper[i]:
+            rect("met1", xe, yh - 0.6, xs[i], yh + 0.6)
 
     # Join the rows with met3 verticals: sp and sn, op and on, dp and dn, lp and ln
     def vertical(x, ya, yb, hits, w=M3W):
@@ -596,10 +673,10 @@ def build():
         vertical(xg[net], ys[0], ys[1], [])
 
     # Label the ports
-    for r, nets in ((rp, ("gp", "gn")), (rb, ("vbp",)), (rc, ("vbpc",))):
+    for r, nets in ((rp, ("gp", "gn")), (rb, ("vbp", "vbh")), (rc, ("vbpc",))):
         for net in nets:
             stub(r["xl"], r["buses"][net][1], x0 + 0.2)
-    for r, net in ((rp, "gp"), (rp, "gn"), (rb, "vbp"), (rc, "vbpc"), (rq1, "lp"), (rq2, "ln")):
+    for r, net in ((rp, "gp"), (rp, "gn"), (rb, "vbp"), (rb, "vbh"), (rc, "vbpc"), (rq1, "lp"), (rq2, "ln")):
         yc = r["buses"][net][1]
         label("met2", x0 + 0.2, yc, net, ((x0, yc - 0.2), (x0 + 0.4, yc + 0.2)))
     for x, net, i in ((-xo, "op", 1), (xo, "on", 4)):

@@ -5,7 +5,7 @@
 * (vrf_cm), so the loop sets vrf_cm until the replica quad carries the
 * 57 uA pushed into it, and the core quad then carries 7.2 x 57 uA whatever
 * the pair and bleed do.
-.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn
+.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh
 
 * reference diode
 * 20 uA; long for mirror accuracy
@@ -56,11 +56,35 @@ XRlo vlo_cm vrf_cm VSS sky130_fd_pr__res_high_po w=1.41 l=22
 * replica half-cell
 * one part in 7.2 of the core: pair, degeneration, bleed with cascode, both quad devices
 XMrp rx vrf_cm rs VSS sky130_fd_pr__nfet_01v8 w=13.33 l=0.25 nf=2 ad=1.93 as=3.87 pd=13.9 ps=27.9
-* degeneration: 7.2 times the core's 36 ohm and the 7.5 ohm a side that its drawn heads and contacts add (rc extraction)
-XRrs rs VSS sky130_fd_pr__res_generic_po w=1.39 l=9.05
+* its degeneration is drawn in the core, at rs
 XMrb rbc vbp VDD VDD sky130_fd_pr__pfet_01v8 w=11.11 l=0.5 nf=1 ad=3.22 as=3.22 pd=22.8 ps=22.8
 XMrbc rx vbpc rbc VDD sky130_fd_pr__pfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
 XMrq vrf_cm vlo_cm rx VSS sky130_fd_pr__nfet_01v8 w=11.11 l=0.15 nf=2 ad=1.61 as=3.22 pd=12.3 ps=24.7
+* second bleed section, one part in 7.2 of the core's
+XMrb2 rbc vbh VDD VDD sky130_fd_pr__pfet_01v8 w=5.56 l=0.65 nf=1 ad=1.61 as=1.61 pd=12.1 ps=12.1
+
+* second range sink
+* A copy of the replica's second bleed section, with its cascode, is
+* mirrored out of vrf_cm, so the replica quad carries less by what that
+* section adds and the pair current stays. In the first range vbh is at
+* VDD and the whole branch is off, so no switch sits in it.
+XMsb sbc vbh VDD VDD sky130_fd_pr__pfet_01v8 w=5.56 l=0.65 nf=1 ad=1.61 as=1.61 pd=12.1 ps=12.1
+XMsbc snd vbpc sbc VDD sky130_fd_pr__pfet_01v8 w=3.33 l=0.15 nf=1 ad=0.97 as=0.97 pd=7.24 ps=7.24
+* long for mirror accuracy, since the error lands 7.2 times on the quad
+XMsd snd snd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+XMsk vrf_cm snd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
+
+* range select
+* GSEL is buffered for the core's load shunts, the lowpass and the LO
+* delay; vbh follows vbp through a transmission gate in the second range
+* and is held at VDD in the first.
+XMgi1 gselb GSEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgi2 gselb GSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMgb1 gsel gselb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgb2 gsel gselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn vbh gsel vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhp vbh gselb vbp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMhu vbh gsel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * While the replica pair is off its bleed pulls rx towards VDD, and this
@@ -81,6 +105,7 @@ XCrf vrf_cm VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XClo vlo_cm VSS sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XCbp VDD vbp sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XCbc VDD vbpc sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCbh VDD vbh sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * estimated wiring
 Cw_rf vrf_cm VSS 20f
@@ -88,4 +113,7 @@ Cw_lo vlo_cm VSS 20f
 Cw_bp vbp VSS 30f
 Cw_bc vbpc VSS 30f
 Cw_bn vbn VSS 20f
+Cw_bh vbh VSS 20f
+Cw_gs gsel VSS 30f
+Cw_gb gselb VSS 30f
 .ends bias

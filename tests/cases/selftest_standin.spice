@@ -8,12 +8,13 @@ r1 r0 r1 {100*l}
 .ends
 
 .subckt picquad VDD VSS IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST
-+ SIG3 SIG2 SIG1 SIG0 PASS DONE DEC
++ SIG3 SIG2 SIG1 SIG0 PASS DONE DEC GSEL
 xlogic VDD VSS TCLK TRST_N TEST comparator_dec test_en rf_pol lo_pol comp_clk
 + SIG3 SIG2 SIG1 SIG0 PASS DONE DEC selftest_logic
 
 * Load the pins
 rrefload IREF VSS 30k
+rgsel GSEL VSS 100k
 routpa VDD OUTP 10k
 routpb OUTP VSS 10k
 routna VDD OUTN 10k
