@@ -17,9 +17,11 @@ vlon lo_source_n 0 0
 rlop lo_source_p lop 50
 rlon lo_source_n lon 50
 
-* Hold the gain range, the first unless a row sets gsel
+* Hold the gain range, the first unless a row sets gsel, then raise GSEL
+* at 3.7 us, after DONE, while the test levels stay applied
 .param gsel=0
-vgsel gsel 0 {gsel*vdd}
+vgsel gsel_source 0 pwl(0 {gsel*vdd} 3.7u {gsel*vdd} 3.701u {vdd})
+rgsel gsel_source gsel 1k
 
 * Load the outputs
 coutp outp 0 250f
@@ -64,8 +66,8 @@ save v(vdd) v(tclk) v(trst_n) v(test) v(outp) v(outn) v(dec)
 
 * Cap the step at the logic's 1 ns tick
 * Icarus reports a time reversal when ngspice backs up by more than a tick.
-echo "selftest: power-up, TEST at 1.5 us, reset release at 1.7 us, 3.7 us of transient"
-tran 1n 3.7u 0 1n
+echo "selftest: power-up, TEST at 1.5 us, reset release at 1.7 us, GSEL high at 3.7 us, 4.1 us of transient"
+tran 1n 4.1u 0 1n
 
 * Name the signals
 let vrf = v(xpicquad.vrf_cm)
@@ -245,6 +247,30 @@ else
   echo "selftest: PASS never rose"
 end
 
+* Read the DC output difference in both ranges
+* The state after DONE is 00, whose output is positive. Each difference is
+* averaged over the 50 ns before 3.7 us and before 4.1 us, and the second
+* must have settled to 1% against the 50 ns before it.
+let vdiff = v(outp) - v(outn)
+let diff_low = 0
+let diff_high = 0
+let diff_high_early = 0
+meas tran diff_low avg vdiff from=3650n to=3700n
+meas tran diff_high avg vdiff from=4050n to=4100n
+meas tran diff_high_early avg vdiff from=4000n to=4050n
+if (diff_low le 0) or (diff_high le 0) or (diff_high_early le 0)
+  echo "selftest: the output difference after DONE is not positive in both ranges"
+  quit 1
+end
+if abs(diff_high - diff_high_early) > 0.01 * diff_high
+  echo "selftest: the output difference had not settled 400 ns after GSEL rose"
+  quit 1
+end
+let test_diff_low_mv = 1000 * diff_low
+let test_diff_high_mv = 1000 * diff_high
+let test_gain_db = 20 * log10(diff_high / diff_low)
+echo "selftest: DC output difference $&test_diff_low_mv mV before GSEL rose, $&test_diff_high_mv mV after"
+
 echo "pass = $&pass_bit"
 echo "signature_errors = $&signature_errors"
 echo "clocks_to_pass = $&clocks_to_pass"
@@ -254,6 +280,9 @@ echo "iq_shift_pct = $&iq_shift_pct"
 echo "quad_side_min_ua = $&quad_side_min_ua"
 echo "strobe_diff_min_mv = $&strobe_diff_min_mv"
 echo "settle_max_pct = $&settle_max_pct"
+echo "test_diff_low_mv = $&test_diff_low_mv"
+echo "test_diff_high_mv = $&test_diff_high_mv"
+echo "test_gain_db = $&test_gain_db"
 
 * Keep the waveforms for the datasheet figure
 set wr_singlescale

@@ -24,36 +24,46 @@ def conversion_gain(path, rf, intermediate, periods, start=None):
 def startup_time(path, rf, intermediate, periods, ramp_end, tolerance=STARTUP_TOLERANCE_DB):
     """Return (start-up time in s, settled gain in dB).
 
-    The settled gain is that of the last whole IF periods. Each single IF
-    period from the end of the supply ramp up to that window is measured,
-    and the start-up time runs from the ramp's end to the end of the last
-    period whose gain lies more than the tolerance from the settled gain.
+    The settled gain is that of the last whole IF periods, and the start-up
+    time runs from the supply ramp's end, as settling() gives it.
+    """
+    return settling(path, rf, intermediate, periods, ramp_end, None, tolerance)
+
+
+def settling(path, rf, intermediate, periods, since, start=None, tolerance=STARTUP_TOLERANCE_DB):
+    """Return (settling time in s, settled gain in dB).
+
+    The settled gain is that of the window of whole IF periods from start,
+    or of the last ones. Each single IF period from since up to that window
+    is measured, and the settling time runs from since to the end of the
+    last period whose gain lies more than the tolerance from the settled
+    gain.
     """
     record = waves.load(path, ("vin", "vout"))
     time = record["time"]
-    begin, end = waves.last_periods(time, intermediate, periods)
-    settled = conversion_gain(path, rf, intermediate, periods)[0]
+    begin, end = waves.last_periods(time, intermediate, periods, start)
+    settled = conversion_gain(path, rf, intermediate, periods, start)[0]
     period = 1.0 / intermediate
 
-    # List the single periods between the ramp's end and the window
-    count = int(round((begin - ramp_end) * intermediate))
-    if ramp_end < time[0] or count < 2 or abs(ramp_end + count * period - begin) > 1e-3 * period:
-        raise waves.MeasureError(f"the record has no whole IF periods from {ramp_end:.4g} s to the window at {begin:.4g} s")
+    # List the single periods between since and the window
+    count = int(round((begin - since) * intermediate))
+    if since < time[0] or count < 2 or abs(since + count * period - begin) > 1e-3 * period:
+        raise waves.MeasureError(f"the record has no whole IF periods from {since:.4g} s to the window at {begin:.4g} s")
 
     # Find the last period outside the tolerance
-    last_outside = ramp_end
+    last_outside = since
     for index in range(count):
-        start = ramp_end + index * period
-        input_amplitude = waves.tone(time, record["vin"], rf, start, start + period)
+        first = since + index * period
+        input_amplitude = waves.tone(time, record["vin"], rf, first, first + period)
         try:
-            output_amplitude = waves.tone(time, record["vout"], intermediate, start, start + period,
+            output_amplitude = waves.tone(time, record["vout"], intermediate, first, first + period,
                                           waves.MIN_OUTPUT_AMPLITUDE)
             gain = 20.0 * math.log10(output_amplitude / input_amplitude)
         except waves.MeasureError:
             gain = -math.inf
         if not abs(gain - settled) <= tolerance:
-            last_outside = start + period
-    return last_outside - ramp_end, settled
+            last_outside = first + period
+    return last_outside - since, settled
 
 
 def main():

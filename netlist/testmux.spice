@@ -57,9 +57,11 @@ Xmrf1 rf_d rf_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40
 Xmrf2 rf_hi rf_d VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
 * RF divider
-* 2.5 kohm a half at about 10 uA, taps 21 to 28 mV either side of vrf_cm
-XRrfh rf_hi rf_mid VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
-XRrfl rf_mid rf_lo VSS sky130_fd_pr__res_high_po w=0.69 l=4.2
+* 1.25 kohm a half at about 10 uA, taps about 12 mV either side of
+* vrf_cm, so the pair's signal current stays below the second range's
+* quad current and the test output follows the range's gain
+XRrfh rf_hi rf_mid VSS sky130_fd_pr__res_high_po w=0.69 l=1.6
+XRrfl rf_mid rf_lo VSS sky130_fd_pr__res_high_po w=0.69 l=1.6
 
 * Copy vlo_cm to the LO mid tap
 Xclo1 lo_d vlo_cm lo_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.6 ps=40.6
