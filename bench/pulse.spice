@@ -73,7 +73,7 @@ Esensen sensen 0 xdut.on 0 1
 .control
 set num_threads=1
 save v(OUTP) v(OUTN) v(DEC) v(bit) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
-+ i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm) v(pace)
++ v(xdut.xcomp.fp) v(xdut.xcomp.fn) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
 * run the preamble and the eight bits
 * The step is capped at the logic's 1 ns tick, because Icarus stops when
@@ -106,8 +106,9 @@ if settle_pct > 0.1
 end
 echo "settle_pct = $&settle_pct"
 
-* write the output, the bits, DEC and the comparator's latch for the pulse script
+* write the output, the comparator's filtered input, the bits, DEC and the latch
 let vout = v(OUTP)-v(OUTN)
+let vcomp = v(xdut.xcomp.fp)-v(xdut.xcomp.fn)
 let bit = v(bit)
 let dec = v(DEC)
 let clk = v(xdut.comp_clk)
@@ -116,7 +117,7 @@ let latchn = v(xdut.xcomp.on)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata pulse.dat vout bit dec clk latchp latchn
+wrdata pulse.dat vout vcomp bit dec clk latchp latchn
 
 * report the CPU time for the run log
 rusage time

@@ -27,8 +27,8 @@ def read_bits(record, start, period, signs, vdd, read_delay):
     """Average, strobe value and decision of each bit.
 
     The strobe of a bit is the first rising edge of clk through VDD/2 inside
-    it, and the output at the strobe is vout at that edge. DEC is read
-    read_delay after the edge. The deck's own bit column must agree with
+    it. The output (vout) and the comparator's filtered input (vcomp) are
+    read at that edge, and DEC read_delay after it. The deck's own bit column must agree with
     the expected signs, so a pattern changed in one place only fails.
     """
     time = record["time"]
@@ -48,15 +48,16 @@ def read_bits(record, start, period, signs, vdd, read_delay):
             raise waves.MeasureError(f"no strobe edge in bit {index} from {begin:.4g} s")
 
         average = waves.average(time, record["vout"], begin, end)
-        at_strobe = waves.value_at(time, record["vout"], edge)
+        output = waves.value_at(time, record["vout"], edge)
+        comparator = waves.value_at(time, record["vcomp"], edge)
         decided_high = sign.decision(time, record["dec"], edge + read_delay, vdd)
-        bits.append({"sign": expected, "average": average, "strobe": at_strobe, "edge": edge,
-                     "correct": decided_high == (expected > 0)})
+        bits.append({"sign": expected, "average": average, "output": output, "comparator": comparator,
+                     "edge": edge, "correct": decided_high == (expected > 0)})
     return bits
 
 
 def main():
-    parser = argparse.ArgumentParser(description="pulse-stream decisions from time vout bit dec clk")
+    parser = argparse.ArgumentParser(description="pulse-stream decisions from time vout vcomp bit dec clk")
     parser.add_argument("file")
     parser.add_argument("--bits", nargs="+", required=True, metavar="ARG",
                         help="start of the first bit in s, bit period in s, then each bit's sign as + or -")
@@ -83,25 +84,28 @@ def main():
 
         path = waves.resolve(arguments.file)
         waves.progress(SCRIPT, f"reading {path}")
-        record = waves.load(path, ("vout", "bit", "dec", "clk"))
+        record = waves.load(path, ("vout", "vcomp", "bit", "dec", "clk"))
         bits = read_bits(record, start, period, signs, arguments.vdd, arguments.read)
 
         # Report each bit
         figures = []
         for index, bit in enumerate(bits):
             waves.progress(SCRIPT, f"bit {index} ({bit['sign']:+d}): average {bit['average'] * 1e3:+.2f} mV, "
-                                   f"at the strobe {bit['strobe'] * 1e3:+.3f} mV, "
+                                   f"at the strobe {bit['output'] * 1e3:+.3f} mV at the output and "
+                                   f"{bit['comparator'] * 1e3:+.3f} mV at the comparator, "
                                    f"{'correct' if bit['correct'] else 'wrong'}")
             figures.append((f"bit{index}_mv", 1e3 * bit["average"]))
 
         # Take the worst of each figure
         correct = sum(bit["correct"] for bit in bits)
-        strobe_margin = min(bit["sign"] * bit["strobe"] for bit in bits)
+        strobe_margin = min(bit["sign"] * bit["comparator"] for bit in bits)
+        output_margin = min(bit["sign"] * bit["output"] for bit in bits)
         average_margin = min(bit["sign"] * bit["average"] for bit in bits)
-        waves.progress(SCRIPT, f"{correct} of {len(bits)} bits correct, strobe margin {strobe_margin * 1e3:.3f} mV, "
+        waves.progress(SCRIPT, f"{correct} of {len(bits)} bits correct, strobe margin {strobe_margin * 1e3:.3f} mV "
+                               f"at the comparator and {output_margin * 1e3:.3f} mV at the output, "
                                f"average margin {average_margin * 1e3:.2f} mV")
         figures += [("bits_correct", correct), ("strobe_margin_mv", 1e3 * strobe_margin),
-                    ("average_margin_mv", 1e3 * average_margin)]
+                    ("output_strobe_margin_mv", 1e3 * output_margin), ("average_margin_mv", 1e3 * average_margin)]
 
         # Time each decision
         if arguments.timing:
