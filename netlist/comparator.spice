@@ -13,12 +13,22 @@ Xclkn clkb clk VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 * narrow enough to hold the pair near gm/ID 10 at a 0.6 V common mode (offset)
 Xtail tail clkb VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* Input filter
+* averages a pulse stream over about 10 ns, so a strobe between pulses
+* reads the bit and not the last pulse's tail; it also keeps the kickback
+* off the buffer outputs and the LO ripple off the pair
+* 25 kohm at the characterised 0.69 um width, with 200 fF and the pair's gate
+XRfp inp fp VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XRfn inn fn VSS sky130_fd_pr__res_high_po w=0.69 l=52
+XCfp fp VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XCfn fn VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
 * Input pair
 * lvt: at ss, 1.62 V and -40 C a 1.2 V common mode leaves 0.4 V of gate drive
 * 105 um2 a device: the lvt Avt of 10.9 mV um gives 1.5 mV of pair sigma
 * about 180 fF a side with the clock still
-Xinp xn inp tail VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
-Xinn xp inn tail VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+Xinp xn fp tail VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
+Xinn xp fn tail VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3
 
 * Cross-coupled latch
 * lvt PMOS conducts once xn reaches about 0.5 V at the slow corner
@@ -56,6 +66,8 @@ Xdecn dec qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1
 * Wire estimates
 * the pair is two rows of thirty 10 um fingers, about 30 um long
 Cwtail tail VSS 10f
+Cwfp fp VSS 4f
+Cwfn fn VSS 4f
 Cwxn xn VSS 6f
 Cwxp xp VSS 6f
 Cwon on VSS 3f
