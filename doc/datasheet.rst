@@ -24,7 +24,11 @@ With RF and LO at the same frequency, the DC output is the conversion gain
 times the RF amplitude times the cosine of their phase difference, so the
 sign of OUTP minus OUTN tells you whether the received pulse correlates
 with its copy. In normal operation each high phase of TCLK strobes the
-block's comparator, and DEC gives you that sign as a logic level.
+block's comparator, and DEC gives you that sign as a logic level. The
+comparator's input filter averages the output over about 10 ns, so with a
+pulse stream DEC gives the sign of the correlation over the last few
+pulses, wherever the strobe falls between them. Allow 50 ns after a change
+of sign before the strobe that must read it.
 
 Pins
 ----
@@ -67,7 +71,7 @@ Pins
      - Signature matched, sequence finished
    * - DEC
      - output
-     - Latched comparator decision, high when OUTP is above OUTN
+     - Latched comparator decision, high when OUTP is above OUTN, averaged over about 10 ns
 
 Operating conditions
 --------------------

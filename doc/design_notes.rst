@@ -820,3 +820,57 @@ CI takes about 34 minutes
    runs took 2028 s of wall time on 8 cores in the CI run of commit
    c505520, against an aim of 30 minutes; the sign bench's 36 runs took
    6671 s of the CPU time. This is listed as open.
+
+Fourth stage: the pulse-stream decision
+---------------------------------------
+
+The figures in this section come from ``signoff sim`` of the pulse-stream
+bench (``signoff/parts/pulse.toml``) with the Gilbert core extracted
+(capacitance only) and every other block on its schematic. The bench
+drives BPSK pulses (a Gaussian envelope of 0.3 ns sigma on 3.0 GHz, one
+pulse a 5 ns slot, 60 mV peak) into the RF pins and their one-signed copy
+(0.8 V peak-to-peak) into the LO pins, eight bits of 100 ns, and strobes
+the comparator 95 ns into each bit, half way between two pulses.
+
+One-sided decisions at the fast corner (review findings E5 and F5)
+   Reproduced with the comparator of commit 0a92243: at the fast corner
+   the output averaged over each bit was +-22.2 mV, but the output at the
+   strobe was +-0.042 mV, and DEC was high for all eight bits (4 of 8).
+   The lowpass and the buffer pass a pulse in about 1.5 ns, so between
+   pulses the output is only the tail of the last one, a few tens of
+   microvolts at fast and 0.32 mV at tt, where the decisions were right.
+   The comparator's own offset, up to 0.13 mV at fast in its offset bench,
+   and its kickback then set the decision. The same run with TCLK 3 ns
+   earlier, so that the strobe met the output's peak of +-108 mV, gave 8
+   of 8. The cause is therefore the pulse residue at the strobe, not LO
+   ripple or the common mode.
+
+The comparator now averages its input
+   Each input reaches the pair through 25 kohm of res_high_po with
+   200 fF of cap_mim_m3_1 to VSS. With the clock low the filter averages
+   over about 10 ns, and with the pair on (clock high) its gate adds
+   capacitance and the time constant is about 25 ns. At the strobe the
+   comparator now sees 17.2 to 31.0 mV of the right sign, and all eight
+   bits are right at every corner:
+
+   ===============  ==========  =====================  ===================  ==========
+   Corner           Bits right  At the comparator (mV)  At the output (mV)   CPU s
+   ===============  ==========  =====================  ===================  ==========
+   tt               8           25.16                  0.64                 210
+   slow             8           31.03                  1.75                 203
+   slow_hot         8           19.73                  0.50                 196
+   fast             8           21.15                  0.40                 200
+   fast_low_supply  8           17.19                  0.60                 191
+   ===============  ==========  =====================  ===================  ==========
+
+   The figures are the least correct-sign values over the eight strobes
+   (commit f35b201). The filter also takes the kickback off the buffer
+   outputs. It now lands on the filter nodes instead: at tt the strobe
+   moves them by about 11 mV towards zero after the decision, and the
+   reset at the strobe's end by about 30 mV against the last decision,
+   which decays to about 0.15 mV by the next strobe.
+
+The pulse-stream bench lets its step grow between pulses
+   A source at 1.2 ns either side of each pulse centre marks breakpoints,
+   so ngspice cannot step over a pulse, and the step is capped only at the
+   logic's 1 ns tick. A run of 1040 ns costs 190 to 210 s of CPU.

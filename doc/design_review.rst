@@ -277,10 +277,13 @@ names another source.
      - The comparator resolved a sub-millivolt input to one side at the
        fast corner.
      - Erodes sign margin
-     - Not reproduced: the nominal comparator resolves 0.5 mV through the
-       buffer's followers at every corner but slow at 1.3 V. Listed as
-       open.
-     - ``comparator_resolve`` block bench (``make blocks``)
+     - Reproduced by the pulse-stream bench (finding F5 of the third
+       stage's review): between pulses the output at the strobe is only
+       the last pulse's tail, 0.04 mV at fast, below the comparator's own
+       offset. The comparator now averages its input over about 10 ns
+       with an RC filter, and sees 17 to 31 mV at the strobe.
+     - Row ``pulse_bits`` at every corner; ``comparator_resolve`` block
+       bench (``make blocks``)
    * - E6
      - The output common mode follows the supply.
      - Datasheet
