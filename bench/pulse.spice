@@ -76,9 +76,9 @@ save v(OUTP) v(OUTN) v(DEC) v(bit) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcom
 + v(xdut.xcomp.fp) v(xdut.xcomp.fn) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
 * run the preamble and the eight bits
-* The step is capped at the logic's 1 ns tick, because Icarus stops when
-* ngspice backs up by more than a tick.
-tran 20p 1040n 0 1n
+* A 100 ps cap reads the margins within 1% of a 20 ps cap at tt, in about
+* two thirds of its time; a 1 ns cap read them 2% low and no faster.
+tran 20p 1040n 0 100p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over two slots, 50 ns before the first bit and at its start.
