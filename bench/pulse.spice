@@ -46,7 +46,9 @@ Rlon los_n LON 50
 
 * sense mode with a 10 MHz TCLK
 * TCLK rises 95 ns into each bit, at a slot edge half way between two
-* pulses, and stays low until the first strobe.
+* pulses, and stays low until the first strobe. The strobe reaches the
+* comparator about 1.5 ns later, through the logic's 1 ns tick, still
+* between pulses.
 Vtclk tclk_s 0 pulse(0 {vdd} 294.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
