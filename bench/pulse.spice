@@ -79,7 +79,8 @@ save v(OUTP) v(OUTN) v(DEC) v(bit) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcom
 
 * run the preamble and the eight bits
 * A 100 ps cap reads the margins within 1% of a 20 ps cap at tt, in about
-* two thirds of its time; a 1 ns cap read them 2% low and no faster.
+* 55% of its time. A 1 ns cap was no faster, and its settling check read
+* numerical noise of up to half the limit.
 tran 20p 1040n 0 100p
 
 * check that the bias, quad current and output have settled

@@ -839,11 +839,13 @@ One-sided decisions at the fast corner (review findings E5 and F5)
    The lowpass and the buffer pass a pulse in about 1.5 ns, so between
    pulses the output is only the tail of the last one, a few tens of
    microvolts at fast and 0.32 mV at tt, where the decisions were right.
-   The comparator's own offset, up to 0.13 mV at fast in its offset bench,
-   and its kickback then set the decision. The same run with TCLK 3 ns
-   earlier, so that the strobe met the output's peak of +-108 mV, gave 8
-   of 8. The cause is therefore the pulse residue at the strobe, not LO
-   ripple or the common mode.
+   The comparator's own offset then sets the decision: its offset bench
+   reads -0.15 to -0.21 mV at fast (0.6 to 1.2 V common mode), so every
+   input above about -0.15 mV decides high, as all eight did. The same
+   run with TCLK 3 ns earlier, so that the strobe met the output's peak
+   of at least 107 mV, gave 8 of 8. The LO is quiet between pulses, so the cause
+   is the pulse residue at the strobe, and not LO ripple or the common
+   mode.
 
 The comparator now averages its input
    Each input reaches the pair through 25 kohm of res_high_po with
@@ -856,21 +858,49 @@ The comparator now averages its input
    ===============  ==========  =====================  ===================  ==========
    Corner           Bits right  At the comparator (mV)  At the output (mV)   CPU s
    ===============  ==========  =====================  ===================  ==========
-   tt               8           25.16                  0.64                 210
-   slow             8           31.03                  1.75                 203
-   slow_hot         8           19.73                  0.50                 196
-   fast             8           21.15                  0.40                 200
-   fast_low_supply  8           17.19                  0.60                 191
+   tt               8           25.18                  0.69                 198
+   slow             8           31.05                  1.85                 220
+   slow_hot         8           19.76                  0.53                 234
+   fast             8           21.17                  0.41                 211
+   fast_low_supply  8           17.18                  0.64                 238
    ===============  ==========  =====================  ===================  ==========
 
    The figures are the least correct-sign values over the eight strobes
-   (commit f35b201). The filter also takes the kickback off the buffer
+   (commit 70d670b, whose bench caps the step at 100 ps; the CPU is
+   ngspice's analysis time on a loaded machine). The filter also takes the kickback off the buffer
    outputs. It now lands on the filter nodes instead: at tt the strobe
    moves them by about 11 mV towards zero after the decision, and the
    reset at the strobe's end by about 30 mV against the last decision,
-   which decays to about 0.15 mV by the next strobe.
+   which decays to about 0.15 mV by the next strobe. The comparator's
+   block benches with the filter gave 12 of 12 decisions and 40 of 40
+   resolved 0.5 mV inputs at every corner but slow, where the 1.3 V
+   common mode still gets no timely decision (9 of 12, against 8 of 12
+   without the filter, and 36 of 40 as before). The sign bench still
+   gave 2 of 2 decisions at every corner and at fast and -40 C, with
+   margins of 94.0 to 146.7 mV and decisions within 0.84 ns, and the
+   self-test passed with signature 1001 at clock 18 at every corner and
+   at -40 and 85 C.
 
-The pulse-stream bench lets its step grow between pulses
+The input filter costs 0.1 dB of gain
+   At 100 MHz the filter's capacitor is nearly a short, so its 25 kohm
+   loads each follower's output resistance of about 300 ohm. An AC run of
+   the buffer and comparator at fast_low_supply gives 0.07 dB of loss
+   against the comparator without the filter, and the gain bench gave
+   10.12 dB there against 10.22 dB in the CI run of commit c505520. A
+   larger resistor loses less, but the smaller capacitor then lets the
+   reset's kickback reach the next strobe: with 50 kohm and 200 fF the
+   residue would be about 2.5 mV, by estimate from the kick and the time
+   constant seen at tt. The filter is kept, and the gain row
+   still holds.
+
+The pulse-stream bench's step
    A source at 1.2 ns either side of each pulse centre marks breakpoints,
-   so ngspice cannot step over a pulse, and the step is capped only at the
-   logic's 1 ns tick. A run of 1040 ns costs 190 to 210 s of CPU.
+   so ngspice cannot step over a pulse. With the step capped only at the
+   logic's 1 ns tick, the step grew to about 1 ns between pulses, and the
+   settling check read 0.029% at tt and 0.047% at slow_hot, most of it
+   numerical noise, against 0.0007% with a 20 ps cap and a limit of 0.1%.
+   A 100 ps cap reads 0.004 to 0.008% at the five corners. Against the
+   20 ps cap at tt, the 100 ps and 1 ns caps both read the bit averages
+   0.9% and the strobe margin 0.5% low. At tt the runs took 198 s of CPU
+   with the 100 ps cap, 210 s with the 1 ns cap and 357 s with the 20 ps
+   cap, on a loaded machine.
