@@ -843,9 +843,9 @@ One-sided decisions at the fast corner (review findings E5 and F5)
    reads -0.15 to -0.21 mV at fast (0.6 to 1.2 V common mode), so every
    input above about -0.15 mV decides high, as all eight did. The same
    run with TCLK 3 ns earlier, so that the strobe met the output's peak
-   of at least 107 mV, gave 8 of 8. The LO is quiet between pulses, so the cause
-   is the pulse residue at the strobe, and not LO ripple or the common
-   mode.
+   of at least 107 mV, gave 8 of 8. The LO is quiet between pulses, so
+   the cause is the pulse residue at the strobe, and not LO ripple or the
+   common mode.
 
 The comparator now averages its input
    Each input reaches the pair through 25 kohm of res_high_po with
