@@ -58,7 +58,11 @@ Vtest TEST 0 0
 Coutp OUTP 0 250f
 Coutn OUTN 0 250f
 
-Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC picquad
+* gain range, first unless a row sets gsel
+.param gsel=0
+Vgsel GSEL 0 {gsel*vdd}
+
+Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC GSEL picquad
 
 * load current sense
 * Two strips of the loads' own size, with each load's drop across them,
