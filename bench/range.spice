@@ -52,15 +52,19 @@ tran 10p 500n 0 10p
 * check that the bias and output have settled before each window
 * Each is averaged over one IF period, 20 ns before the window and at its
 * start: the first range at 60 ns, the second at 260 ns, the first again
-* at 460 ns.
+* at 460 ns. The bias nodes must hold to 0.1%. The output common mode
+* follows vrf_cm some fifty times over, through the RF gates' 15 ns bias
+* and the pair, so it is held to 1%, which moves the differential gain
+* that the windows read by less than 0.01 dB.
 let outcm = (v(OUTP) + v(OUTN))/2
 let settle_pct = 0
+let outcm_pct = 0
 let window = 60e-9
 repeat 3
   let early_from = window - 30e-9
   let early_to = window - 20e-9
   let late_from = window - 10e-9
-  foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) v(xdut.vbp) outcm
+  foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) v(xdut.vbp) v(xdut.vbh)
     let early = 0
     let late = 0
     meas tran early avg $node from=$&early_from to=$&early_to
@@ -75,13 +79,27 @@ repeat 3
       let settle_pct = moved
     end
   end
+  let early = 0
+  let late = 0
+  meas tran early avg outcm from=$&early_from to=$&early_to
+  meas tran late avg outcm from=$&late_from to=$&window
+  if late = 0
+    echo "range: the output common mode was not measured before $&window s"
+    quit 1
+  end
+  let moved = 100*abs(late - early)/abs(late)
+  echo "range: the output common mode moved $&moved % over the 20 ns before $&window s"
+  if moved > outcm_pct
+    let outcm_pct = moved
+  end
   let window = window + 200e-9
 end
-if settle_pct > 0.1
+if settle_pct > 0.1 | outcm_pct > 1
   echo "range: not settled before a window"
   quit 1
 end
 echo "settle_pct = $&settle_pct"
+echo "outcm_settle_pct = $&outcm_pct"
 
 * measure the second range's power over its window
 meas tran vsupply avg v(VDD) from=260n to=300n
