@@ -13,7 +13,7 @@ CASC_W, CASC_L, CASC_NF = 6.0, 0.15, 4       # XMc1, XMc2, small drains at sp an
 QUAD_W, QUAD_L, QUAD_NF = 5.0, 0.15, 8       # XMq1 to XMq4
 RDEG_W, RDEG_L = 10.0, 5.35                  # XRs1, XRs2, res_generic_po
 RREP_W = 0.695                               # XRr1, XRr2, the replica's degeneration
-RLOAD_W, RLOAD_L = 5.73, 54.0                # XRl1, XRl2, res_high_po in four strips
+RLOAD_W, RLOAD_L = 5.73, 56.0                # XRl1, XRl2, res_high_po in four strips
 SHUNT_W, SHUNT_L, SHUNT_NF = 6.25, 0.15, 16  # XMs1, XMs2, the load shunts
 
 # DC currents a side at the typical corner (mA)

@@ -3,7 +3,7 @@
 * The replica is one part in 7.2 of a core half-cell at the core's own
 * current densities and voltages. Its quad drain is the pair's gate
 * (vrf_cm), so the loop sets vrf_cm until the replica quad carries the
-* 57 uA pushed into it, and the core quad then carries 7.2 x 57 uA whatever
+* 54 uA pushed into it, and the core quad then carries 7.2 x 54 uA whatever
 * the pair and bleed do.
 .subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh
 
@@ -36,10 +36,11 @@ XMcx vbpc vbpc vcx VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.4
 XMpr pref pref VDD VDD sky130_fd_pr__pfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * PMOS mirrors
-* 17 uA into the replica quad
-* The least quad current that keeps k above 1 at the slow corner with the
-* wiring resistance extracted, for the load's headroom at fast_low_supply.
-XMp1 vrf_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
+* 14.5 uA into the replica quad
+* The least quad current that keeps k above 1 at slow_hot and -40 C with
+* the wiring resistance extracted, for the load's headroom at
+* fast_low_supply; lengthened rather than narrowed, to keep its fingers.
+XMp1 vrf_cm pref VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2.3 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.16
 * 40 uA through Rlo into vlo_cm, and on into the replica quad
 * four times the first build's current in a quarter of its resistance, so
 * vlo_cm follows vrf_cm within some 20 ns at power-up

@@ -56,18 +56,18 @@ XMq3 op lp sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=46.
 XMq4 on ln sn VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=46.3 ps=57.9
 
 * loads
-* 1.66 kohm for a 0.78 V drop at the slow corner, where the resistors are
+* 1.72 kohm for a 0.78 V drop at the slow corner, where the resistors are
 * 11% high and the quad headroom least; 5.73 um, a characterised width, for
 * matching. The second range doubles each load with half the quad
 * current, so the drop and the quad headroom stay.
-XRl1a VDD op3 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl1b op3 op2 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl1c op2 op1 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl1d op1 op VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl2a VDD on3 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl2b on3 on2 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl2c on2 on1 VSS sky130_fd_pr__res_high_po_5p73 l=13.5
-XRl2d on1 on VSS sky130_fd_pr__res_high_po_5p73 l=13.5
+XRl1a VDD op3 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl1b op3 op2 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl1c op2 op1 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl1d op1 op VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl2a VDD on3 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl2b on3 on2 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl2c on2 on1 VSS sky130_fd_pr__res_high_po_5p73 l=14
+XRl2d on1 on VSS sky130_fd_pr__res_high_po_5p73 l=14
 
 * load shunts
 * On in the first range, across the upper half of each load. About 35 ohm
