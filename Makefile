@@ -3,7 +3,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/picquad.toml
 CONFIGS := signoff/picquad.toml signoff/gilbert_core.toml signoff/gilbert_core_rc.toml
-BENCHES := gain p1db sign selftest noise headroom bias_loop testcopy_loop logic model flow
+BENCHES := gain gain_lo p1db sign skew selftest noise headroom bias_loop testcopy_loop logic model flow
 
 .PHONY: all typical build test pytest signoff pending blocks crossings clean
 
@@ -31,16 +31,19 @@ test: build pytest signoff
 pytest:
 	python3 -m pytest -v tests
 
-# Sign off both configurations, then report the wall time and each bench's CPU time
+# Sign off every configuration, then report the wall time and the CPU time
+# /usr/bin/time gives each signoff run's process CPU, and bench_times.py the
+# CPU of each bench's runs from their logs.
 signoff:
-	@start=$$(date +%s); status=0; \
+	@start=$$(date +%s); status=0; mkdir -p build/cpu; \
 	for config in $(CONFIGS); do \
-		$(SIGNOFF) run $$config || status=$$?; \
+		/usr/bin/time -f "%U %S" -o build/cpu/$$(basename $$config .toml).txt \
+			$(SIGNOFF) run $$config || status=$$?; \
 	done; \
-	echo "signoff: wall time $$(( $$(date +%s) - start )) s"; \
-	for config in $(CONFIGS); do \
-		python3 tools/bench_times.py build/signoff/$$(basename $$config .toml); \
-	done; \
+	wall=$$(( $$(date +%s) - start )); \
+	echo "signoff: wall time $$wall s"; \
+	python3 tools/bench_times.py --wall $$wall --process-dir build/cpu \
+		$(foreach config,$(CONFIGS),build/signoff/$(basename $(notdir $(config)))) || status=1; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
 

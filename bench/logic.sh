@@ -28,3 +28,10 @@ if [ "$status" -ne 0 ] || ! grep -q '^failures = [0-9][0-9]*$' "$work/sim.log" \
     echo "logic: simulation did not finish (vvp exit $status)"
     exit 1
 fi
+
+# Report the CPU time of this script and its tools
+# The shell's times builtin holds every child that it waited for.
+times > "$work/times.txt"
+awk 'NR <= 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); cpu += part[1] * 60 + part[2] } }
+     END { if (NR != 2) exit 1; printf "cpu_s = %.2f\n", cpu }' "$work/times.txt" \
+    || { echo "logic: times gave no CPU time"; exit 1; }

@@ -8,14 +8,13 @@ Picquad input 1 dB compression
 Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
-* RF from -30 to -4 dBm in 2 dB steps, 50 ns a level from 200 ns
+* RF at -30 dBm, then from -14 to -4 dBm in 2 dB steps, 50 ns a level from 150 ns
+* The 1 dB point lies from -10.3 to -7.8 dBm over the corners, so at least
+* two levels stand on each side of it; -30 dBm gives the small-signal gain.
 * Peak differential amplitude at the pins into 100 ohm.
-Vamp amp 0 pwl(0 0.0141421 250n 0.0141421 250.5n 0.0178039 300n 0.0178039 300.5n 0.0224138
-+ 350n 0.0224138 350.5n 0.0282173 400n 0.0282173 400.5n 0.0355234 450n 0.0355234
-+ 450.5n 0.0447214 500n 0.0447214 500.5n 0.0563009 550n 0.0563009 550.5n 0.0708786
-+ 600n 0.0708786 600.5n 0.0892308 650n 0.0892308 650.5n 0.112335 700n 0.112335
-+ 700.5n 0.141421 750n 0.141421 750.5n 0.178039 800n 0.178039 800.5n 0.224138
-+ 850n 0.224138 850.5n 0.282173)
+Vamp amp 0 pwl(0 0.0141421 200n 0.0141421 200.5n 0.0892308 250n 0.0892308 250.5n 0.112335
++ 300n 0.112335 300.5n 0.141421 350n 0.141421 350.5n 0.178039 400n 0.178039 400.5n 0.224138
++ 450n 0.224138 450.5n 0.282173)
 Brfp rfs_p 0 V = 0.5*v(amp)*sin(2*3.14159265358979*3.1e9*TIME)
 Brfn rfs_n 0 V = -0.5*v(amp)*sin(2*3.14159265358979*3.1e9*TIME)
 Rrfp rfs_p RFP 50
@@ -47,18 +46,19 @@ save v(RFP) v(RFN) v(OUTP) v(OUTN) v(xdut.op) v(xdut.on) v(xdut.xcore.sp) v(xdut
 + v(xdut.vrf_cm) v(xdut.vlo_cm)
 
 * run the whole sweep in one transient
-tran 10p 900n 0 10p
+tran 10p 500n 0 10p
 
 * check that the bias and output have settled
-* Each is averaged over one IF period, 50 ns before the first level's window and at its start.
+* Each is averaged over one IF period, 50 ns before the first level's
+* window and at its start. The slowest corner moves about 0.05% there.
 let opcm = (v(xdut.op) + v(xdut.on))/2
 let outcm = (v(OUTP) + v(OUTN))/2
 let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) opcm outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=150n to=160n
-  meas tran late avg $node from=200n to=210n
+  meas tran early avg $node from=90n to=100n
+  meas tran late avg $node from=140n to=150n
   if late = 0
     echo "p1db: $node was not measured"
     quit 1
@@ -80,10 +80,10 @@ let vds1 = v(xdut.on)-v(xdut.xcore.sp)
 let vds2 = v(xdut.op)-v(xdut.xcore.sp)
 let vds3 = v(xdut.op)-v(xdut.xcore.sn)
 let vds4 = v(xdut.on)-v(xdut.xcore.sn)
-meas tran vds1min min vds1 from=660n to=700n
-meas tran vds2min min vds2 from=660n to=700n
-meas tran vds3min min vds3 from=660n to=700n
-meas tran vds4min min vds4 from=660n to=700n
+meas tran vds1min min vds1 from=260n to=300n
+meas tran vds2min min vds2 from=260n to=300n
+meas tran vds3min min vds3 from=260n to=300n
+meas tran vds4min min vds4 from=260n to=300n
 let least1 = (vds1min + vds2min - abs(vds1min - vds2min))/2
 let least2 = (vds3min + vds4min - abs(vds3min - vds4min))/2
 let quad_vds_min_mv = 500*(least1 + least2 - abs(least1 - least2))

@@ -1,4 +1,4 @@
-Picquad zero-IF sign test, skew and decision time
+Picquad zero-IF sign test
 
 .include netlist/picquad.spice
 
@@ -9,11 +9,10 @@ Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
 * RF at 3.0 GHz and -24 dBm
-* In phase with the LO until 302 ns, turned over until 402 ns, then
-* advanced by 90 degrees. The in-phase sine peaks at the middle of the
-* LO's high plateau.
+* In phase with the LO until 222 ns, then turned over. The in-phase sine
+* peaks at the middle of the LO's high plateau.
 .param arf=28.18m
-Vphase phase 0 pwl(0 0 302n 0 302.5n 3.14159265 402n 3.14159265 402.5n 1.57079633)
+Vphase phase 0 pwl(0 0 222n 0 222.5n 3.14159265)
 Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Rrfp rfs_p RFP 50
@@ -29,9 +28,9 @@ Rlop los_p LOP 50
 Rlon los_n LON 50
 
 * sense mode with a 10 MHz TCLK
-* TCLK starts at the first strobe that is read, high from 250 to 300 ns and
-* from 350 to 400 ns, so no strobe disturbs the settling check before it.
-Vtclk tclk_s 0 pulse(0 {vdd} 249.5n 1n 1n 49n 100n)
+* TCLK starts at the first strobe that is read, high from 170 to 220 ns and
+* from 270 to 320 ns, so no strobe disturbs the settling check before it.
+Vtclk tclk_s 0 pulse(0 {vdd} 169.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -56,24 +55,23 @@ Esensen sensen 0 xdut.on 0 1
 
 .control
 set num_threads=1
-save v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
-+ i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
+save v(OUTP) v(OUTN) v(DEC) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
-* run the three phases in one transient
-* A 20 ps step reads the margin within 0.5% and the skew within 0.1 degree
-* of a 10 ps step at tt, in three quarters of the time.
-tran 20p 450n 0 20p
+* run both phases to DEC 10 ns after the second strobe
+* A 20 ps step reads the margin within 0.5% of a 10 ps step at tt.
+tran 20p 282n 0 20p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over 10 ns, 50 ns before the in-phase window and at its start.
+* The slowest corner moves about 0.05% there, from the LO's first cycles.
 let iload = (i(Esensep) + i(Esensen))/2
 let outcm = (v(OUTP) + v(OUTN))/2
 let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=160n to=170n
-  meas tran late avg $node from=210n to=220n
+  meas tran early avg $node from=90n to=100n
+  meas tran late avg $node from=140n to=150n
   if late = 0
     echo "sign: $node was not measured"
     quit 1
@@ -90,17 +88,14 @@ if settle_pct > 0.1
 end
 echo "settle_pct = $&settle_pct"
 
-* write the output, DEC and the comparator's latch for the sign script
-linearize v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
+* write the output and DEC for the sign script
+linearize v(OUTP) v(OUTN) v(DEC)
 let vout = v(OUTP)-v(OUTN)
 let dec = v(DEC)
-let clk = v(xdut.comp_clk)
-let latchp = v(xdut.xcomp.op)
-let latchn = v(xdut.xcomp.on)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata sign.dat vout dec clk latchp latchn
+wrdata sign.dat vout dec
 
 * report the CPU time for the run log
 rusage time

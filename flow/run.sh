@@ -82,3 +82,10 @@ done
 python3 "$root/flow/figures.py" --sta slow="$work/sta_slow.log" fast="$work/sta_fast.log" \
     --route-log "$logs/5_2_route.log" --route-drc "$reports/5_route_drc.rpt" \
     --klayout "$reports/6_drc.lyrdb" || fail "a report is missing or unread"
+
+# Report the CPU time of this script and its tools
+# The shell's times builtin holds every child that it waited for.
+times > "$work/times.txt"
+awk 'NR <= 2 { for (i = 1; i <= 2; i++) { split($i, part, "m"); cpu += part[1] * 60 + part[2] } }
+     END { if (NR != 2) exit 1; printf "cpu_s = %.2f\n", cpu }' "$work/times.txt" \
+    || { echo "flow: times gave no CPU time"; exit 1; }
