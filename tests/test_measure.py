@@ -261,6 +261,22 @@ def test_p1db_segments_of_one_record(tmp_path, order):
     assert figures["p1db_dbm"] == pytest.approx(limiter_p1db(), abs=0.3)
 
 
+# The p1db bench's levels: -30 dBm, then 2 dB steps from -14 dBm
+BENCH_LEVELS_DBM = np.concatenate(([-30.0], np.arange(-14.0, -3.0, 2.0)))
+
+
+@pytest.mark.parametrize("order", [list, lambda levels: list(reversed(levels))], ids=["rising", "falling"])
+def test_p1db_bench_levels(tmp_path, order):
+    expected = limiter_p1db()
+    assert BENCH_LEVELS_DBM[2] < expected < BENCH_LEVELS_DBM[-2]
+    write_segmented_sweep(tmp_path / "p1db.dat", order(BENCH_LEVELS_DBM))
+    figures, code = measure("p1db.py", "p1db.dat", "--rf", RF, "--if", IF, "--periods", 4,
+                            "--segments", 0, 50e-9, len(BENCH_LEVELS_DBM), folder=tmp_path)
+    assert code == 0
+    assert figures["p1db_dbm"] == pytest.approx(expected, abs=0.3)
+    assert figures["gain0_db"] == pytest.approx(limiter_gain_db(-30.0), abs=0.1)
+
+
 def test_p1db_segments_past_the_record_fail(tmp_path):
     write_segmented_sweep(tmp_path / "p1db.dat", LEVELS_DBM[:3])
     _, code = measure("p1db.py", "p1db.dat", "--rf", RF, "--if", IF, "--periods", 4,
@@ -389,6 +405,30 @@ def test_skew_without_its_window_fails(tmp_path):
     write_record(tmp_path / "sign.dat", time[keep], {name: values[keep] for name, values in columns.items()})
     _, code = measure("sign.py", *sign_arguments("sign.dat"), "--window3", *WINDOW3, folder=tmp_path)
     assert code != 0
+
+
+def quadrature_first_record(amplitude, skew_deg, offset):
+    """The skew bench's order: quadrature, then in phase, then anti-phase."""
+    time = np.arange(0.0, 190e-9, 5e-12)
+    lag = math.radians(skew_deg)
+    vout = np.select([time < 70e-9, time < 145e-9],
+                     [amplitude * math.sin(lag), amplitude * math.cos(lag)], -amplitude * math.cos(lag)) + offset
+    vout = vout + 0.05 * np.sin(2 * np.pi * LO * time)
+    dec = np.where(time >= 175e-9, 0.0, np.where(time >= 140e-9, VDD, 0.0))
+    return time, {"vout": vout, "dec": dec}
+
+
+@pytest.mark.parametrize("angle", [10.0, -15.0])
+def test_skew_quadrature_window_first(tmp_path, angle):
+    time, columns = quadrature_first_record(0.12, angle, -0.006)
+    write_record(tmp_path / "skew.dat", time, columns)
+    figures, code = measure("sign.py", "skew.dat", "--window1", 110e-9, 140e-9, "--window2", 150e-9, 185e-9,
+                            "--window3", 20e-9, 60e-9, "--dec1", 142e-9, "--dec2", 180e-9, "--vdd", VDD,
+                            folder=tmp_path)
+    assert code == 0
+    assert figures["skew_deg"] == pytest.approx(angle, abs=0.5)
+    assert figures["margin_mv"] == pytest.approx(1e3 * (0.12 * math.cos(math.radians(angle)) - 0.006), abs=0.5)
+    assert figures["decisions_correct"] == 2
 
 
 def strobe_record(delays, winner="p"):
