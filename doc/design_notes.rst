@@ -820,3 +820,55 @@ CI takes about 34 minutes
    runs took 2028 s of wall time on 8 cores in the CI run of commit
    c505520, against an aim of 30 minutes; the sign bench's 36 runs took
    6671 s of the CPU time. This is listed as open.
+
+Fourth stage: CI run time
+-------------------------
+
+The benches from the operating point settle by 150 ns
+   Before the records were shortened, a gain deck from the operating point
+   was run for 250 ns at tt, slow, slow_hot and fast_low_supply (extracted
+   core, ``signoff sim``), and each settling node's 10 ns average was
+   compared with the one 50 ns earlier at every 10 ns. The worst node, the
+   load current, moved 0.089% at slow in the 50 ns before 130 ns and 0.050%
+   before 150 ns, and less at the other corners, while the gain read within
+   0.004 dB of its settled value from 60 ns on. Every bench from the
+   operating point now compares 90 to 100 ns with 140 to 150 ns and starts
+   its first window at 150 ns, which leaves twice the margin to the 0.1%
+   limit at slow.
+
+The core configuration's gain bench repeated the start-up
+   The drawn core's gain bench ran the whole gain bench, with its 100 ns
+   supply ramp and 560 ns record, on the same circuit as the whole
+   circuit's gain bench. It now starts from the operating point and reads
+   four IF periods from 150 to 190 ns, with its own settling check. At tt
+   it read 12.938 dB against 12.939 dB from the ramp, in 26,230 time points
+   against 77,285. The LO-drive runs, which need no start-up figure, moved
+   to a bench of their own with the same body and read 12.06 and 13.32 dB
+   as before.
+
+The sign bench carried the skew over the mismatch samples
+   The sign bench's 90-degree window and its comparator timing ran in all
+   36 of its runs, though only the corners read them. The skew, the
+   decision time and the fast corner at -40 C now have the skew bench, and
+   the sign bench keeps the two strobes that the locked rows read: the
+   in-phase window from 150 to 170 ns, DEC 10 ns after the strobe at 170 ns,
+   the anti-phase window from 240 to 270 ns and DEC 10 ns after the strobe
+   at 270 ns. Its record fell from 450 to 282 ns and from 48,688 to 30,525
+   time points at tt, and the margin stayed at 126.40 mV. The skew bench
+   reads the quadrature window first, from a phase that ramps from zero in
+   the first 0.5 ns, so the operating point sees no RF and the coupling
+   capacitors hold no RF step. It read 10.26 degrees and 0.51 ns at tt,
+   as the sign bench did, in 322 ns.
+
+The p1db bench needed only the levels around the 1 dB point
+   The sweep held 14 levels from -30 to -4 dBm. The 1 dB point lies from
+   -10.3 to -7.8 dBm over the corners, so the bench now keeps -30 dBm for
+   the small-signal gain and -14 to -4 dBm in 2 dB steps, seven levels from
+   150 ns in a 500 ns record. At tt it read -8.09 dBm and 218 mV of least
+   quad VDS, as before.
+
+KLU saved no clear time
+   The sign deck at tt with ngspice's KLU solver in place of Sparse 1.3 took
+   193 s of analysis time against 210 s, for the same 30,525 time points,
+   which lies within the spread that the shared machine's load gives one
+   deck. The decks keep the default solver.

@@ -151,7 +151,7 @@ names another source.
        decides in under 3 ns from 0.5 to 1.3 V at every corner but the slow
        one at 1.3 V (the comparator's block bench, schematic), which the
        buffer output reaches only during start-up.
-     - ``sign`` bench prints ``decision_ns`` (row ``decision_time``); the
+     - ``skew`` bench prints ``decision_ns`` (row ``decision_time``); the
        comparator's block bench outside CI
    * - B5
      - The test block steered currents into the gate bias resistors instead
@@ -292,4 +292,22 @@ names another source.
      - Wrong figure
      - Every bench writes the period and high time exactly, and the LO
        delay was sized again.
-     - ``sign`` bench's ``skew_deg`` at every corner; ``model.skew_deg``
+     - ``skew`` bench's ``skew_deg`` at every corner; ``model.skew_deg``
+   * - F2
+     - CI would not finish on a 2-core machine: the clean-clone run used
+       about 13,000 CPU s, and the core configuration's gain bench repeated
+       the whole circuit's gain run.
+     - Blocks landing on a small machine
+     - A budget of 10,000 CPU s for the whole ``.ci/run``. The core
+       configuration's gain bench and the LO-drive runs start from the
+       operating point, the sign bench keeps its two strobes, the skew has a
+       bench without the mismatch samples, and the p1db bench keeps seven
+       levels. The estimate is about 9,150 CPU s, listed as open.
+     - The Makefile's CPU sum and wall time; the README's run times
+   * - G4
+     - The run-time plan counted savings that were already spent.
+     - Misses the 30-minute aim and CI's limit on 2 cores
+     - The savings are measured in time points at tt before and after each
+       change, and the Makefile prints the CPU of every run and of each
+       ``signoff run``, so the budget is read from the run and not planned.
+     - The Makefile's CPU sum and wall time; the README's run times

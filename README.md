@@ -55,7 +55,7 @@ high). Mismatch runs use 30 fixed-seed samples at tt.
 | Model gain against its own transistor run (dB) | at most 1.0 | 0.07 | 0.11 | 0.14 | 0.02 | 0.04 | |
 | IIP3 from the model (dBm) | -3 or better; 0 (stretch) | 6.4 | 5.9 | 4.2 | 6.0 | 6.2 | |
 | Model P1dB (dBm), printed beside the p1db bench | printed | -6.7 | -7.9 | -7.3 | -6.5 | -7.1 | |
-| Model skew (degrees), printed beside the sign bench | printed | 7.8 | 7.0 | 17.3 | 11.1 | 4.0 | |
+| Model skew (degrees), printed beside the skew bench | printed | 7.8 | 7.0 | 17.3 | 11.1 | 4.0 | |
 | Model output offset sigma (mV) | printed | 5.4 | 5.3 | 5.0 | 5.1 | 5.4 | 7.8 (sign bench's spread of the output offset over its 30 samples) |
 | Logic bench failures | 0 | 0 | | | | | |
 
@@ -157,33 +157,60 @@ reference runs finished, so it gave no verdict.
 
 ### Run times
 
-The same CI run took 2028 s of wall time for the three `signoff run`s on
-8 cores, against the aim of 30 minutes, which it misses by about 4 minutes
-(the replica fault, which did not apply there, adds one gain run at tt).
-The sign bench dominates: its 30 mismatch samples run the whole circuit
-with the drawn core. It now starts from the operating point and its record
-is 450 ns in place of 750 ns, and the p1db bench's is 900 ns in place of
-1200 ns. The CPU time of each bench, from ngspice's analysis time in each
-run's log and summed over the corners, the temperature ends, the LO-drive
-runs and the mismatch samples, was:
+The CI run of commit c505520 took 2028 s of wall time for the three
+`signoff run`s on 8 cores, against the aim of 30 minutes, and its benches'
+ngspice analysis time added to about 13,000 s: the sign bench 6671 s over
+36 runs, the p1db bench 1814 s over 5, the gain bench 1375 s over 7 and the
+core configuration's gain bench 1396 s over 5, with the model bench about
+100 s a corner and its fault, and the flow about 4 minutes. CI may run on
+2 cores, so the whole `.ci/run` must stay within 10,000 CPU s.
 
-| Configuration | Bench | Runs | CPU s in all | CPU s a run |
-|---|---|---|---|---|
-| picquad | gain | 7 | 1375 | 196 |
-| picquad | p1db | 5 | 1814 | 363 |
-| picquad | sign | 36 | 6671 | 185 |
-| picquad | selftest | 15 | 219 | 15 |
-| picquad | headroom | 45 | 6 | 0.1 |
-| picquad | noise | 5 | 8 | 2 |
-| picquad | bias_loop | 15 | 3 | 0.2 |
-| picquad | testcopy_loop | 5 | 7 | 1 |
-| gilbert_core | gain | 5 | 1396 | 279 |
-| gilbert_core_rc | headroom | 5 | 13 | 3 |
+The benches that CI spends most of its time in were then shortened (design
+notes, fourth stage). The core configuration's gain bench and the LO-drive
+runs (now the `gain_lo` bench) start from the operating point, the sign
+bench keeps only its two strobes, the skew and decision time moved to the
+`skew` bench at the corners and the fast corner at -40 C, and the p1db bench
+keeps seven levels. The table gives each changed bench's time points and
+analysis time a run from `signoff sim` at commit 7a8c2eb, with -j 2 on this
+machine while other runs shared it (load 7 to 15 on 8 cores), and an
+estimate for CI's machine: the CI run's time a run scaled by the ratio of
+time points at tt, before and after.
 
-The model bench (about 100 s of ngspice time a corner, printed as `cpu_s`
-in its log, five corners and five more for its fault), the logic bench and
-the flow (about 4 minutes on one core) are commands and are not in this
-table.
+| Configuration | Bench | Runs in CI | Record (ns) | Time points at tt, before / after | Analysis s a run, measured (corners) | Estimate a run, CI's machine (s) | Estimate in all (s) |
+|---|---|---|---|---|---|---|---|
+| picquad | sign | 35 | 282 | 48,688 / 30,525 | 219 to 275 (5 corners, 3 samples) | 116 | 4,060 |
+| picquad | skew | 6 | 322 | 48,688 / 34,854 | SKEW_RANGE | 132 | 795 |
+| picquad | p1db | 5 | 500 | 900 ns / 500 ns of record | 447 to 522 (5 corners) | 202 | 1,010 |
+| picquad | gain_lo | 2 | 190 | 77,285 / 26,230 | 129 and 146 (tt, 0.6 and 1.0 V) | 66 | 133 |
+| gilbert_core | gain | 5 | 190 | 77,285 / 26,230 | 146 to 204 (5 corners) | 95 | 473 |
+
+The same runs gave the README's figures: at tt a sign margin of 126.4 mV,
+a skew of 10.26 degrees, a P1dB of -8.09 dBm and 12.94 dB in the core
+configuration, and the p1db and core gain benches gave the figures of the
+results table at every corner, except 10.21 dB in place of 10.22 dB at
+fast_low_supply. The p1db bench's time points were not counted before the
+change, so its estimate scales by the record's length. ngspice's analysis
+time is the elapsed time of its analysis, so a loaded machine reads it
+high: the same core gain run at tt read 146 s and 199 s an hour apart.
+
+With the unchanged benches at the CI run's times (gain 5 runs, selftest,
+headroom, noise and the loops, about 1,240 s with the replica fault's gain
+run), the model bench's 1,000 s and the flow's 240 s, the whole sign-off
+comes to about 9,150 CPU s by this estimate, against about 13,000 s before.
+That is still 3,150 s above the 6,000 s that leaves room for the two-tone,
+pulse-stream and second-range benches, and the sign bench's 30 mismatch
+samples, about 3,500 s, are most of what remains. Each ngspice run also
+spends about 3.5 s reading the kit before its analysis, about 580 s over
+the sign-off's runs, which the analysis time leaves out.
+
+`make signoff` now prints, after the sign-off's wall time, the analysis
+time of every run of every configuration, fault reruns apart, from
+`tools/bench_times.py`, and beside it each `signoff run`'s whole process
+CPU from `/usr/bin/time`, which also holds the kit reading, the drawn checks
+and signoff itself. The model bench prints its ngspice runs' CPU as `cpu_s`,
+and the logic and flow benches their whole process CPU; a run that gives no time is counted from its log's wall
+time and marked as an estimate, and a missing or garbled log fails the
+target.
 
 ## Use
 
