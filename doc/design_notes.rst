@@ -844,7 +844,11 @@ The core configuration's gain bench repeated the start-up
    it read 12.938 dB against 12.939 dB from the ramp, in 26,230 time points
    against 77,285. The LO-drive runs, which need no start-up figure, moved
    to a bench of their own with the same body and read 12.06 and 13.32 dB
-   as before.
+   as before. At the other corners it read the CI run's figures but at
+   fast_low_supply, 10.209 dB against 10.22 dB from the ramp. The 250 ns
+   deck at that corner held 10.209 dB from 150 to 210 ns, so the
+   difference comes from the start and not from the window, and the bench
+   reads on the low side.
 
 The sign bench carried the skew over the mismatch samples
    The sign bench's 90-degree window and its comparator timing ran in all
@@ -872,3 +876,19 @@ KLU saved no clear time
    193 s of analysis time against 210 s, for the same 30,525 time points,
    which lies within the spread that the shared machine's load gives one
    deck. The decks keep the default solver.
+
+A longer maximum step cost more time
+   The sign deck at tt with a 40 ps maximum step in place of 20 ps took
+   33,196 time points against 30,525 and 250 s of process CPU. The step is
+   set by the LO's edges and the truncation error, not by the maximum, so
+   the decks keep 20 ps.
+
+The sign-off is still over its CPU budget
+   Scaled by the time points at tt from the CI run of commit c505520, the
+   shortened benches bring the sign-off from about 13,000 to about
+   9,150 CPU s (README, run times), against about 6,000 s that would leave
+   room for the two-tone, pulse-stream and second-range benches. The sign
+   bench's 30 mismatch samples of the whole circuit with the drawn core are
+   about 3,500 s of what remains, because each must settle from the
+   operating point for 150 ns and then hold two strobes 100 ns apart. This
+   is listed as open.

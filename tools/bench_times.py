@@ -3,7 +3,8 @@
 
 """Sum the CPU time of every run of one or more signoff run folders.
 
-A deck's run gives ngspice's "Total analysis time" in its run.log. A command
+A deck's run gives ngspice's "Total analysis time" in its run.log, the
+elapsed time of its analysis, which a loaded machine raises. A command
 bench (the model, the logic bench, the flow) prints its own process CPU as
 "cpu_s = N" in its command.log. A run that gives neither, such as a deck
 that quit before its rusage line, is counted from its log's wall time and
@@ -131,10 +132,8 @@ def process_time(path):
 
 
 def report(folders, process_dir=None, wall=None, out=sys.stdout):
-    """Print the tables and totals; return the number of errors."""
-    errors, grand, grand_process = [], 0.0, 0.0
-    print("| Configuration | Bench | Runs | CPU s in all | CPU s a run | Source |", file=out)
-    print("|---|---|---|---|---|---|", file=out)
+    """Print the table and the totals; return the number of errors."""
+    errors, rows, lines, grand, grand_process = [], [], [], 0.0, 0.0
     for folder in folders:
         name = os.path.basename(os.path.normpath(folder))
         if not os.path.isdir(folder):
@@ -144,13 +143,17 @@ def report(folders, process_dir=None, wall=None, out=sys.stdout):
         errors += found
         if not totals and not found:
             errors.append(f"{folder} holds no run")
+
+        # List each bench, fault reruns apart
         total = 0.0
         for (group, bench), (count, seconds, estimated) in sorted(totals.items()):
             label = f"{bench}, rerun in faults/{group}" if group else bench
             source = f"estimate: wall time of {estimated} of {count} runs" if estimated else "measured"
-            print(f"| {name} | {label} | {count} | {seconds:.0f} | {seconds / count:.1f} | {source} |", file=out)
+            rows.append(f"| {name} | {label} | {count} | {seconds:.0f} | {seconds / count:.1f} | {source} |")
             total += seconds
         grand += total
+
+        # Add the whole signoff run's process CPU
         line = f"bench_times: {name}: {total:.0f} CPU s in its runs"
         if process_dir is not None:
             try:
@@ -159,9 +162,15 @@ def report(folders, process_dir=None, wall=None, out=sys.stdout):
                 line += f", {spent:.0f} CPU s for the whole signoff run"
             except TimeError as error:
                 errors.append(str(error))
-        print(line, file=out)
+        lines.append(line)
 
-    # Give the totals beside the wall time
+    # Print the table, then the totals beside the wall time
+    print("| Configuration | Bench | Runs | CPU s in all | CPU s a run | Source |", file=out)
+    print("|---|---|---|---|---|---|", file=out)
+    for row in rows:
+        print(row, file=out)
+    for line in lines:
+        print(line, file=out)
     summary = f"bench_times: {grand:.0f} CPU s in the runs of every configuration"
     if process_dir is not None:
         summary += f", {grand_process:.0f} CPU s for the whole signoff runs"
