@@ -1,21 +1,6 @@
 #!/usr/bin/env python3
 # CPU time of a sign-off
 
-"""Sum the CPU time of every run of one or more signoff run folders.
-
-A deck's run gives ngspice's "Total analysis time" in its run.log, the
-elapsed time of its analysis, which a loaded machine raises. A command
-bench (the model, the logic bench, the flow) prints its own process CPU as
-"cpu_s = N" in its command.log. A run that gives neither, such as a deck
-that quit before its rusage line, is counted from its log's wall time and
-marked as an estimate. A missing or garbled log is an error, never a zero.
-Fault reruns under faults/ are counted apart from the clean runs.
-
-With --process-dir, the process CPU of each whole signoff run, written by
-/usr/bin/time -f "%U %S" -o DIR/NAME.txt, is printed beside the sum of its
-runs; it also holds ngspice's start-up, the drawn checks and signoff itself.
-"""
-
 import argparse
 import os
 import re
@@ -59,7 +44,12 @@ def wall_estimate(log):
 
 
 def deck_time(log):
-    """(seconds, estimated) of one deck run from ngspice's analysis time."""
+    """(seconds, estimated) of one deck run from ngspice's analysis time.
+
+    The analysis time is elapsed time, so a loaded machine reads it high. A
+    deck that quit before its rusage line is counted from its log's wall
+    time, as an estimate.
+    """
     text = read_text(log)
     found = ANALYSIS.findall(text)
     if found:
@@ -71,7 +61,11 @@ def deck_time(log):
 
 
 def command_time(log):
-    """(seconds, estimated) of one command run from its printed cpu_s."""
+    """(seconds, estimated) of one command run from its printed cpu_s.
+
+    The model bench prints its ngspice runs' CPU, and the logic and flow
+    benches their whole process CPU.
+    """
     text = read_text(log)
     found = COMMAND_CPU.findall(text)
     if len(found) > 1:
@@ -117,7 +111,7 @@ def bench_totals(folder):
 
 
 def process_time(path):
-    """User plus system seconds from /usr/bin/time -f "%U %S" -o FILE.
+    """User plus system seconds of a whole signoff run, from /usr/bin/time -f "%U %S" -o FILE.
 
     GNU time writes "Command exited with non-zero status N" above the times
     when the command failed, so the last line is read.
