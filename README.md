@@ -179,38 +179,42 @@ time points at tt, before and after.
 | Configuration | Bench | Runs in CI | Record (ns) | Time points at tt, before / after | Analysis s a run, measured (corners) | Estimate a run, CI's machine (s) | Estimate in all (s) |
 |---|---|---|---|---|---|---|---|
 | picquad | sign | 35 | 282 | 48,688 / 30,525 | 219 to 275 (5 corners, 3 samples) | 116 | 4,060 |
-| picquad | skew | 6 | 322 | 48,688 / 34,854 | SKEW_RANGE | 132 | 795 |
+| picquad | skew | 6 | 322 | 48,688 / 34,854 | 198 to 300 (5 corners, fast at -40 C) | 132 | 795 |
 | picquad | p1db | 5 | 500 | 900 ns / 500 ns of record | 447 to 522 (5 corners) | 202 | 1,010 |
 | picquad | gain_lo | 2 | 190 | 77,285 / 26,230 | 129 and 146 (tt, 0.6 and 1.0 V) | 66 | 133 |
 | gilbert_core | gain | 5 | 190 | 77,285 / 26,230 | 146 to 204 (5 corners) | 95 | 473 |
 
-The same runs gave the README's figures: at tt a sign margin of 126.4 mV,
-a skew of 10.26 degrees, a P1dB of -8.09 dBm and 12.94 dB in the core
-configuration, and the p1db and core gain benches gave the figures of the
-results table at every corner, except 10.21 dB in place of 10.22 dB at
-fast_low_supply. The p1db bench's time points were not counted before the
-change, so its estimate scales by the record's length. ngspice's analysis
-time is the elapsed time of its analysis, so a loaded machine reads it
-high: the same core gain run at tt read 146 s and 199 s an hour apart.
+The same runs gave the results table's figures at every corner: the sign
+margin (126.4 mV at tt), the skew and decision time (10.26 degrees and 0.51
+ns at tt, and 144.9 mV, 10.77 degrees and 0.38 ns at the fast corner and
+-40 C), the P1dB and least quad VDS, and the core configuration's gain,
+except 10.21 dB in place of 10.22 dB at fast_low_supply. The three mismatch
+samples read sign margins of 113.0 to 123.4 mV. The p1db bench's time
+points were not counted before the change, so its estimate scales by the
+record's length. ngspice's analysis time is the elapsed time of its
+analysis, so a loaded machine reads it high: the same core gain run at tt
+read 146 s and 199 s an hour apart.
 
 With the unchanged benches at the CI run's times (gain 5 runs, selftest,
-headroom, noise and the loops, about 1,240 s with the replica fault's gain
+headroom, noise and the loops, about 1,430 s with the replica fault's gain
 run), the model bench's 1,000 s and the flow's 240 s, the whole sign-off
 comes to about 9,150 CPU s by this estimate, against about 13,000 s before.
 That is still 3,150 s above the 6,000 s that leaves room for the two-tone,
 pulse-stream and second-range benches, and the sign bench's 30 mismatch
 samples, about 3,500 s, are most of what remains. Each ngspice run also
 spends about 3.5 s reading the kit before its analysis, about 580 s over
-the sign-off's runs, which the analysis time leaves out.
+the sign-off's runs, which the analysis time leaves out. The flow printed
+220 s of process CPU in a run outside CI, and the unit tests took 205 s of
+process CPU here.
 
 `make signoff` now prints, after the sign-off's wall time, the analysis
 time of every run of every configuration, fault reruns apart, from
 `tools/bench_times.py`, and beside it each `signoff run`'s whole process
-CPU from `/usr/bin/time`, which also holds the kit reading, the drawn checks
-and signoff itself. The model bench prints its ngspice runs' CPU as `cpu_s`,
-and the logic and flow benches their whole process CPU; a run that gives no time is counted from its log's wall
-time and marked as an estimate, and a missing or garbled log fails the
-target.
+CPU from `/usr/bin/time`, which also holds the kit reading, the drawn
+checks and signoff itself. The model bench prints its ngspice runs' CPU as
+`cpu_s`, and the logic and flow benches their whole process CPU; a run that
+gives no time is counted from its log's wall time and marked as an
+estimate, and a missing or garbled log fails the target.
 
 ## Use
 
