@@ -33,6 +33,8 @@ HEADROOM_LOW = 0.1
 HEADROOM_STEP = 0.01
 GATE_STEP = 2e-3
 LO_HARMONICS = 31
+NODE_LOW = 0.05
+NODE_STEP = 5e-3
 
 # Transient of the core with the modelled LO, RF in volts at the pair's gates
 # It runs 19 LO periods; the three phases are averaged over whole periods.
@@ -51,6 +53,10 @@ GAIN_PERIODS = 4
 SETTLE_PCT = 0.1
 SETTLE_DB = 0.02
 GAIN_WINDOW = 80e-9
+
+# Two-tone transistor run: one window a level, whole periods of 10 MHz
+TWO_TONE_WINDOWS = (60e-9, 170e-9)
+TWO_TONE_LENGTH = 100e-9
 
 
 class BenchError(Exception):
@@ -488,13 +494,15 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
     parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": RF_STEP, "rfprobe": RF_PROBE,
                   "lospan": LO_SPAN, "lostep": LO_STEP, "gstep": CONDUCTANCE_STEP, "vlow": HEADROOM_LOW,
                   "vop": values["op_v"], "vtop": values["op_v"] + 2 * HEADROOM_STEP, "vstep": HEADROOM_STEP,
-                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "tstep": DYNAMIC_STEP}
+                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "tstep": DYNAMIC_STEP, "nodelow": NODE_LOW,
+                  "nodestep": NODE_STEP}
     parameters.update(lo_coefficients(lo_transfer, lo_vpp() / 2))
-    outputs = ["model_pair_pos.dat", "model_pair_neg.dat", "model_commutation_pos.dat",
-               "model_commutation_neg.dat", "model_headroom.dat", "model_bleed.dat"]
-    cpu, log = ngspice("bench/model_core.spice", folder, "model_core", parameters, outputs=outputs)
-    tables = {name: read_table(os.path.join(folder, name), ["iop", "ion"] if "headroom" not in name
-                               else ["iop", "istrip"]) for name in outputs}
+    columns = {"model_pair_pos.dat": ["iop", "ion", "vsp", "vsn"], "model_pair_neg.dat": ["iop", "ion", "vsp", "vsn"],
+               "model_commutation_pos.dat": ["iop", "ion"], "model_commutation_neg.dat": ["iop", "ion"],
+               "model_node.dat": ["iop", "ion", "inode"], "model_headroom.dat": ["iop", "istrip"],
+               "model_bleed.dat": ["iop", "ion"]}
+    cpu, log = ngspice("bench/model_core.spice", folder, "model_core", parameters, outputs=list(columns))
+    tables = {name: read_table(os.path.join(folder, name), names) for name, names in columns.items()}
     conductance = read_echo(log, "conductance")
     dynamic = dynamic_conversion(read_echo(log, "dynamic"))
     resistance = output_resistance(read_echo(log, "freerun"), read_echo(log, "dynamic"))
@@ -504,7 +512,7 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
 def output_sweeps(folder, values, amplitude):
     parameters = {"alo": amplitude, "vop": values["op_v"], "vbp": values["bp_v"], "bufspan": BUFFER_SPAN,
                   "bufstep": BUFFER_STEP, "sinkstep": GATE_STEP}
-    outputs = ["model_lowpass_op.txt", "model_lowpass_bp.txt", "model_buffer_out.txt", "model_source_low.txt",
+    outputs = ["model_lowpass_op.txt", "model_lowpass_bp.txt", "model_buffer_out.txt",
                "model_source_rf.dat", "model_buffer.dat", "model_sink.dat"]
     cpu, _ = ngspice("bench/model_out.spice", folder, "model_out", parameters, outputs=outputs)
     read = {name: read_values(os.path.join(folder, name)) for name in outputs if name.endswith(".txt")}
@@ -530,17 +538,14 @@ def build_mixer(values, lo_transfer, divider, divider_source, tables, conductanc
                                       differential(tables["model_commutation_neg.dat"]), RF_PROBE, pair.slope)
     conductance = picquad.OutputConductance(conductance[:, 0], conductance[:, 1])
 
-    # Quad source: its capacitance at 3.1 GHz against the conducting quad's gm
-    low = out["model_source_low.txt"]
-    admittance_low = 1.0 / complex_value(low, "zsource_re", "zsource_im")
-    current_share = abs(complex_value(low, "iout_re", "iout_im"))
+    # Quad source: its capacitance at 3.1 GHz, its DC load with the node forced, and where the pair sweep left it
     rf = out["model_source_rf.dat"]
     index = int(np.argmin(abs(rf["scale"] - picquad.RF_FREQUENCY)))
     if abs(rf["scale"][index] - picquad.RF_FREQUENCY) > 1e6:
         raise BenchError("the quad source was not read at 3.1 GHz")
     admittance_rf = 1.0 / (rf["zsource_re"][index] + 1j * rf["zsource_im"][index])
     source_capacitance = admittance_rf.imag / (2 * math.pi * picquad.RF_FREQUENCY)
-    quad_gm = current_share * admittance_low.real
+    node = source_node(tables, pair.knee, source_capacitance)
 
     # Loads from strips of their own size
     load_conductance = values["strip_i"] / (values["vdd_v"] - values["op_v"])
@@ -566,12 +571,30 @@ def build_mixer(values, lo_transfer, divider, divider_source, tables, conductanc
                                 values["op_v"])
 
     mixer = picquad.Mixer(divider, divider_source, pair, commutation, conductance, lo_transfer,
-                          source_capacitance, quad_gm, load_conductance, lowpass, buffer, headroom,
+                          node, load_conductance, lowpass, buffer, headroom,
                           lo_amplitude=lo_vpp() / 2, dynamic=dynamic,
                           output_resistance=resistance)
-    details = {"source_capacitance": source_capacitance, "quad_gm": quad_gm, "lowpass": lowpass, "pole": pole,
-               "output_conductance_plateau": output_admittance.real}
+    details = {"source_capacitance": source_capacitance, "node_conductance": node.conductance, "lowpass": lowpass,
+               "pole": pole, "output_conductance_plateau": output_admittance.real}
     return mixer, details
+
+
+def source_node(tables, knee, capacitance):
+    """The quad source node from its forced sweep and the pair sweeps at both LO plateaus.
+
+    The forced node is sp. Its source's current is what the node sends out,
+    so the devices take its negative; the held outputs give what the quad
+    passes, I(on) - I(op) at the plateau where sp's conducting device feeds
+    on. The node voltage at each gate voltage averages sp, and sn with the
+    gates turned over, at both plateaus.
+    """
+    forced = tables["model_node.dat"]
+    positive, negative = tables["model_pair_pos.dat"], tables["model_pair_neg.dat"]
+    if not np.allclose(positive["scale"], negative["scale"]):
+        raise BenchError("the pair sweeps at the two plateaus differ in their gate voltages")
+    gate_node = (positive["vsp"] + negative["vsp"] + positive["vsn"][::-1] + negative["vsn"][::-1]) / 4.0
+    return picquad.SourceNode(forced["scale"], -forced["inode"], forced["ion"] - forced["iop"],
+                              positive["scale"], gate_node, capacitance, knee)
 
 
 def offset(folder, mixer, values, tables, out):
@@ -655,6 +678,20 @@ def transistor_gain(folder):
     return cpu, value, settle
 
 
+def transistor_two_tone(folder):
+    """Two-tone transistor run, two levels in one record, with its own settling check."""
+    cpu, _ = ngspice("bench/model_two_tone.spice", folder, "model_two_tone", {"lo_vpp": lo_vpp()},
+                     outputs=["model_two_tone.dat"])
+    import two_tone as two_tone_measure
+    try:
+        figures = two_tone_measure.measure(os.path.join(folder, "model_two_tone.dat"),
+                                           (picquad.RF_FREQUENCY, picquad.SECOND_TONE), picquad.LO_FREQUENCY,
+                                           TWO_TONE_WINDOWS, TWO_TONE_LENGTH)
+    except waves.MeasureError as error:
+        raise BenchError(f"two-tone transistor run: {error}")
+    return cpu, figures
+
+
 def write_two_tone(path, mixer, start=-50.0, step=1.0):
     """Write the two-tone sweep up to the pair's input range, for the datasheet's plot."""
     levels = np.arange(start, mixer.input_range_dbm(2), step)
@@ -666,10 +703,8 @@ def write_two_tone(path, mixer, start=-50.0, step=1.0):
     progress(f"wrote {len(levels)} two-tone levels to {path}")
 
 
-def main():
-    folder = environment("SIGNOFF_DIR")
-    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {environment('SIGNOFF_VDD')} V, "
-             f"{environment('SIGNOFF_TEMP')} C")
+def build(folder):
+    """Run the blocks' simulations at this corner and build the model from them."""
     cpu = 0.0
 
     # Operating point and the LO at the quad gates
@@ -688,16 +723,41 @@ def main():
     cpu += spent
     mixer, details = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out, dynamic,
                                  resistance)
+    dc_only, _ = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out)
     correction = mixer.correction
     progress(f"quad RF path at the LO frequency against the frozen pole: {picquad.db(abs(correction)):+.3f} dB, "
              f"{math.degrees(np.angle(correction)):+.2f} degrees")
-    progress(f"pair gm {mixer.pair.slope * 1e3:.3f} mS, quad gm {details['quad_gm'] * 1e3:.2f} mS against "
+    progress(f"pair gm {mixer.pair.slope * 1e3:.3f} mS, source node {details['node_conductance'] * 1e3:.2f} mS against "
              f"{details['source_capacitance'] * 1e15:.1f} fF, loads {1 / mixer.load_conductance:.0f} ohm, "
              f"average output conductance {mixer.average_conductance * 1e3:.3f} mS, "
              f"{mixer.output_conductance * 1e3:.3f} mS with the LO running")
     c1, r2, c2 = details["lowpass"]
     progress(f"lowpass C1 {c1 * 1e15:.1f} fF, R2 {r2:.0f} ohm, C2 {c2 * 1e15:.1f} fF; buffer gain "
              f"{mixer.buffer.gain:.4f}, pole {details['pole'] / 1e9:.3f} GHz; headroom {mixer.headroom.swing * 1e3:.0f} mV")
+    return cpu, mixer, dc_only, values, tables, out
+
+
+def compare_two_tone(folder):
+    """The model's intercept beside a two-tone transistor run at this corner."""
+    progress(f"two-tone check at corner {os.environ.get('SIGNOFF_CORNER', '?')}, {environment('SIGNOFF_VDD')} V, "
+             f"{environment('SIGNOFF_TEMP')} C")
+    cpu, mixer, _, _, _, _ = build(folder)
+    iip3 = mixer.iip3_dbm()
+    progress(f"model IIP3 {iip3:.2f} dBm")
+    spent, figures = transistor_two_tone(folder)
+    cpu += spent
+    error = abs(iip3 - figures["iip3_dbm"])
+    progress(f"model {iip3:.2f} dBm, transistors {figures['iip3_dbm']:.2f} dBm, products' slopes "
+             f"{figures['slope_lower']:.2f} and {figures['slope_upper']:.2f}; {cpu:.1f} CPU s in ngspice")
+    figures.update({"model_iip3_dbm": iip3, "model_error_db": error, "cpu_s": cpu})
+    return figures
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    progress(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, {environment('SIGNOFF_VDD')} V, "
+             f"{environment('SIGNOFF_TEMP')} C")
+    cpu, mixer, dc_only, values, tables, out = build(folder)
 
     # Gain chain
     terms = mixer.chain()
@@ -725,20 +785,24 @@ def main():
     # Transistor gain run
     spent, transistor, settle = transistor_gain(folder)
     cpu += spent
-    progress(f"model {gain:.3f} dB, transistors {transistor:.3f} dB; {cpu:.1f} CPU s in ngspice")
+    gain_dc = dc_only.gain_db()
+    progress(f"model {gain:.3f} dB, transistors {transistor:.3f} dB; from the DC-derived terms alone "
+             f"{gain_dc:.3f} dB; {cpu:.1f} CPU s in ngspice")
 
     figures = dict(terms)
     figures.update({
         "gain_db": gain,
         "transistor_gain_db": transistor,
         "gain_error_db": abs(gain - transistor),
+        "gain_dc_db": gain_dc,
+        "gain_dc_error_db": abs(gain_dc - transistor),
         "p1db_dbm": p1db,
         "iip3_dbm": iip3,
         "skew_deg": skew,
         "offset_sigma_mv": sigma * 1e3,
         "noise_nv": noise_nv,
         "pair_gm_ms": abs(mixer.pair.slope) * 1e3,
-        "lo_plateau_mv": amplitude * 1e3,
+        "lo_plateau_mv": mixer.plateau * 1e3,
         "headroom_mv": mixer.headroom.swing * 1e3,
         "settle_pct": settle,
         "cpu_s": cpu,
@@ -748,7 +812,9 @@ def main():
 
 if __name__ == "__main__":
     try:
-        results = main()
+        if sys.argv[1:] not in ([], ["--two-tone"]):
+            raise BenchError(f"unknown arguments {' '.join(sys.argv[1:])}; give none, or --two-tone")
+        results = compare_two_tone(environment("SIGNOFF_DIR")) if sys.argv[1:] else main()
     except (BenchError, picquad.ModelError, waves.MeasureError, OSError) as error:
         progress(f"error: {error}")
         sys.exit(1)

@@ -1,4 +1,4 @@
-Picquad model: pair transfer, commutation and quad output
+Picquad model: pair transfer, quad source node, commutation and quad output
 
 * The core with its bias and gate networks. The gates are forced about
 * vrf_cm and vlo_cm through sources that return the bias resistors'
@@ -74,6 +74,10 @@ Lhn holdn on 1
 Ipushp 0 op dc 0 ac 0
 Ipushn 0 on dc 0 ac 0
 
+* force one quad source node, open until its sweep
+Rnode xcore.sp nodef 1e12
+Vnode nodef 0 dc 0
+
 * load current sense, as in the gain bench
 .include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
@@ -92,6 +96,9 @@ Esensep sensep 0 op 0 1
 .csparam vtop={vtop}
 .csparam vstep={vstep}
 .csparam bleedstep={bleedstep}
+.csparam nodelow={nodelow}
+.csparam nodehigh={vdd-nodestep}
+.csparam nodestep={nodestep}
 .csparam vop={vop}
 .csparam tstep={tstep}
 .csparam tstop={19/3e9}
@@ -108,7 +115,7 @@ Esensep sensep 0 op 0 1
 
 .control
 set num_threads=1
-save i(Vhp) i(Vhn) i(Esensep) v(op) v(on)
+save i(Vhp) i(Vhn) i(Esensep) v(op) v(on) v(xcore.sp) v(xcore.sn) i(Vnode)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -121,17 +128,21 @@ let lo_low = -lospan
 let bleed_neg = -bleedstep
 let lo = lo_low
 
-* sweep the pair transfer at both LO plateaus
+* sweep the pair transfer at both LO plateaus, with the quad source nodes
 alter Vlod dc = $&alo
 dc Vrfd $&rf_neg $&rfspan $&rfstep
 let iop = i(Vhp)
 let ion = i(Vhn)
-wrdata model_pair_pos.dat iop ion
+let vsp = v(xcore.sp)
+let vsn = v(xcore.sn)
+wrdata model_pair_pos.dat iop ion vsp vsn
 alter Vlod dc = $&lo_neg
 dc Vrfd $&rf_neg $&rfspan $&rfstep
 let iop = i(Vhp)
 let ion = i(Vhn)
-wrdata model_pair_neg.dat iop ion
+let vsp = v(xcore.sp)
+let vsn = v(xcore.sn)
+wrdata model_pair_neg.dat iop ion vsp vsn
 
 * sweep the LO with a small RF either side of zero
 alter Vrfd dc = $&rfprobe
@@ -161,6 +172,17 @@ end
 alter Ipushp ac = 0
 alter Ipushn ac = 0
 alter Vlod dc = $&alo
+
+* force the quad source node across the supply at the plateau
+* The source's current is the node's DC load, and the held outputs give
+* what the quad passes.
+alter Rnode = 1e-3
+dc Vnode $&nodelow $&nodehigh $&nodestep
+let iop = i(Vhp)
+let ion = i(Vhn)
+let inode = i(Vnode)
+wrdata model_node.dat iop ion inode
+alter Rnode = 1e12
 
 * sweep one output down at the plateau
 dc Vhp $&vlow $&vtop $&vstep

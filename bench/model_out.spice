@@ -105,14 +105,6 @@ alter Ipushp ac = 0
 alter Ipushn ac = 0
 alter Ipushsp ac = 0.5
 alter Ipushsn ac = -0.5
-ac lin 1 1e6 1e6
-let zsource = v(xcore.sp) - v(xcore.sn)
-let iout = i(Eop) - i(Eon)
-let zsource_re = real(zsource)
-let zsource_im = imag(zsource)
-let iout_re = real(iout)
-let iout_im = imag(iout)
-print zsource_re zsource_im iout_re iout_im > model_source_low.txt
 ac lin 11 3.0e9 3.1e9
 let zsource = v(xcore.sp) - v(xcore.sn)
 let iout = i(Eop) - i(Eon)

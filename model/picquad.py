@@ -20,6 +20,8 @@ HEADROOM_LOSS = 0.01
 IF_BAND = 1.0e9
 IF_SAMPLING = 24e9
 DUTY_SAMPLES = 16384
+NODE_SUBSTEPS = 2
+NODE_PREROLL = 0.1
 
 
 class ModelError(Exception):
@@ -127,6 +129,153 @@ class PairTransfer(KneeFit):
         odd = (difference - difference[::-1]) / 2.0
         super().__init__(voltage, odd, "pair transfer")
         self.knee = self.high
+
+
+# Quad source nodes
+
+class SmoothFit:
+    """A polynomial through a sweep over the span that small signals use, and the sweep beyond it.
+
+    Interpolating a sweep bends the curve at every point, which third-order
+    products at low levels would read, so a polynomial holds inside the span.
+    """
+
+    def __init__(self, x, y, low, high, name, degree=7):
+        inside = (x >= low - 1e-12) & (x <= high + 1e-12)
+        if np.count_nonzero(inside) < degree + 4:
+            raise ModelError(f"{name}: {np.count_nonzero(inside)} points from {low:.4g} to {high:.4g}, too few to fit")
+        self.centre = (low + high) / 2.0
+        self.half = (high - low) / 2.0
+        self.coefficients = np.polyfit((x[inside] - self.centre) / self.half, y[inside], degree)
+        residual = np.abs(np.polyval(self.coefficients, (x[inside] - self.centre) / self.half) - y[inside]).max()
+        swing = np.ptp(y[inside])
+        if not swing > 0 or residual > FIT_TOLERANCE * swing:
+            raise ModelError(f"{name}: the fit misses the sweep by {residual:.3g} of a {swing:.3g} swing")
+        self.derivative = np.polyder(self.coefficients)
+        self.x = x
+        self.y = y
+        self.gradient = np.gradient(y, x)
+        self.low = low
+        self.high = high
+        self.name = name
+
+    def inside(self, x):
+        return (x >= self.low) & (x <= self.high)
+
+    def __call__(self, x):
+        x = np.asarray(x, dtype=float)
+        return np.where(self.inside(x), np.polyval(self.coefficients, (x - self.centre) / self.half),
+                        np.interp(x, self.x, self.y))
+
+    def slope(self, x):
+        x = np.asarray(x, dtype=float)
+        return np.where(self.inside(x), np.polyval(self.derivative, (x - self.centre) / self.half) / self.half,
+                        np.interp(x, self.x, self.gradient))
+
+
+class SourceNode:
+    """The quad's source node of each side, where the pair's RF current meets the quad.
+
+    A side's node voltage V follows C dV/dt = P(v) - l(V). The node's DC load
+    l(V), the current that the quad, the pair and the bleed take from the node
+    at V, comes from a sweep with the node forced. P(v) is the current that
+    holds the node where the pair sweep found it at a differential gate
+    voltage v, so at DC V settles there. The quad passes W(V), its
+    conducting device's current less the other's, to the outputs, and the
+    differential output is W(V+) - W(V-), which at DC is the pair transfer.
+    As the quad's current moves with the signal, so does the node's
+    conductance l'(V), and with it the pole against C: this is the third
+    order that the DC sweeps alone miss at 3 GHz.
+    """
+
+    def __init__(self, node_voltage, load, passed, gate_voltage, gate_node, capacitance, knee):
+        node_voltage, load = check_sweep(node_voltage, load, "source node load")
+        _, passed = check_sweep(node_voltage, passed, "source node output")
+        gate_voltage, gate_node = check_sweep(gate_voltage, gate_node, "source node against the gates",
+                                              symmetric=True)
+        if not capacitance >= 0 or not math.isfinite(capacitance):
+            raise ModelError(f"source node: the capacitance is {capacitance}")
+        if not (np.diff(load) > 0).all():
+            raise ModelError("source node: the load does not rise steadily with the node voltage")
+        if gate_node.min() < node_voltage[0] or gate_node.max() > node_voltage[-1]:
+            raise ModelError(f"source node: the pair sweep reaches {gate_node.min():.3g} to {gate_node.max():.3g} V, "
+                             f"beyond the node sweep")
+        if not 0 < knee < gate_voltage[-1]:
+            raise ModelError(f"source node: the knee at {knee} V lies outside the gate sweep")
+
+        # Rest voltage, where the node takes no current
+        self.rest = float(np.interp(0.0, load, node_voltage))
+        passed = passed - np.interp(self.rest, node_voltage, passed)
+
+        # Fit the node over the voltages that the pair reaches inside its knee
+        reach = np.interp([-knee, knee], gate_voltage, gate_node)
+        low, high = reach.min(), reach.max()
+        self.load = SmoothFit(node_voltage, load, low, high, "source node load")
+        self.passed = SmoothFit(node_voltage, passed, low, high, "source node output")
+        push = np.interp(gate_node, node_voltage, load)
+        self.push = SmoothFit(gate_voltage, push, -knee, knee, "pair push")
+        self.voltage = SmoothFit(gate_voltage, gate_node, -knee, knee, "source node against the gates")
+        self.capacitance = float(capacitance)
+        self.conductance = float(self.load.slope(self.rest))
+        if not self.conductance > 0:
+            raise ModelError(f"source node: the conductance at rest is {self.conductance}")
+        self.span = float(min(-gate_voltage[0], gate_voltage[-1]))
+        self.node_voltage = node_voltage
+
+    def pole(self, frequency):
+        """Small-signal pole of the node's capacitance against its conductance at rest."""
+        return 1.0 / (1.0 + 2j * np.pi * np.asarray(frequency, dtype=float) * self.capacitance / self.conductance)
+
+    def static(self, gates):
+        """Differential output current when the node sits where the pair sweep found it."""
+        gates = np.asarray(gates, dtype=float)
+        return self.passed(self.voltage(gates)) - self.passed(self.voltage(-gates))
+
+    def respond(self, gates, step, substeps=NODE_SUBSTEPS):
+        """Differential current that the quad passes, for rows of gate voltage over one periodic record.
+
+        The node equation is integrated by Runge-Kutta on every substeps-th
+        sample, with the pair's push at the samples between, after a
+        pre-roll of NODE_PREROLL of the record's end so that it is periodic.
+        """
+        gates = np.atleast_2d(np.asarray(gates, dtype=float))
+        if np.abs(gates).max(initial=0.0) > self.span * (1 + 1e-9):
+            raise ModelError(f"source node: {np.abs(gates).max():.3g} V lies beyond the pair sweep's {self.span:.3g} V")
+        count = gates.shape[-1]
+        if count % substeps:
+            raise ModelError(f"source node: {count} samples are not a whole number of {substeps}-sample steps")
+        if self.capacitance == 0:
+            return self.static(gates)
+        push = np.stack([self.push(gates), self.push(-gates)], axis=-1)
+
+        # Integrate from the rest voltage through the pre-roll and the record
+        coarse = count // substeps
+        dt = step * substeps
+        capacitance = self.capacitance
+        preroll = int(round(NODE_PREROLL * coarse))
+        first = gates[:, (coarse - preroll) * substeps]
+        voltage = np.stack([self.voltage(first), self.voltage(-first)], axis=-1)
+        states = np.empty(gates.shape[:-1] + (coarse, 2))
+        for index in list(range(coarse - preroll, coarse)) + list(range(coarse)):
+            here = index * substeps
+            start = push[:, here, :]
+            middle = push[:, here + substeps // 2, :]
+            end = push[:, (here + substeps) % count, :]
+            k1 = (start - self.load(voltage)) / capacitance
+            k2 = (middle - self.load(voltage + dt / 2 * k1)) / capacitance
+            k3 = (middle - self.load(voltage + dt / 2 * k2)) / capacitance
+            k4 = (end - self.load(voltage + dt * k3)) / capacitance
+            voltage = voltage + dt / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+            states[:, (index + 1) % coarse, :] = voltage
+        if not np.isfinite(states).all():
+            raise ModelError("source node: the node equation ran away")
+
+        # Return to the record's samples through the spectrum
+        current = self.passed(states[..., 0]) - self.passed(states[..., 1])
+        spectrum = np.fft.rfft(current, axis=-1) * substeps
+        full = np.zeros(gates.shape[:-1] + (count // 2 + 1,), dtype=complex)
+        full[..., :spectrum.shape[-1]] = spectrum
+        return np.fft.irfft(full, count, axis=-1)
 
 
 # Quad commutation and output conductance
@@ -313,23 +462,27 @@ class Headroom:
 
 class Mixer:
     """Conversion gain = input divider x pair slope x first Fourier coefficient
-    of s(v_LO(t)) / 2 x quad-source pole x lowpass x buffer."""
+    of s(v_LO(t)) / 2 x quad-source pole x lowpass x buffer.
+
+    Large signals take the pair and the quad-source pole together through
+    the source node's equation, then the commutation, the headroom, the
+    lowpass and the buffer.
+    """
 
     def __init__(self, divider, divider_source, pair, commutation, conductance, lo_transfer,
-                 source_capacitance, quad_gm, load_conductance, lowpass_elements, buffer, headroom,
+                 node, load_conductance, lowpass_elements, buffer, headroom,
                  lo_amplitude=0.4, dynamic=None, output_resistance=None):
         self.divider = divider
         self.divider_source = divider_source
         self.pair = pair
         self.commutation = commutation
         self.conductance = conductance
-        self.source_capacitance = source_capacitance
-        self.quad_gm = quad_gm
+        self.node = node
         self.load_conductance = load_conductance
         self.buffer = buffer
         self.headroom = headroom
-        if not quad_gm > 0 or not source_capacitance >= 0 or not load_conductance > 0:
-            raise ModelError("the quad source or the loads have no valid value")
+        if not load_conductance > 0:
+            raise ModelError("the loads have no valid value")
 
         # LO at the quad gates over one record
         self.time, self.lo = lo_at_gates(lo_transfer, amplitude=lo_amplitude)
@@ -371,7 +524,7 @@ class Mixer:
             self.correction = complex(dynamic / static) / self.source_pole(LO_FREQUENCY)
 
     def source_pole(self, frequency):
-        return 1.0 / (1.0 + 2j * np.pi * frequency * self.source_capacitance / self.quad_gm)
+        return self.node.pole(frequency)
 
     def rf_path(self, frequency):
         """Quad-source pole, scaled to the measured conversion at the LO frequency."""
@@ -404,95 +557,89 @@ class Mixer:
         rf = self.divider_source(frequency) * self.rf_path(frequency)
         return math.degrees(cmath.phase(self.lo_fundamental / rf))
 
-    def output(self, tones):
-        """Differential buffer output for RF tones [(frequency, peak volts at the pins)].
+    def outputs(self, tone_sets):
+        """Differential buffer output for sets of RF tones [(frequency, peak volts at the pins)].
 
-        Returns the complex amplitude at each frequency of the record's bins
-        (a function of frequency), from the full nonlinear path.
+        Returns, for each set, the complex amplitude at each frequency of the
+        record's bins (a function of frequency), from the full nonlinear path.
         """
         time = self.time
         step = time[1] - time[0]
         frequencies = np.fft.rfftfreq(len(time), step)
 
         # Gate voltage through the input divider
-        gates = np.zeros_like(time)
-        for frequency, amplitude in tones:
-            if abs(frequency * RECORD - round(frequency * RECORD)) > 1e-6:
-                raise ModelError(f"{frequency:.6g} Hz does not fall on a bin of the record")
-            gates += amplitude * np.real(self.divider(frequency) * np.exp(2j * np.pi * frequency * time))
+        gates = np.zeros((len(tone_sets), len(time)))
+        for row, tones in enumerate(tone_sets):
+            for frequency, amplitude in tones:
+                if abs(frequency * RECORD - round(frequency * RECORD)) > 1e-6:
+                    raise ModelError(f"{frequency:.6g} Hz does not fall on a bin of the record")
+                gates[row] += amplitude * np.real(self.divider(frequency) * np.exp(2j * np.pi * frequency * time))
 
-        # Pair current through the quad-source pole
-        current = np.fft.rfft(self.pair(gates))
-        current *= self.rf_path(frequencies)
+        # Pair current through the quad-source node, scaled to the measured conversion
+        current = np.fft.rfft(self.node.respond(gates, step), axis=-1) * self.correction
 
         # Commutate and keep the IF band on a shorter record
-        commutated = np.fft.rfft(self.share * np.fft.irfft(current, len(time)))
+        commutated = np.fft.rfft(self.share * np.fft.irfft(current, len(time), axis=-1), axis=-1)
         short = 2 * int(round(IF_SAMPLING * RECORD / 2))
         kept = int(IF_BAND * RECORD)
-        band = np.zeros(short // 2 + 1, dtype=complex)
-        band[:kept + 1] = commutated[:kept + 1] * short / len(time)
-        signal = np.fft.irfft(band, short)
+        band = np.zeros((len(tone_sets), short // 2 + 1), dtype=complex)
+        band[:, :kept + 1] = commutated[:, :kept + 1] * short / len(time)
+        signal = np.fft.irfft(band, short, axis=-1)
         frequencies = np.fft.rfftfreq(short, RECORD / short)
 
         # Swing the outputs against their headroom
         resistance = 1.0 / self.output_conductance
         positive = self.headroom.settle(signal / 2.0, resistance)
         negative = self.headroom.settle(-signal / 2.0, resistance)
-        core = np.fft.rfft(negative - positive)
+        core = np.fft.rfft(negative - positive, axis=-1)
 
         # Lowpass shape and buffer
         core *= self.lowpass.shape(frequencies)
-        gates_out = np.fft.irfft(core, short)
-        output = np.fft.rfft(self.buffer(gates_out))
+        gates_out = np.fft.irfft(core, short, axis=-1)
+        output = np.fft.rfft(self.buffer(gates_out), axis=-1)
         output *= self.buffer.response(frequencies)
         amplitudes = output * 2.0 / short
-        return lambda frequency: amplitudes[int(round(frequency * RECORD))]
+        return [lambda frequency, row=row: amplitudes[row, int(round(frequency * RECORD))]
+                for row in range(len(tone_sets))]
+
+    def output(self, tones):
+        """Differential buffer output for one set of RF tones."""
+        return self.outputs([tones])[0]
 
     def single_tone(self, levels_dbm):
         """Output fundamental in dBm (at 100 ohm) against the RF level."""
-        out = []
-        for level in levels_dbm:
-            amplitude = dbm_to_amplitude(level)
+        amplitudes = [dbm_to_amplitude(level) for level in levels_dbm]
+        for amplitude in amplitudes:
             self.check_range(amplitude)
-            spectrum = self.output([(RF_FREQUENCY, amplitude)])
-            out.append(amplitude_dbm(abs(spectrum(IF_FREQUENCY))))
-        return np.array(out)
+        spectra = self.outputs([[(RF_FREQUENCY, amplitude)] for amplitude in amplitudes])
+        return np.array([amplitude_dbm(abs(spectrum(IF_FREQUENCY))) for spectrum in spectra])
 
     def two_tone(self, levels_dbm):
         """Fundamental and the lower and upper third-order products in dBm, per tone level."""
-        fundamental, lower, upper = [], [], []
-        for level in levels_dbm:
-            amplitude = dbm_to_amplitude(level)
+        amplitudes = [dbm_to_amplitude(level) for level in levels_dbm]
+        for amplitude in amplitudes:
             self.check_range(2 * amplitude)
-            spectrum = self.output([(RF_FREQUENCY, amplitude), (SECOND_TONE, amplitude)])
-            fundamental.append(amplitude_dbm(abs(spectrum(IF_FREQUENCY))))
-            lower.append(amplitude_dbm(abs(spectrum(2 * RF_FREQUENCY - SECOND_TONE - LO_FREQUENCY))))
-            upper.append(amplitude_dbm(abs(spectrum(2 * SECOND_TONE - RF_FREQUENCY - LO_FREQUENCY))))
+        spectra = self.outputs([[(RF_FREQUENCY, amplitude), (SECOND_TONE, amplitude)] for amplitude in amplitudes])
+        lower_if = 2 * RF_FREQUENCY - SECOND_TONE - LO_FREQUENCY
+        upper_if = 2 * SECOND_TONE - RF_FREQUENCY - LO_FREQUENCY
+        fundamental = [amplitude_dbm(abs(spectrum(IF_FREQUENCY))) for spectrum in spectra]
+        lower = [amplitude_dbm(abs(spectrum(lower_if))) for spectrum in spectra]
+        upper = [amplitude_dbm(abs(spectrum(upper_if))) for spectrum in spectra]
         return np.array(fundamental), np.array(lower), np.array(upper)
 
     def p1db_dbm(self, start=-30.0, step=0.5):
-        """Single-tone input 1 dB compression point, stepping up until it is passed."""
-        levels, output = [], []
-        for level in np.arange(start, self.input_range_dbm(1), step):
-            levels.append(level)
-            output.append(self.single_tone([level])[0])
-            if output[-1] - level < output[0] - levels[0] - 1.5:
-                break
-        return compression_point(levels, output)
+        """Single-tone input 1 dB compression point, over levels up to the input range."""
+        levels = np.arange(start, self.input_range_dbm(1), step)
+        output = self.single_tone(levels)
+        return compression_point(*stop_at_bend(levels, output))
 
     def iip3_dbm(self, start=-50.0, step=1.0):
-        """Two-tone intercept, the worse of the two products, stepping up past the bend."""
-        levels = []
-        fundamental, lower, upper = [], [], []
-        for level in np.arange(start, self.input_range_dbm(2), step):
-            result = self.two_tone([level])
-            levels.append(level)
-            fundamental.append(result[0][0])
-            lower.append(result[1][0])
-            upper.append(result[2][0])
-            if fundamental[-1] - level < fundamental[0] - levels[0] - 1.5:
-                break
-        return worst_intercept(levels, fundamental, lower, upper)
+        """Two-tone intercept, the worse of the two products, over levels up to past the bend."""
+        levels = np.arange(start, self.input_range_dbm(2), step)
+        fundamental, lower, upper = self.two_tone(levels)
+        kept, _ = stop_at_bend(levels, fundamental)
+        count = len(kept)
+        return worst_intercept(levels[:count], fundamental[:count], lower[:count], upper[:count])
 
     def check_range(self, peak):
         if peak * abs(self.divider(RF_FREQUENCY)) > self.pair.span:
@@ -502,6 +649,16 @@ class Mixer:
         """Highest level a tone that keeps the gates within the pair sweep."""
         peak = self.pair.span / abs(self.divider(RF_FREQUENCY)) / (2 * tones)
         return 10.0 * math.log10(peak ** 2 / (2.0 * SOURCE_RESISTANCE) / 1e-3)
+
+
+def stop_at_bend(levels_dbm, output_dbm, drop_db=1.5):
+    """The levels up to the first where the gain has fallen drop_db from that of the lowest."""
+    levels = np.asarray(levels_dbm, dtype=float)
+    output = np.asarray(output_dbm, dtype=float)
+    gain = output - levels
+    fallen = np.nonzero(gain < gain[0] - drop_db)[0]
+    count = fallen[0] + 1 if len(fallen) else len(levels)
+    return levels[:count], output[:count]
 
 
 def amplitude_dbm(amplitude, resistance=SOURCE_RESISTANCE):

@@ -38,9 +38,29 @@ def ideal_mixer(g1=GM, g3=0.02, sign=1.0, lo_amplitude=0.4, **measured):
     buffer_voltage = np.round(np.arange(-4.0, 4.01, 0.05), 12)
     buffer = picquad.Buffer(buffer_voltage, buffer_voltage, pole=1e15)
     transfer = {n: complex(lo_amplitude / 0.4) for n in range(1, 32, 2)}
+    node = source_node(voltage, sign * positive, capacitance=0.0, knee=pair.knee)
     return picquad.Mixer(lambda f: 1.0, lambda f: 1.0, pair, commutation, conductance, transfer,
-                         source_capacitance=0.0, quad_gm=1.0, load_conductance=1.0 / LOAD,
+                         node=node, load_conductance=1.0 / LOAD,
                          lowpass_elements=(1e-21, 1.0, 1e-21), buffer=buffer, headroom=headroom, **measured)
+
+
+NODE_REST = 0.5
+NODE_CONDUCTANCE = 8e-3
+QUAD_CONDUCTANCE = 10e-3
+
+
+def source_node(gates, pair_current, capacitance, knee, cubic=0.0, low=0.0, high=1.8):
+    """A source node whose load is G u + a u^3 about its rest voltage, with the quad passing Gq u.
+
+    The pair sweep leaves the node where the quad passes half the pair's
+    differential current, so the node's static transfer is the pair's.
+    """
+    voltage = np.round(np.arange(low, high, 0.001), 12)
+    offset = voltage - NODE_REST
+    load = NODE_CONDUCTANCE * offset + cubic * offset ** 3
+    passed = QUAD_CONDUCTANCE * offset
+    gate_node = NODE_REST + np.asarray(pair_current) / (2 * QUAD_CONDUCTANCE)
+    return picquad.SourceNode(voltage, load, passed, gates, gate_node, capacitance, knee)
 
 
 def analytic_iip3_dbm(g1=GM, g3=0.02):
@@ -373,3 +393,85 @@ def test_lo_coefficients_rebuild_the_lo_at_the_gates():
                   for n in range(1, 32, 2))
     expected = picquad.lo_waveform(transfer, picquad.driver_harmonics(31, 0.4), time)
     assert np.allclose(rebuilt, expected, atol=1e-12)
+
+
+# Quad source node
+
+NODE_KNEE = 0.4
+
+
+def node_tones(node, amplitude, frequencies=(3.1e9, 3.11e9)):
+    """Complex amplitudes at the tones and at the lower product, through the node alone."""
+    time = np.arange(38400) / 38400 * picquad.RECORD
+    gates = sum(amplitude * np.cos(2 * np.pi * frequency * time) for frequency in frequencies)
+    current = node.respond(gates, time[1] - time[0])[0]
+    low, high = frequencies
+    return [2.0 / len(time) * np.sum(current * np.exp(-2j * np.pi * frequency * time))
+            for frequency in (low, high, 2 * low - high)]
+
+
+def linear_gates(slope=GM):
+    gates = np.round(np.arange(-SPAN, SPAN + 0.0025, 0.005), 12)
+    return gates, slope * gates
+
+
+def test_linear_node_is_its_pole():
+    gates, current = linear_gates()
+    node = source_node(gates, current, capacitance=175e-15, knee=NODE_KNEE)
+    fundamental, _, _ = node_tones(node, 0.01, (3.1e9, 3.2e9))
+    expected = GM * 0.01 / (1 + 2j * math.pi * 3.1e9 * 175e-15 / NODE_CONDUCTANCE)
+    assert abs(fundamental) == pytest.approx(abs(expected), rel=2e-3)
+    assert np.angle(fundamental) == pytest.approx(np.angle(expected), abs=2e-3)
+
+
+def test_doubled_capacitance_moves_the_pole():
+    gates, current = linear_gates()
+    double = source_node(gates, current, capacitance=350e-15, knee=NODE_KNEE)
+    fundamental, _, _ = node_tones(double, 0.01, (3.1e9, 3.2e9))
+    expected = GM * 0.01 / (1 + 2j * math.pi * 3.1e9 * 350e-15 / NODE_CONDUCTANCE)
+    assert abs(fundamental) == pytest.approx(abs(expected), rel=2e-3)
+
+
+@pytest.mark.parametrize("cubic", [0.05, -0.05])
+def test_cubic_load_gives_the_product_of_its_moving_pole(cubic):
+    """C du/dt + G u + a u^3 = G v + a v^3 with v = k g: the product is a (3/4) A^3 (1 - H1^2 H2*) / (G + j w3 C)."""
+    gates, current = linear_gates()
+    capacitance = 175e-15
+    node = source_node(gates, current, capacitance=capacitance, knee=NODE_KNEE, cubic=cubic, low=0.3, high=0.7)
+    swing = 0.02
+    gate_amplitude = 2 * QUAD_CONDUCTANCE * swing / GM
+    fundamental, _, product = node_tones(node, gate_amplitude)
+    pole = [NODE_CONDUCTANCE / (NODE_CONDUCTANCE + 2j * math.pi * f * capacitance) for f in (3.1e9, 3.11e9, 3.09e9)]
+    expected = (cubic * 0.75 * swing ** 3 * (1 - pole[0] ** 2 * np.conj(pole[1]))
+                / (NODE_CONDUCTANCE + 2j * math.pi * 3.09e9 * capacitance))
+    assert abs(fundamental) == pytest.approx(abs(2 * QUAD_CONDUCTANCE * swing * pole[0]), rel=0.05)
+    assert abs(product) == pytest.approx(abs(2 * QUAD_CONDUCTANCE * expected), rel=0.03)
+
+
+def test_node_without_capacitance_follows_the_pair():
+    gates, current = linear_gates()
+    node = source_node(gates, current - 0.02 * gates ** 3, capacitance=0.0, knee=NODE_KNEE)
+    assert node.static(np.array([0.1])) == pytest.approx(GM * 0.1 - 0.02 * 0.1 ** 3, rel=1e-6)
+
+
+def test_load_that_falls_fails():
+    gates, current = linear_gates()
+    voltage = np.round(np.arange(0.0, 1.8, 0.001), 12)
+    with pytest.raises(picquad.ModelError, match="rise"):
+        picquad.SourceNode(voltage, -voltage, voltage, gates, 0.5 + current / 0.02, 175e-15, NODE_KNEE)
+
+
+def test_pair_beyond_the_node_sweep_fails():
+    gates, current = linear_gates()
+    voltage = np.round(np.arange(0.4, 0.6, 0.001), 12)
+    with pytest.raises(picquad.ModelError, match="beyond"):
+        picquad.SourceNode(voltage, voltage - 0.5, voltage, gates, 0.5 + current / 0.02, 175e-15, NODE_KNEE)
+
+
+def test_garbled_node_sweep_fails():
+    gates, current = linear_gates()
+    voltage = np.round(np.arange(0.0, 1.8, 0.001), 12)
+    load = NODE_CONDUCTANCE * (voltage - 0.5)
+    load[300] = float("nan")
+    with pytest.raises(picquad.ModelError):
+        picquad.SourceNode(voltage, load, voltage, gates, 0.5 + current / 0.02, 175e-15, NODE_KNEE)
