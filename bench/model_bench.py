@@ -34,12 +34,18 @@ HEADROOM_STEP = 0.01
 GATE_STEP = 2e-3
 LO_HARMONICS = 31
 NODE_LOW = 0.05
+NODE_MID = 0.8
 NODE_STEP = 5e-3
+NODE_COARSE = 0.05
 
 # Transient of the core with the modelled LO, RF in volts at the pair's gates
 # It runs 19 LO periods; the three phases are averaged over whole periods.
 DYNAMIC_RF = 0.01
 DYNAMIC_STEP = 5e-12
+
+# Second RF level of both transients, for the outputs' compression with the
+# LO running; it swings the outputs about as far as two -20 dBm tones.
+DYNAMIC_RF_LARGE = 0.08
 
 # Sweeps of the buffer, in volts
 BUFFER_SPAN = 1.2
@@ -477,7 +483,12 @@ def output_resistance(free, held):
 
     Both are the in-phase signal, the offset taken out with the RF turned over.
     """
-    if len(free) != 1 or len(free[0]) != 2 or len(held) != 1 or len(held[0]) != 3:
+    return output_signal(free, held)[0]
+
+
+def output_signal(free, held):
+    """Resistance and free output voltage of one RF level's pair of transients."""
+    if len(free) != 1 or len(free[0]) != 2 or len(held) != 1 or len(held[0]) not in (2, 3):
         raise BenchError("the free and held transients echoed no single row each")
     voltage = (free[0][0] - free[0][1]) / 2.0
     current = (held[0][0] - held[0][1]) / 2.0
@@ -487,26 +498,45 @@ def output_resistance(free, held):
     resistance = -voltage / current
     if not resistance > 0:
         raise BenchError(f"the output resistance with the LO running reads {resistance:.4g} ohm")
-    return resistance
+    return resistance, voltage
+
+
+def output_compression(small, large):
+    """k in V = R i (1 + k V^2), from the resistance with the LO running at two RF levels.
+
+    Each level is its (free, held) rows. The RF at the LO frequency gives a
+    DC output, which the outputs carry as they would a slow IF.
+    """
+    resistance_small, voltage_small = output_signal(*small)
+    resistance_large, voltage_large = output_signal(*large)
+    if not abs(voltage_large) > 2 * abs(voltage_small):
+        raise BenchError(f"the larger RF swung the outputs {voltage_large:.3g} V, not well beyond "
+                         f"the smaller's {voltage_small:.3g} V")
+    # R(V) = R (1 + k V^2) at each level, solved for k
+    return ((resistance_large - resistance_small)
+            / (resistance_small * voltage_large ** 2 - resistance_large * voltage_small ** 2))
 
 
 def core_sweeps(folder, values, amplitude, lo_transfer):
     parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": RF_STEP, "rfprobe": RF_PROBE,
                   "lospan": LO_SPAN, "lostep": LO_STEP, "gstep": CONDUCTANCE_STEP, "vlow": HEADROOM_LOW,
                   "vop": values["op_v"], "vtop": values["op_v"] + 2 * HEADROOM_STEP, "vstep": HEADROOM_STEP,
-                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "tstep": DYNAMIC_STEP, "nodelow": NODE_LOW,
-                  "nodestep": NODE_STEP}
+                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "rfac2": DYNAMIC_RF_LARGE, "tstep": DYNAMIC_STEP,
+                  "nodelow": NODE_LOW, "nodemid": NODE_MID, "nodestep": NODE_STEP, "nodecoarse": NODE_COARSE}
     parameters.update(lo_coefficients(lo_transfer, lo_vpp() / 2))
     columns = {"model_pair_pos.dat": ["iop", "ion", "vsp", "vsn"], "model_pair_neg.dat": ["iop", "ion", "vsp", "vsn"],
                "model_commutation_pos.dat": ["iop", "ion"], "model_commutation_neg.dat": ["iop", "ion"],
-               "model_node.dat": ["iop", "ion", "inode"], "model_headroom.dat": ["iop", "istrip"],
+               "model_node.dat": ["iop", "ion", "inode"], "model_node_high.dat": ["iop", "ion", "inode"],
+               "model_headroom.dat": ["iop", "istrip"],
                "model_bleed.dat": ["iop", "ion"]}
     cpu, log = ngspice("bench/model_core.spice", folder, "model_core", parameters, outputs=list(columns))
     tables = {name: read_table(os.path.join(folder, name), names) for name, names in columns.items()}
     conductance = read_echo(log, "conductance")
     dynamic = dynamic_conversion(read_echo(log, "dynamic"))
     resistance = output_resistance(read_echo(log, "freerun"), read_echo(log, "dynamic"))
-    return cpu, tables, conductance, dynamic, resistance
+    compression = output_compression((read_echo(log, "freerun"), read_echo(log, "dynamic")),
+                                     (read_echo(log, "freerun2"), read_echo(log, "dynamic2")))
+    return cpu, tables, conductance, dynamic, resistance, compression
 
 
 def output_sweeps(folder, values, amplitude):
@@ -529,7 +559,7 @@ def differential(table):
 
 
 def build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out, dynamic=None,
-                resistance=None):
+                resistance=None, compression=0.0):
     """The model at this corner, from the blocks' sweeps and operating point."""
     pair = picquad.PairTransfer(tables["model_pair_pos.dat"]["scale"], differential(tables["model_pair_pos.dat"]),
                                 differential(tables["model_pair_neg.dat"]))
@@ -573,7 +603,7 @@ def build_mixer(values, lo_transfer, divider, divider_source, tables, conductanc
     mixer = picquad.Mixer(divider, divider_source, pair, commutation, conductance, lo_transfer,
                           node, load_conductance, lowpass, buffer, headroom,
                           lo_amplitude=lo_vpp() / 2, dynamic=dynamic,
-                          output_resistance=resistance)
+                          output_resistance=resistance, compression=compression)
     details = {"source_capacitance": source_capacitance, "node_conductance": node.conductance, "lowpass": lowpass,
                "pole": pole, "output_conductance_plateau": output_admittance.real}
     return mixer, details
@@ -588,7 +618,8 @@ def source_node(tables, knee, capacitance):
     on. The node voltage at each gate voltage averages sp, and sn with the
     gates turned over, at both plateaus.
     """
-    forced = tables["model_node.dat"]
+    forced = {name: np.concatenate((tables["model_node.dat"][name], tables["model_node_high.dat"][name]))
+              for name in ("scale", "iop", "ion", "inode")}
     positive, negative = tables["model_pair_pos.dat"], tables["model_pair_neg.dat"]
     if not np.allclose(positive["scale"], negative["scale"]):
         raise BenchError("the pair sweeps at the two plateaus differ in their gate voltages")
@@ -717,12 +748,13 @@ def build(folder):
     progress(f"LO plateau at the quad gates {amplitude * 1e3:.1f} mV differential, peak {np.abs(lo).max() * 1e3:.1f} mV")
 
     # Sweeps of the core, lowpass and buffer
-    spent, tables, conductance, dynamic, resistance = core_sweeps(folder, values, amplitude, lo_transfer)
+    spent, tables, conductance, dynamic, resistance, compression = core_sweeps(folder, values, amplitude,
+                                                                               lo_transfer)
     cpu += spent
     spent, out = output_sweeps(folder, values, amplitude)
     cpu += spent
     mixer, details = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out, dynamic,
-                                 resistance)
+                                 resistance, compression)
     dc_only, _ = build_mixer(values, lo_transfer, divider, divider_source, tables, conductance, out)
     correction = mixer.correction
     progress(f"quad RF path at the LO frequency against the frozen pole: {picquad.db(abs(correction)):+.3f} dB, "
@@ -730,7 +762,8 @@ def build(folder):
     progress(f"pair gm {mixer.pair.slope * 1e3:.3f} mS, source node {details['node_conductance'] * 1e3:.2f} mS against "
              f"{details['source_capacitance'] * 1e15:.1f} fF, loads {1 / mixer.load_conductance:.0f} ohm, "
              f"average output conductance {mixer.average_conductance * 1e3:.3f} mS, "
-             f"{mixer.output_conductance * 1e3:.3f} mS with the LO running")
+             f"{mixer.output_conductance * 1e3:.3f} mS with the LO running, compression "
+             f"{mixer.compression:+.4f} /V^2")
     c1, r2, c2 = details["lowpass"]
     progress(f"lowpass C1 {c1 * 1e15:.1f} fF, R2 {r2:.0f} ohm, C2 {c2 * 1e15:.1f} fF; buffer gain "
              f"{mixer.buffer.gain:.4f}, pole {details['pole'] / 1e9:.3f} GHz; headroom {mixer.headroom.swing * 1e3:.0f} mV")

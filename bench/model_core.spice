@@ -34,7 +34,7 @@ Elp lp vlo_cm lod 0 0.5
 Eln ln vlo_cm lod 0 -0.5
 Vlod lodw 0 dc 0
 
-* modelled LO and a small RF for the transient, off in the sweeps
+* modelled LO and a small RF for the transients, off in the sweeps
 * The LO is the driver's odd harmonics through the LO path's transfer.
 * With the outputs held, the RF is in phase with the LO driver until 9 LO
 * periods, turned over until 14, then advanced by 90 degrees, as in the
@@ -45,7 +45,8 @@ Vrfphase rfphase 0 pwl(0 0 {9/3e9} 0 {9/3e9+1p} 3.14159265 {14/3e9} 3.14159265 {
 Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265)
 Vfree freesel 0 dc 0
 Vrframp rframp 0 pwl(0 0 100p 1)
-Brf rfd rfw V = v(tranon)*v(rframp)*{rfac}*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
+Vrfamp rfamp 0 dc {rfac}
+Brf rfd rfw V = v(tranon)*v(rframp)*v(rfamp)*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
 Blo lod lodw V = v(tranon)*(
 + {lo_a1}*cos(1*1.88495559215388e10*TIME) + {lo_b1}*sin(1*1.88495559215388e10*TIME) +
 + {lo_a3}*cos(3*1.88495559215388e10*TIME) + {lo_b3}*sin(3*1.88495559215388e10*TIME) +
@@ -97,10 +98,14 @@ Esensep sensep 0 op 0 1
 .csparam vstep={vstep}
 .csparam bleedstep={bleedstep}
 .csparam nodelow={nodelow}
-.csparam nodehigh={vdd-nodestep}
+.csparam nodemid={nodemid}
 .csparam nodestep={nodestep}
+.csparam nodeabove={nodemid+nodecoarse}
+.csparam nodehigh={vdd-nodecoarse}
+.csparam nodecoarse={nodecoarse}
 .csparam vop={vop}
 .csparam tstep={tstep}
+.csparam rfac2={rfac2}
 .csparam tstop={19/3e9}
 .csparam win1={4/3e9}
 .csparam end1={9/3e9}
@@ -176,12 +181,19 @@ alter Vlod dc = $&alo
 * force the quad source node across the supply at the plateau
 * The source's current is the node's DC load, and the held outputs give
 * what the quad passes.
+* Fine steps cover what the pair reaches inside its knee, coarse ones the
+* rest up to the supply, where the quad side is cut off.
 alter Rnode = 1e-3
-dc Vnode $&nodelow $&nodehigh $&nodestep
+dc Vnode $&nodelow $&nodemid $&nodestep
 let iop = i(Vhp)
 let ion = i(Vhn)
 let inode = i(Vnode)
 wrdata model_node.dat iop ion inode
+dc Vnode $&nodeabove $&nodehigh $&nodecoarse
+let iop = i(Vhp)
+let ion = i(Vhn)
+let inode = i(Vnode)
+wrdata model_node_high.dat iop ion inode
 alter Rnode = 1e12
 
 * sweep one output down at the plateau
@@ -229,6 +241,29 @@ let antiphase = 0
 meas tran inphase avg vout from=$&fwin1 to=$&turn
 meas tran antiphase avg vout from=$&fwin2 to=$&fstop
 echo "freerun $&inphase $&antiphase"
+
+* run both again with a larger RF, for the outputs' compression with the LO running
+alter Vrfamp dc = $&rfac2
+alter Lhp = 1e-12
+alter Lhn = 1e-12
+alter Vfree dc = 0
+tran $&tstep $&end2 0 $&tstep
+let iout = i(Vhn) - i(Vhp)
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg iout from=$&win1 to=$&end1
+meas tran antiphase avg iout from=$&win2 to=$&end2
+echo "dynamic2 $&inphase $&antiphase"
+alter Lhp = 1
+alter Lhn = 1
+alter Vfree dc = 1
+tran $&tstep $&fstop 0 $&tstep
+let vout = v(op) - v(on)
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg vout from=$&fwin1 to=$&turn
+meas tran antiphase avg vout from=$&fwin2 to=$&fstop
+echo "freerun2 $&inphase $&antiphase"
 
 rusage time
 .endc

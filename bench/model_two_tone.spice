@@ -13,10 +13,10 @@ Picquad model check: two-tone transistor run
 Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
-* two tones from 100 ohm differential, each about -30 dBm, then -20 dBm
+* two tones from 100 ohm differential, each about -25 dBm, then -20 dBm
 * Peak differential amplitude a tone behind the source resistors; the
 * script reads the levels at the pins.
-.param arf1=14.14m
+.param arf1=25.15m
 .param arf2=44.72m
 Vamp amp 0 pwl(0 {arf1} 160n {arf1} 160.5n {arf2})
 Brfp rfs_p 0 V = 0.5*v(amp)*(sin(6.28318530717959*3.1e9*TIME) + sin(6.28318530717959*3.11e9*TIME))

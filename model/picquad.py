@@ -17,6 +17,7 @@ KNEE_MARGIN = 2
 MIN_SWEEP_POINTS = 11
 FIT_TOLERANCE = 2e-3
 HEADROOM_LOSS = 0.01
+COMPRESSION_ITERATIONS = 30
 IF_BAND = 1.0e9
 IF_SAMPLING = 24e9
 DUTY_SAMPLES = 16384
@@ -148,7 +149,7 @@ class SmoothFit:
         self.half = (high - low) / 2.0
         self.coefficients = np.polyfit((x[inside] - self.centre) / self.half, y[inside], degree)
         residual = np.abs(np.polyval(self.coefficients, (x[inside] - self.centre) / self.half) - y[inside]).max()
-        swing = np.ptp(y[inside])
+        swing = max(np.ptp(y[inside]), 1e-9 * np.abs(y[inside]).max())
         if not swing > 0 or residual > FIT_TOLERANCE * swing:
             raise ModelError(f"{name}: the fit misses the sweep by {residual:.3g} of a {swing:.3g} swing")
         self.derivative = np.polyder(self.coefficients)
@@ -200,7 +201,7 @@ class SourceNode:
         if gate_node.min() < node_voltage[0] or gate_node.max() > node_voltage[-1]:
             raise ModelError(f"source node: the pair sweep reaches {gate_node.min():.3g} to {gate_node.max():.3g} V, "
                              f"beyond the node sweep")
-        if not 0 < knee < gate_voltage[-1]:
+        if not 0 < knee <= gate_voltage[-1]:
             raise ModelError(f"source node: the knee at {knee} V lies outside the gate sweep")
 
         # Rest voltage, where the node takes no current
@@ -466,12 +467,12 @@ class Mixer:
 
     Large signals take the pair and the quad-source pole together through
     the source node's equation, then the commutation, the headroom, the
-    lowpass and the buffer.
+    outputs' compression with the LO running, the lowpass and the buffer.
     """
 
     def __init__(self, divider, divider_source, pair, commutation, conductance, lo_transfer,
                  node, load_conductance, lowpass_elements, buffer, headroom,
-                 lo_amplitude=0.4, dynamic=None, output_resistance=None):
+                 lo_amplitude=0.4, dynamic=None, output_resistance=None, compression=0.0):
         self.divider = divider
         self.divider_source = divider_source
         self.pair = pair
@@ -511,6 +512,11 @@ class Mixer:
                 raise ModelError(f"the output resistance is {output_resistance}")
             self.output_conductance = 1.0 / output_resistance
         self.lowpass = Lowpass(self.output_conductance, *lowpass_elements)
+
+        # Outputs' compression with the LO running, k in V = R i (1 + k V^2)
+        if not math.isfinite(compression):
+            raise ModelError(f"the outputs' compression is {compression}")
+        self.compression = compression
 
         # Quad's RF path at the LO frequency against the frozen quad-source pole
         # The quad's source node does not follow the LO quasi-statically, so a
@@ -591,7 +597,7 @@ class Mixer:
         resistance = 1.0 / self.output_conductance
         positive = self.headroom.settle(signal / 2.0, resistance)
         negative = self.headroom.settle(-signal / 2.0, resistance)
-        core = np.fft.rfft(negative - positive, axis=-1)
+        core = np.fft.rfft(self.compress(negative - positive), axis=-1)
 
         # Lowpass shape and buffer
         core *= self.lowpass.shape(frequencies)
@@ -605,6 +611,18 @@ class Mixer:
     def output(self, tones):
         """Differential buffer output for one set of RF tones."""
         return self.outputs([tones])[0]
+
+    def compress(self, voltage):
+        """Differential output voltage V = V0 (1 + k V^2) for the uncompressed V0, by fixed point."""
+        if self.compression == 0:
+            return voltage
+        compressed = voltage
+        for _ in range(COMPRESSION_ITERATIONS):
+            previous = compressed
+            compressed = voltage * (1.0 + self.compression * np.clip(compressed, -1e3, 1e3) ** 2)
+            if np.abs(compressed - previous).max(initial=0.0) <= 1e-9:
+                return compressed
+        raise ModelError(f"the outputs' compression does not settle at {np.abs(voltage).max():.3g} V")
 
     def single_tone(self, levels_dbm):
         """Output fundamental in dBm (at 100 ohm) against the RF level."""

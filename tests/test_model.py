@@ -475,3 +475,55 @@ def test_garbled_node_sweep_fails():
     load[300] = float("nan")
     with pytest.raises(picquad.ModelError):
         picquad.SourceNode(voltage, load, voltage, gates, 0.5 + current / 0.02, 175e-15, NODE_KNEE)
+
+
+# Outputs' compression with the LO running
+
+def compression_rows(current, resistance, compression=0.0, offset=1e-3):
+    """Free and held rows of one RF level for V = R i (1 + k V^2), solved for V."""
+    voltage = resistance * current
+    for _ in range(50):
+        voltage = resistance * current * (1 + compression * voltage ** 2)
+    return np.array([[-voltage + offset, voltage + offset]]), np.array([[current, -current]])
+
+
+def test_compression_of_known_levels():
+    small = compression_rows(4e-5, 1400.0, -0.04)
+    large = compression_rows(3.4e-4, 1400.0, -0.04)
+    assert model_bench.output_compression(small, large) == pytest.approx(-0.04, rel=1e-6)
+
+
+def test_compression_with_levels_swapped_fails():
+    small = compression_rows(4e-5, 1400.0, -0.04)
+    large = compression_rows(3.4e-4, 1400.0, -0.04)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.output_compression(large, small)
+
+
+def test_compression_of_a_linear_output_is_zero():
+    small = compression_rows(4e-5, 1400.0)
+    large = compression_rows(3.4e-4, 1400.0)
+    assert model_bench.output_compression(small, large) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_compression_of_garbled_rows_fails():
+    small = compression_rows(4e-5, 1400.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.output_compression(small, (np.array([[0.3, -0.3, 0.0]]), np.array([[2e-4, -2e-4]])))
+
+
+def test_compression_lowers_the_intercept_by_its_own_cubic():
+    """V = V0 (1 + k V^2) alone gives an output IIP3 where (3/4) |k| A^2 = 1 at the output."""
+    plain = ideal_mixer(g3=1e-6)
+    squeezed = ideal_mixer(g3=1e-6, compression=-0.05)
+    gain = plain.gain_db()
+    output_amplitude = math.sqrt(4.0 / (3.0 * 0.05))
+    expected = 10 * math.log10(output_amplitude ** 2 / (2 * picquad.SOURCE_RESISTANCE) / 1e-3) - gain
+    assert squeezed.iip3_dbm() == pytest.approx(expected, abs=0.3)
+    assert plain.iip3_dbm() > expected + 20
+
+
+def test_compression_that_runs_away_fails():
+    mixer = ideal_mixer(compression=-50.0)
+    with pytest.raises(picquad.ModelError):
+        mixer.single_tone([-5.0])
