@@ -521,12 +521,10 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
     parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": RF_STEP, "rfprobe": RF_PROBE,
                   "lospan": LO_SPAN, "lostep": LO_STEP, "gstep": CONDUCTANCE_STEP, "vlow": HEADROOM_LOW,
                   "vop": values["op_v"], "vtop": values["op_v"] + 2 * HEADROOM_STEP, "vstep": HEADROOM_STEP,
-                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "rfac2": DYNAMIC_RF_LARGE, "tstep": DYNAMIC_STEP,
-                  "nodelow": NODE_LOW, "nodemid": NODE_MID, "nodestep": NODE_STEP, "nodecoarse": NODE_COARSE}
+                  "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "rfac2": DYNAMIC_RF_LARGE, "tstep": DYNAMIC_STEP}
     parameters.update(lo_coefficients(lo_transfer, lo_vpp() / 2))
     columns = {"model_pair_pos.dat": ["iop", "ion", "vsp", "vsn"], "model_pair_neg.dat": ["iop", "ion", "vsp", "vsn"],
                "model_commutation_pos.dat": ["iop", "ion"], "model_commutation_neg.dat": ["iop", "ion"],
-               "model_node.dat": ["iop", "ion", "inode"], "model_node_high.dat": ["iop", "ion", "inode"],
                "model_headroom.dat": ["iop", "istrip"],
                "model_bleed.dat": ["iop", "ion"]}
     cpu, log = ngspice("bench/model_core.spice", folder, "model_core", parameters, outputs=list(columns))
@@ -536,6 +534,17 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
     resistance = output_resistance(read_echo(log, "freerun"), read_echo(log, "dynamic"))
     compression = output_compression((read_echo(log, "freerun"), read_echo(log, "dynamic")),
                                      (read_echo(log, "freerun2"), read_echo(log, "dynamic2")))
+
+    # Force the quad source node in a deck of its own
+    # The coarse sweep steps evenly up to the supply itself.
+    count = math.ceil((values["vdd_v"] - NODE_MID) / NODE_COARSE)
+    coarse = (values["vdd_v"] - NODE_MID) / count
+    node = {"alo": amplitude, "vop": values["op_v"], "nodelow": NODE_LOW, "nodemid": NODE_MID, "nodestep": NODE_STEP,
+            "nodeabove": NODE_MID + coarse, "nodecoarse": coarse}
+    outputs = ["model_node.dat", "model_node_high.dat"]
+    spent, _ = ngspice("bench/model_node.spice", folder, "model_node", node, outputs=outputs)
+    cpu += spent
+    tables.update({name: read_table(os.path.join(folder, name), ["iop", "ion", "inode"]) for name in outputs})
     return cpu, tables, conductance, dynamic, resistance, compression
 
 

@@ -1,4 +1,4 @@
-Picquad model: pair transfer, quad source node, commutation and quad output
+Picquad model: pair transfer, commutation and quad output
 
 * The core with its bias and gate networks. The gates are forced about
 * vrf_cm and vlo_cm through sources that return the bias resistors'
@@ -39,13 +39,16 @@ Vlod lodw 0 dc 0
 * With the outputs held, the RF is in phase with the LO driver until 9 LO
 * periods, turned over until 14, then advanced by 90 degrees, as in the
 * sign bench; with the outputs free, in phase until 18 periods, then
-* turned over. It rises over the first 100 ps.
+* turned over, and again from 36 periods at the larger RF, turned over at
+* 54. It rises over the first 100 ps.
 Vtran tranon 0 dc 0
 Vrfphase rfphase 0 pwl(0 0 {9/3e9} 0 {9/3e9+1p} 3.14159265 {14/3e9} 3.14159265 {14/3e9+1p} 1.57079633)
-Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265)
+Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265 {36/3e9} 3.14159265 {36/3e9+1p} 0
++ {54/3e9} 0 {54/3e9+1p} 3.14159265)
 Vfree freesel 0 dc 0
 Vrframp rframp 0 pwl(0 0 100p 1)
-Vrfamp rfamp 0 dc {rfac}
+Vrfbase rfbase 0 dc {rfac}
+Vrfamp rfamp rfbase pwl(0 0 {36/3e9} 0 {36/3e9+1p} {rfac2-rfac})
 Brf rfd rfw V = v(tranon)*v(rframp)*v(rfamp)*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
 Blo lod lodw V = v(tranon)*(
 + {lo_a1}*cos(1*1.88495559215388e10*TIME) + {lo_b1}*sin(1*1.88495559215388e10*TIME) +
@@ -75,10 +78,6 @@ Lhn holdn on 1
 Ipushp 0 op dc 0 ac 0
 Ipushn 0 on dc 0 ac 0
 
-* force one quad source node, open until its sweep
-Rnode xcore.sp nodef 1e12
-Vnode nodef 0 dc 0
-
 * load current sense, as in the gain bench
 .include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
@@ -97,12 +96,6 @@ Esensep sensep 0 op 0 1
 .csparam vtop={vtop}
 .csparam vstep={vstep}
 .csparam bleedstep={bleedstep}
-.csparam nodelow={nodelow}
-.csparam nodemid={nodemid}
-.csparam nodestep={nodestep}
-.csparam nodeabove={nodemid+nodecoarse}
-.csparam nodehigh={vdd-nodecoarse}
-.csparam nodecoarse={nodecoarse}
 .csparam vop={vop}
 .csparam tstep={tstep}
 .csparam rfac2={rfac2}
@@ -117,10 +110,14 @@ Esensep sensep 0 op 0 1
 .csparam turn={18/3e9}
 .csparam fwin2={30/3e9}
 .csparam fstop={36/3e9}
+.csparam fwin3={48/3e9}
+.csparam turn2={54/3e9}
+.csparam fwin4={66/3e9}
+.csparam fstop2={72/3e9}
 
 .control
 set num_threads=1
-save i(Vhp) i(Vhn) i(Esensep) v(op) v(on) v(xcore.sp) v(xcore.sn) i(Vnode)
+save i(Vhp) i(Vhn) i(Esensep) v(op) v(on) v(xcore.sp) v(xcore.sn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -178,24 +175,6 @@ alter Ipushp ac = 0
 alter Ipushn ac = 0
 alter Vlod dc = $&alo
 
-* force the quad source node across the supply at the plateau
-* The source's current is the node's DC load, and the held outputs give
-* what the quad passes.
-* Fine steps cover what the pair reaches inside its knee, coarse ones the
-* rest up to the supply, where the quad side is cut off.
-alter Rnode = 1e-3
-dc Vnode $&nodelow $&nodemid $&nodestep
-let iop = i(Vhp)
-let ion = i(Vhn)
-let inode = i(Vnode)
-wrdata model_node.dat iop ion inode
-dc Vnode $&nodeabove $&nodehigh $&nodecoarse
-let iop = i(Vhp)
-let ion = i(Vhn)
-let inode = i(Vnode)
-wrdata model_node_high.dat iop ion inode
-alter Rnode = 1e12
-
 * sweep one output down at the plateau
 dc Vhp $&vlow $&vtop $&vstep
 let iop = i(Vhp)
@@ -228,22 +207,28 @@ meas tran antiphase avg iout from=$&win2 to=$&end2
 meas tran quadrature avg iout from=$&win3 to=$&end3
 echo "dynamic $&inphase $&antiphase $&quadrature"
 
-* free the outputs and run the RF in phase, then turned over
+* free the outputs and run the RF in phase, then turned over, at both levels
 * Over the run the inductors pass only the operating current, so the loads, the
-* lowpass and the quad set the outputs, ripple at twice the LO included.
+* lowpass and the quad set the outputs, ripple at twice the LO included. The
+* larger RF gives the outputs' compression with the LO running.
 alter Lhp = 1
 alter Lhn = 1
 alter Vfree dc = 1
-tran $&tstep $&fstop 0 $&tstep
+tran $&tstep $&fstop2 0 $&tstep
 let vout = v(op) - v(on)
 let inphase = 0
 let antiphase = 0
 meas tran inphase avg vout from=$&fwin1 to=$&turn
 meas tran antiphase avg vout from=$&fwin2 to=$&fstop
 echo "freerun $&inphase $&antiphase"
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg vout from=$&fwin3 to=$&turn2
+meas tran antiphase avg vout from=$&fwin4 to=$&fstop2
+echo "freerun2 $&inphase $&antiphase"
 
-* run both again with a larger RF, for the outputs' compression with the LO running
-alter Vrfamp dc = $&rfac2
+* hold the outputs again for the larger RF's current
+alter Vrfbase dc = $&rfac2
 alter Lhp = 1e-12
 alter Lhn = 1e-12
 alter Vfree dc = 0
@@ -254,16 +239,6 @@ let antiphase = 0
 meas tran inphase avg iout from=$&win1 to=$&end1
 meas tran antiphase avg iout from=$&win2 to=$&end2
 echo "dynamic2 $&inphase $&antiphase"
-alter Lhp = 1
-alter Lhn = 1
-alter Vfree dc = 1
-tran $&tstep $&fstop 0 $&tstep
-let vout = v(op) - v(on)
-let inphase = 0
-let antiphase = 0
-meas tran inphase avg vout from=$&fwin1 to=$&turn
-meas tran antiphase avg vout from=$&fwin2 to=$&fstop
-echo "freerun2 $&inphase $&antiphase"
 
 rusage time
 .endc

@@ -820,3 +820,86 @@ CI takes about 34 minutes
    runs took 2028 s of wall time on 8 cores in the CI run of commit
    c505520, against an aim of 30 minutes; the sign bench's 36 runs took
    6671 s of the CPU time. This is listed as open.
+
+Fourth stage: the model's third order and its DC terms
+------------------------------------------------------
+
+The figures below come from ``signoff sim`` of the model bench (``model``)
+and of the two-tone bench (``two_tone``) of ``signoff/picquad.toml``, with
+the Gilbert core from its extraction and every other block from its
+schematic, or from plain ngspice on decks cut from the model bench's core
+deck in such a run folder at tt. Commit ac03060 holds the source node,
+commit c999ed1 the outputs' compression.
+
+The model's configuration said every term came from DC sweeps
+   Two terms come from short core transients with the modelled LO: the RF
+   path at the LO frequency and the output resistance with the LO running.
+   The comment now says so, and the model bench prints the gain from the
+   DC-derived terms alone (``model.gain_dc_db``) and its error against the
+   transistor run (``model.gain_dc_error_db``): 13.49 dB against 12.94 dB
+   at tt, 0.55 dB, where the full model is 0.06 dB off.
+
+The model's IIP3 read 5 dB above the transistors
+   The model gave +6.39 dBm at tt. The two-tone transistor bench gives
+   +1.33 dBm at tt and -0.53 dBm at fast_low_supply, with products of
+   slope 2.9 to 3.1 between -25 and -20 dBm a tone. Core runs with the
+   gates driven by ideal sources and the outputs held, 42.2 mV a tone at
+   the gates, located it. The third-order products lay 52.9 dB below the
+   fundamental with the LO held at its plateau and the tones at 100 and
+   110 MHz, as the DC pair sweep predicts (52.9 dB), but 44.5 dB below at
+   3.1 and 3.11 GHz, and 44.7 dB with the LO running. The mechanism is in
+   the RF path with the quad still, not in the LO's crossings.
+
+Attempt 1: the quad source node's moving pole (kept)
+   The quad's source node has 175 fF against its conductance of 8.2 mS at
+   tt, and that conductance follows the quad's current, which the signal
+   moves by a third at -20 dBm. The model now integrates each side's node,
+   C dV/dt = P(v) - l(V), with l(V) from a sweep with the node forced, P(v)
+   from where the pair sweeps leave the node, and the quad's output W(V)
+   from the same forced sweep. It predicts 52.8, 44.9 and 44.9 dB for the
+   three core runs, and 46.1 dB with 175 fF added at each node, where the
+   transistors read 47.8 dB. The model's IIP3 fell to +2.66 dBm at tt,
+   1.4 dB above the transistors.
+
+Freeing the outputs adds 2 dB of third order
+   With the outputs free and 40.5 mV a tone, the core's outputs carry
+   products 43.3 dB below the fundamental, as the whole circuit's do
+   (43.4 dB), against 45.4 dB with the outputs held. The model added only
+   0.1 dB there, since its headroom share stays at 1 near the operating
+   point. Three checks on the transistors narrowed the cause. The quad's
+   share of the RF at DC sweeps of the LO with the outputs held 0.4 V
+   apart falls by at most 0.9% at the crossing, and a short transient with
+   the LO running and the outputs held 0.4 V apart moved the conversion by
+   only 0.14%. A DC current pushed into the outputs with the LO running
+   bends the output voltage by -0.07% at 320 uA. Traps at 3 GHz on both
+   outputs lowered the products by 0.5 and 0.9 dB, so the outputs' ripple
+   at the LO takes part.
+
+Attempt 2: the headroom's curvature at the LO plateau (dropped)
+   The headroom sweep was taken 0.3 V above the operating point as well,
+   and its share fitted smoothly on both sides in place of being held at
+   1. The model read +2.42 dBm at tt and +1.62 dBm at fast_low_supply,
+   against +1.33 and -0.53 dBm, because a DC sweep at the plateau misses
+   what the ripple does with the LO running.
+
+Attempt 3: the outputs' compression with the LO running (kept)
+   The two core transients that give the RF path and the output
+   resistance run again with 80 mV in place of 10 mV at the gates. The
+   output resistance with the LO running falls by k V^2 with the output
+   voltage V: k is -0.039 /V^2 at tt and -0.213 /V^2 at fast_low_supply,
+   where the quad has the least headroom. The model applies
+   V = V0 (1 + k V^2) to the outputs' voltage. It reads +1.54 dBm at tt
+   and -0.33 dBm at fast_low_supply, 0.21 and 0.20 dB above the
+   transistors. The model is built from the blocks' simulations at each
+   corner and is never fitted to the two-tone run.
+
+The model's P1dB shares the cause
+   The model's P1dB moved from -6.75 to -7.50 dBm at tt against the p1db
+   bench's -8.09 dBm. The rest of the gap is not found.
+
+The two-tone run's lower level read its own floor
+   At -30 dBm a tone the products lie 64 dB below the fundamentals, and
+   moving the 100 ns window by 10 to 20 ns moved the upper product's
+   intercept by 0.3 dB. The lower level is -25 dBm, where the window's
+   place moves it by less than 0.1 dB. A run at -30 and -20 dBm gave
+   +1.22 dBm at tt, a run at -25 and -20 dBm +1.33 dBm.
