@@ -829,7 +829,8 @@ and of the two-tone bench (``two_tone``) of ``signoff/picquad.toml``, with
 the Gilbert core from its extraction and every other block from its
 schematic, or from plain ngspice on decks cut from the model bench's core
 deck in such a run folder at tt. Commit ac03060 holds the source node,
-commit c999ed1 the outputs' compression.
+commit c999ed1 the outputs' compression, and commit 9f8ca26 the decks as
+they stand.
 
 The model's configuration said every term came from DC sweeps
    Two terms come from short core transients with the modelled LO: the RF
@@ -890,12 +891,25 @@ Attempt 3: the outputs' compression with the LO running (kept)
    where the quad has the least headroom. The model applies
    V = V0 (1 + k V^2) to the outputs' voltage. It reads +1.54 dBm at tt
    and -0.33 dBm at fast_low_supply, 0.21 and 0.20 dB above the
-   transistors. The model is built from the blocks' simulations at each
+   transistors (commit c999ed1). The model is built from the blocks' simulations at each
    corner and is never fitted to the two-tone run.
 
 The model's P1dB shares the cause
-   The model's P1dB moved from -6.75 to -7.50 dBm at tt against the p1db
-   bench's -8.09 dBm. The rest of the gap is not found.
+   The model's P1dB moved from -6.75 to -7.49 dBm at tt against the p1db
+   bench's -8.09 dBm. The rest of the gap is not found, and the item stays
+   open.
+
+The model at the five corners
+   The model bench at commit 9f8ca26 gives, at tt, slow, slow_hot, fast
+   and fast_low_supply: gain 12.88, 13.80, 10.91, 11.79 and 10.26 dB,
+   0.01 to 0.13 dB from its transistor runs; gain from the DC-derived
+   terms alone 0.55, 0.46, 0.33, 0.62 and 1.10 dB from them; IIP3 +1.56,
+   +0.49, +0.88, +1.11 and -0.31 dBm; P1dB -7.49, -8.49, -8.03, -7.74
+   and -9.43 dBm. The two-tone bench reads +1.33 and -0.53 dBm on the
+   transistors at tt and fast_low_supply, 0.23 and 0.21 dB below the
+   model. The model's IIP3 now misses the 0 dBm stretch row at
+   fast_low_supply, as the transistors do. With the lowpass's C2 drawn
+   ten times too large, the model's gain falls to 4.15 dB at tt.
 
 The two-tone run's lower level read its own floor
    At -30 dBm a tone the products lie 64 dB below the fundamentals, and
@@ -903,3 +917,12 @@ The two-tone run's lower level read its own floor
    intercept by 0.3 dB. The lower level is -25 dBm, where the window's
    place moves it by less than 0.1 dB. A run at -30 and -20 dBm gave
    +1.22 dBm at tt, a run at -25 and -20 dBm +1.33 dBm.
+
+A source on the quad's source node stopped the free transient
+   The forced node sweep first lived in the core deck, with its source
+   behind 1 Tohm during the other analyses. At slow_hot the free
+   transient then stopped at its first step ("timestep too small", node
+   ``iref``), at either RF level, and ran once the source was taken out.
+   The node has a deck of its own (``bench/model_node.spice``), and the
+   larger RF runs in the same free transient as the smaller one, 36 LO
+   periods later.
