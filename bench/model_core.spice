@@ -38,18 +38,22 @@ Elp lp vlo_cm lod 0 0.5
 Eln ln vlo_cm lod 0 -0.5
 Vlod lodw 0 dc 0
 
-* modelled LO and a small RF for the transient, off in the sweeps
+* modelled LO and a small RF for the transients, off in the sweeps
 * The LO is the driver's odd harmonics through the LO path's transfer.
 * With the outputs held, the RF is in phase with the LO driver until 9 LO
 * periods, turned over until 14, then advanced by 90 degrees, as in the
 * sign bench; with the outputs free, in phase until 18 periods, then
-* turned over. It rises over the first 100 ps.
+* turned over, and again from 36 periods at the larger RF, turned over at
+* 54. It rises over the first 100 ps.
 Vtran tranon 0 dc 0
 Vrfphase rfphase 0 pwl(0 0 {9/3e9} 0 {9/3e9+1p} 3.14159265 {14/3e9} 3.14159265 {14/3e9+1p} 1.57079633)
-Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265)
+Vrfphase2 rfphase2 0 pwl(0 0 {18/3e9} 0 {18/3e9+1p} 3.14159265 {36/3e9} 3.14159265 {36/3e9+1p} 0
++ {54/3e9} 0 {54/3e9+1p} 3.14159265)
 Vfree freesel 0 dc 0
 Vrframp rframp 0 pwl(0 0 100p 1)
-Brf rfd rfw V = v(tranon)*v(rframp)*{rfac}*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
+Vrfbase rfbase 0 dc {rfac}
+Vrfamp rfamp rfbase pwl(0 0 {36/3e9} 0 {36/3e9+1p} {rfac2-rfac})
+Brf rfd rfw V = v(tranon)*v(rframp)*v(rfamp)*cos(1.88495559215388e10*TIME + v(rfphase)*(1-v(freesel)) + v(rfphase2)*v(freesel))
 Blo lod lodw V = v(tranon)*(
 + {lo_a1}*cos(1*1.88495559215388e10*TIME) + {lo_b1}*sin(1*1.88495559215388e10*TIME) +
 + {lo_a3}*cos(3*1.88495559215388e10*TIME) + {lo_b3}*sin(3*1.88495559215388e10*TIME) +
@@ -98,6 +102,7 @@ Esensep sensep 0 op 0 1
 .csparam bleedstep={bleedstep}
 .csparam vop={vop}
 .csparam tstep={tstep}
+.csparam rfac2={rfac2}
 .csparam tstop={19/3e9}
 .csparam win1={4/3e9}
 .csparam end1={9/3e9}
@@ -109,10 +114,14 @@ Esensep sensep 0 op 0 1
 .csparam turn={18/3e9}
 .csparam fwin2={30/3e9}
 .csparam fstop={36/3e9}
+.csparam fwin3={48/3e9}
+.csparam turn2={54/3e9}
+.csparam fwin4={66/3e9}
+.csparam fstop2={72/3e9}
 
 .control
 set num_threads=1
-save i(Vhp) i(Vhn) i(Esensep) v(op) v(on)
+save i(Vhp) i(Vhn) i(Esensep) v(op) v(on) v(xcore.sp) v(xcore.sn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -125,17 +134,21 @@ let lo_low = -lospan
 let bleed_neg = -bleedstep
 let lo = lo_low
 
-* sweep the pair transfer at both LO plateaus
+* sweep the pair transfer at both LO plateaus, with the quad source nodes
 alter Vlod dc = $&alo
 dc Vrfd $&rf_neg $&rfspan $&rfstep
 let iop = i(Vhp)
 let ion = i(Vhn)
-wrdata model_pair_pos.dat iop ion
+let vsp = v(xcore.sp)
+let vsn = v(xcore.sn)
+wrdata model_pair_pos.dat iop ion vsp vsn
 alter Vlod dc = $&lo_neg
 dc Vrfd $&rf_neg $&rfspan $&rfstep
 let iop = i(Vhp)
 let ion = i(Vhn)
-wrdata model_pair_neg.dat iop ion
+let vsp = v(xcore.sp)
+let vsn = v(xcore.sn)
+wrdata model_pair_neg.dat iop ion vsp vsn
 
 * sweep the LO with a small RF either side of zero
 alter Vrfd dc = $&rfprobe
@@ -198,19 +211,38 @@ meas tran antiphase avg iout from=$&win2 to=$&end2
 meas tran quadrature avg iout from=$&win3 to=$&end3
 echo "dynamic $&inphase $&antiphase $&quadrature"
 
-* free the outputs and run the RF in phase, then turned over
+* free the outputs and run the RF in phase, then turned over, at both levels
 * Over the run the inductors pass only the operating current, so the loads, the
-* lowpass and the quad set the outputs, ripple at twice the LO included.
+* lowpass and the quad set the outputs, ripple at twice the LO included. The
+* larger RF gives the outputs' compression with the LO running.
 alter Lhp = 1
 alter Lhn = 1
 alter Vfree dc = 1
-tran $&tstep $&fstop 0 $&tstep
+tran $&tstep $&fstop2 0 $&tstep
 let vout = v(op) - v(on)
 let inphase = 0
 let antiphase = 0
 meas tran inphase avg vout from=$&fwin1 to=$&turn
 meas tran antiphase avg vout from=$&fwin2 to=$&fstop
 echo "freerun $&inphase $&antiphase"
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg vout from=$&fwin3 to=$&turn2
+meas tran antiphase avg vout from=$&fwin4 to=$&fstop2
+echo "freerun2 $&inphase $&antiphase"
+
+* hold the outputs again for the larger RF's current
+alter Vrfbase dc = $&rfac2
+alter Lhp = 1e-12
+alter Lhn = 1e-12
+alter Vfree dc = 0
+tran $&tstep $&end2 0 $&tstep
+let iout = i(Vhn) - i(Vhp)
+let inphase = 0
+let antiphase = 0
+meas tran inphase avg iout from=$&win1 to=$&end1
+meas tran antiphase avg iout from=$&win2 to=$&end2
+echo "dynamic2 $&inphase $&antiphase"
 
 rusage time
 .endc
