@@ -1082,3 +1082,87 @@ A source on the quad's source node stopped the free transient
    The node has a deck of its own (``bench/model_node.spice``), and the
    larger RF runs in the same free transient as the smaller one, 36 LO
    periods later.
+
+Fourth stage: the wiring's resistance
+-------------------------------------
+
+The figures in this section come from ``signoff sim`` of the headroom and
+gain benches, run outside CI, with the Gilbert core extracted with
+capacitance only (``signoff/picquad.toml``, "C") or with resistance
+(``signoff/gilbert_core_rc.toml``, "RC") and every other block on its
+schematic. Resistances along a path were read from the RC extraction's
+netlist by a nodal solution of its wiring resistors, with the pair's
+current injected at its source terminals. The quad current I_Q is the op
+load's drop over its resistance, which the headroom bench now measures in
+place (see below).
+
+The degeneration's heads are part of the degeneration
+   The RC extraction put 6.1 ohm between each side's pair sources and its
+   resistors' top terminals, and 4.9 ohm from the bottom terminals to the
+   VSS port, together 10.8 ohm a side on a 36 ohm body, and the heads'
+   poly contacts are most of it. The replica in the bias, a schematic, saw
+   none of it, so the two extractions disagreed on I_Q by 14% (434 against
+   505 uA at tt on the third stage's netlists). The replica's degeneration
+   is now drawn in the core: two 0.695 um strips at the ends of the
+   degeneration row, with heads of the same three contact rows, one part
+   in 7.2 of a side, at the port ``rs``. Both strips' VSS heads land on the
+   same VSS bar as the core's, so the bar's rise is common to both. With
+   the body unchanged at 6.55 um (31.5 ohm), RC and C then disagreed on
+   I_Q by 4.4 to 6.4% (RC higher) at the five corners.
+
+The body is drawn shorter by the heads' share
+   The solved wiring gave the core's top path 6.15 ohm and the replica's,
+   scaled by 7.2, 5.15 ohm, with the bottom paths equal (4.95 and
+   4.93 ohm). The heads are therefore about 10 ohm a side, more than the
+   4.5 ohm first estimated, and the body is now 5.35 um (25.8 ohm), so the
+   RC extraction sees 36.9 ohm a side from the pair's sources to VSS. The
+   metal and vias beyond the heads come to about 1.0 ohm a side, and that
+   figure still holds the pair's diffusion contacts. The C extraction now
+   sees only the body, so its gm reads about 9% high and its k low.
+
+The bleed's source terminals are the rest of the gap
+   RC still read I_Q 4.4 to 6.2% high. Supply-current probes put the
+   bleed 31 uA a side lower in RC at tt, and the extraction gives each
+   bleed finger's source terminal about 82 ohm to the VDD net, 4.8 ohm
+   for the whole bleed, a 6 mV loss of gate drive that the schematic
+   replica's bleed and the bias's bleed reference do not have. Two licon
+   columns on every bleed source strip left that figure at 4.9 ohm, so
+   the terminal resistance is the extraction's model of the diffusion,
+   not the contacts' count, and the change was not kept.
+
+The load current is read over the load's own resistance
+   The benches read I_Q from the load's drop over two schematic strips.
+   The RC extraction adds about 21 ohm of heads and wiring to each load,
+   which the kit's res_high_po model already counts once in its heads, so
+   RC read I_Q 1.3% high. The headroom bench now measures the op load in
+   place, with the quad off and 100 uA drawn from op, and reads the
+   current over that resistance. On the capacitance extraction it gives
+   the same current as the strips did. RC and C then agreed within 3.1 to
+   5.0%.
+
+The agreement within 5% is not held in the second design
+   With the second range's devices drawn (load shunts, four-strip loads,
+   second bleed section) and the quad current traded for load (below),
+   the first range's I_Q reads, RC against C, 442/428, 397/376, 423/402,
+   451/435 and 395/382 uA at tt, slow, slow_hot, fast and
+   fast_low_supply (3.4 to 5.4%, netlists of commit 7e8e891), so slow and
+   slow_hot miss the 5% aim. In the second range the same absolute gap
+   is 15 to 26% of a smaller current (232/202, 184/146, 189/153, 238/208
+   and 200/176 uA). The remedy is the one used for the degeneration: draw
+   the replica's bleed, the second section's copy and the bleed reference
+   beside the core's bleed with the same source strips, which the drawn
+   bias of the fifth stage can do. The item is open.
+
+The first range's gain with resistance extracted
+   The op-start gain deck read, RC against C, 10.16 against 11.62 dB at
+   slow_hot and 9.99 against 11.68 dB at fast_low_supply with the
+   replica's degeneration drawn and the heads booked (before the second
+   range). With the second range drawn it read 10.34 and 9.92 dB RC. A
+   4% trade of quad current for load (XMp1 lengthened to 2.3 um, the load
+   strips from 13.5 to 14 um) then gave 10.38 and 10.00 dB RC against
+   11.81 and 11.72 dB C (netlists of commit cca87fd). The gap between the
+   extractions is 1.4 to 1.7 dB: about 0.8 dB from the heads that C does
+   not see and the rest from the other wiring of the drawn core. The
+   capacitance-only gain row in CI must therefore stay above 11.7 dB at
+   fast_low_supply, which it meets by a few hundredths of a dB. The 10.5 dB
+   aim is missed at fast_low_supply on both extractions.

@@ -23,8 +23,8 @@ XRdln LON lnd sky130_fd_pr__res_generic_po w=1 l=4.25
 * second range LO delay
 * Half the quad current lowers the quad source's pole, so the RF lags more
 * and a switched shunt at each LO pin adds delay in the second range.
-XCs2p LOP lsp sky130_fd_pr__cap_mim_m3_1 w=17 l=17
-XCs2n LON lsn sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+XCs2p LOP lsp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+XCs2n LON lsn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 XMs2p lsp gsel VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 XMs2n lsn gsel VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=11.2 ps=22.3
 
