@@ -72,6 +72,9 @@ Pins
    * - DEC
      - output
      - Latched comparator decision, high when OUTP is above OUTN, averaged over about 10 ns
+   * - GSEL
+     - input
+     - Gain range, a static CMOS level: low for the first range, high for the second, about 2 to 4 dB more gain
 
 Operating conditions
 --------------------
@@ -550,12 +553,27 @@ The drawn core
 
 The Gilbert core (pair, degeneration, quad, bleed sources with their
 cascodes, and loads) is drawn by ``layout/gilbert_core.py`` and is
-40.5 um by 77.9 um (3154 um2), the bounding box of the GDS that
-``make gds`` writes from the script of commit a85a2ab. From the bottom up
-you find the degeneration resistors, the interdigitated pair with dummies,
-the cross-quad (ABBA over BAAB, dummies at each end), the bleed cascodes
-and the bleed sources in one n-well tapped to VDD, and the interleaved
-loads with a dummy strip at each end.
+40.5 um by 106.3 um, the bounding box of the GDS that ``make gds`` writes
+from the script of commit 7e8e891. From the bottom up you find the
+degeneration resistors with the replica's two degeneration strips at the
+ends of their row, the interdigitated pair with dummies, the cross-quad
+(ABBA over BAAB, dummies at each end), the bleed cascodes and the bleed
+sources with the second range's section in the middle of their row, in
+one n-well tapped to VDD, the loads in two rows of strips joined head to
+head with a dummy strip at each end, and the load shunts in an n-well of
+their own at the top.
+
+Gain ranges
+-----------
+
+You select the range with GSEL. The first range (GSEL low) is the one
+that every row of the specification judges. With GSEL high a second bleed
+section takes about half of the quad current, the loads double, half of
+the lowpass's first capacitor and an extra LO shunt are switched, and the
+pair current stays. The second range gains 2.0 to 3.5 dB more than the
+first, short of the 6 dB it was planned for, because the pole at the quad
+source node falls with the quad current; the design notes give the runs.
+Allow 300 ns after GSEL changes before you read the output.
 
 Curves
 ------

@@ -1166,3 +1166,68 @@ The first range's gain with resistance extracted
    capacitance-only gain row in CI must therefore stay above 11.7 dB at
    fast_low_supply, which it meets by a few hundredths of a dB. The 10.5 dB
    aim is missed at fast_low_supply on both extractions.
+
+Fourth stage: the second gain range
+-----------------------------------
+
+GSEL high selects the second range. A second bleed section (XMb3, XMb4,
+four 10 um fingers a side at L 0.65 in the middle of the bleed row) takes
+about half of the first range's quad current, each load is four 14 um
+strips of which a PMOS shunt (XMs1, XMs2, W 100 L 0.15) shorts the upper
+two in the first range, half of the lowpass's C1 is switched out, and a
+0.29 pF shunt is switched onto each LO pin. The bias switches the
+section's gates (``vbh``) between vbp and VDD through a transmission
+gate, and a copy of the replica's second section, mirrored out of
+``vrf_cm``, takes its current back out of the replica quad (review
+finding G1), so the pair current stays. The figures below come from
+``signoff sim`` with the core extracted (capacitance only, "C", or with
+resistance, "RC") and every other block on its schematic, or from the
+schematic alone where a note says so.
+
+The quad-source pole takes the gain step
+   On the schematic at tt the gain rose from 14.34 to 17.87 dB with GSEL
+   (3.5 dB), and the DC output difference in test mode rose by 4.9 to
+   5.2 dB, against 5.7 dB for the loads' ratio (1.93). With half the
+   current the conducting quad's gm falls and the pole at the quad source
+   node falls with it, so the 3.1 GHz signal current loses about 1.7 dB
+   more there. On the C extraction at slow_hot, where the slow devices
+   are hot, the step was only 2.0 dB (11.81 to 13.79 dB, op-start gain
+   deck, netlists of commit cca87fd). The rows gain_step (5 dB) and
+   gain_high (15 dB) are missed.
+
+Attempts on the gain step
+   Attempt 1 is the design above (3.5 dB at tt on the schematic). Attempt
+   2 narrowed the quad from W 40 to 30 for less capacitance at the quad
+   source: 14.40 to 18.07 dB, 3.66 dB (schematic, tt). Attempt 3 drove the
+   LO at 1.2 V peak-to-peak, to see whether a sharper commutation helps:
+   14.77 to 18.42 dB, 3.65 dB. Neither moved the step by more than
+   0.15 dB, so the loss is the quad-source pole's, which only a larger
+   quad current or less node capacitance can move, and both are bound by
+   the headroom and the first range. Neither change was kept.
+
+The RF test step follows the second range
+   With the first design's RF test taps, about 25 mV either side, the
+   pair's signal current nearly reached the second range's quad current,
+   and the DC gain step read 4.7 dB. The RF divider is now 1.25 kohm a
+   half (taps about 12 mV either side), and the step reads 4.9 to 5.2 dB
+   at tt, slow and slow_hot (selftest bench), with 192 to 350 mV in the
+   first range at the comparator.
+
+A stuck-open load shunt passes the tester's DC step
+   With the shunts' drain straps left out of the layout (the planted
+   fault), the first range's test-mode output difference read 325 mV at
+   tt, near the healthy 328 mV, because the collapsed side clamps at
+   about the same level, and the ratio to the second range read 5.3 dB.
+   The ratio therefore does not catch this fault at tt, against the
+   expectation of review finding G5. The first range's gain does
+   (``gain_typical``), and the fault is aimed there. The production test
+   gap is open.
+
+The LO shunt does not hold the skew
+   The second range's RF lags more: the skew bench read 23.6, 35.7 and
+   22.4 degrees at tt, slow_hot and fast_low_supply with a 0.29 pF shunt
+   at each LO pin (C, -30 dBm). A 0.58 pF shunt gave 22.3 degrees at tt
+   and 1.0 pF gave 27.4 degrees: the extra capacitance delays the LO but
+   also lowers its swing at the quad gates, which slows the commutation
+   and lags the output again. The 0.29 pF shunt is kept, and skew_high is
+   missed at every corner tried.

@@ -7,7 +7,9 @@ cases (S1 and S2). The first build was then read again and measured in
 runs outside the project's benches (B1 to B6), and the plan of the second
 stage was reviewed for faults between its parts (C1 to C5). The plan of the
 third stage was reviewed (D1 to D5), and the drawn core was read again and
-measured outside the project's benches (E1 to E7). Each finding below held for the plan, and the
+measured outside the project's benches (E1 to E7). The third stage was
+measured again (F1 to F5) and the fourth stage's plan was reviewed (G1 to
+G5). Each finding below held for the plan, and the
 plan or the design was changed. The last column names the bench or check of
 this project that covers it; rows and benches are those of
 ``signoff/picquad.toml``. Figures in the failing cases of R1 to R11 and S1
@@ -314,3 +316,70 @@ names another source.
        change, and the Makefile prints the CPU of every run and of each
        ``signoff run``, so the budget is read from the run and not planned.
      - The Makefile's CPU sum and wall time; the README's run times
+   * - F1
+     - The gain row held only on the extraction that hides the wiring:
+       9.23 dB with resistance extracted at fast_low_supply.
+     - Blocks the gain row on the drawn core
+     - The replica's degeneration is drawn in the core with heads of the
+       same construction, the body is shorter by the heads' share, and the
+       load current is read over the load's own resistance. The
+       resistance-extracted gain reads 10.00 and 10.38 dB at
+       fast_low_supply and slow_hot (op-start deck, design notes). I_Q
+       agrees within 3.4 to 5.4%, so slow and slow_hot miss the 5% aim,
+       listed as open.
+     - ``signoff/gilbert_core_rc.toml`` (k and I_Q at every corner, both
+       ranges, and over 30 samples); ``make core-rc-gain``; row
+       ``gain_rc_margin``
+   * - F3
+     - The model's configuration said every term came from DC sweeps.
+     - Wrong text
+     - The comment names the two transient terms, and the model bench
+       prints the gain from the DC-derived terms alone and its error.
+     - ``model.gain_dc_error_db`` (stretch row ``model_dc_agreement``)
+   * - F4
+     - The model's IIP3 read 3 to 7 dB above the transistors'.
+     - The IIP3 row judged a wrong figure
+     - The quad source node's moving pole and the outputs' compression
+       with the LO running are in the model; it reads within 0.23 dB of a
+       two-tone transistor bench at tt and fast_low_supply.
+     - ``two_tone`` bench, rows ``two_tone_iip3`` and ``model_iip3_error``
+   * - F5
+     - A pulse stream gave one decision at the fast corner.
+     - Erodes the sense mode's decision
+     - See E5: the comparator averages its input, 8 of 8 bits at every
+       corner.
+     - ``pulse`` bench, row ``pulse_bits``
+   * - G1
+     - The replica could not halve the quad current by switching its
+       mirror.
+     - Blocks the second range's rows
+     - The replica has the second bleed section's copy, and a copy of it
+       is mirrored out of ``vrf_cm``, so the replica quad carries less by
+       what the section adds and no switch sits in the pair's path.
+     - Rows ``quad_standing_current_high`` (resistance extracted) and
+       ``gain_high``
+   * - G2
+     - The gap between the extractions doubles in share in the second
+       range.
+     - Blocks gain_high or p1db_high at a corner
+     - The degeneration gap is closed; the bleed's gap remains and is 15
+       to 26% of the second range's quad current (design notes), listed as
+       open.
+     - ``signoff/gilbert_core_rc.toml`` row ``quad_standing_current_high``
+   * - G3
+     - Heads below 1 ohm could not be drawn at a sensible size.
+     - The route to the gain row could not be drawn
+     - The heads are booked in the degeneration: the solved wiring gives
+       about 10 ohm of heads and 1.0 ohm of metal, vias and diffusion
+       contacts a side.
+     - ``signoff/gilbert_core_rc.toml``; ``make core-rc-gain``
+   * - G5
+     - The self-test could not see the range or a switch that fails.
+     - Production test misses both switches
+     - The selftest bench reads the DC output difference in state 00 in
+       both ranges; row ``test_gain_step`` holds it at 4 dB. A stuck-off
+       second section is caught there, but a stuck-open load shunt is not
+       at tt (design notes); that fault is caught by ``gain_typical`` and
+       the test gap is open.
+     - Row ``test_gain_step``; faults ``bleed_section_off`` and
+       ``load_shunt_open``

@@ -83,10 +83,18 @@ def two_tone(record, tones, lo, starts, length):
     # Pair each product with the tone beside it
     lower = intercept(levels["low"], outputs["low"], outputs["lower"])
     upper = intercept(levels["high"], outputs["high"], outputs["upper"])
-    return {"iip3_dbm": min(lower[0], upper[0]), "iip3_lower_dbm": lower[0], "iip3_upper_dbm": upper[0],
-            "slope_lower": lower[1], "slope_upper": upper[1],
-            "first_level_dbm": (levels["low"][0] + levels["high"][0]) / 2.0,
-            "last_level_dbm": (levels["low"][-1] + levels["high"][-1]) / 2.0}
+    figures = {"iip3_dbm": min(lower[0], upper[0]), "iip3_lower_dbm": lower[0], "iip3_upper_dbm": upper[0],
+               "slope_lower": lower[1], "slope_upper": upper[1],
+               "first_level_dbm": (levels["low"][0] + levels["high"][0]) / 2.0,
+               "last_level_dbm": (levels["low"][-1] + levels["high"][-1]) / 2.0}
+
+    # Give each window's products, for the datasheet's curve
+    for index in range(len(starts)):
+        figures[f"window{index + 1}_tone_dbm"] = (levels["low"][index] + levels["high"][index]) / 2.0
+        figures[f"window{index + 1}_if100_dbm"] = outputs["low"][index]
+        figures[f"window{index + 1}_im90_dbm"] = outputs["lower"][index]
+        figures[f"window{index + 1}_im120_dbm"] = outputs["upper"][index]
+    return figures
 
 
 def settling(record, columns, starts, length, span=SETTLE_SPAN, gap=SETTLE_GAP):

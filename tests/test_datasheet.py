@@ -269,7 +269,7 @@ def p1db_folder(folder, gains_db, levels_dbm, length=50e-9, first=10e-9):
 
 def test_plot_p1db_known_answer(tmp_path):
     folder = p1db_folder(tmp_path / "p1db", [13.0, 12.5, 11.0], [-30.0, -20.0, -10.0])
-    p1db = datasheet_plots.plot_p1db(str(folder), str(tmp_path / "p1db.png"))
+    p1db = datasheet_plots.plot_p1db(str(folder), str(tmp_path / "p1db.png"), "test run")
     assert p1db == pytest.approx(-20 + 10 * 0.5 / 1.5, abs=0.05)
     assert 0 < os.path.getsize(tmp_path / "p1db.png") < 100_000
 
@@ -278,7 +278,7 @@ def test_plot_p1db_missing_command_fails(tmp_path):
     folder = p1db_folder(tmp_path / "p1db", [13.0, 12.5, 11.0], [-30.0, -20.0, -10.0])
     os.remove(folder / "post.log.cmd")
     with pytest.raises(datasheet_plots.PlotError, match="missing"):
-        datasheet_plots.plot_p1db(str(folder), str(tmp_path / "p1db.png"))
+        datasheet_plots.plot_p1db(str(folder), str(tmp_path / "p1db.png"), "test run")
 
 
 def test_plot_phase(tmp_path):
@@ -286,7 +286,7 @@ def test_plot_phase(tmp_path):
     phases = np.arange(0, 360, 30)
     values = 5 + 120 * np.cos(np.radians(phases - 12))
     (folder / "phase.csv").write_text("phase_deg,dc_mv\n" + "".join(f"{p},{v}\n" for p, v in zip(phases, values)))
-    peak = datasheet_plots.plot_phase(str(folder), str(tmp_path / "phase.png"))
+    peak = datasheet_plots.plot_phase(str(folder), str(tmp_path / "phase.png"), "test run")
     assert peak == pytest.approx(12.0, abs=0.01)
     assert 0 < os.path.getsize(tmp_path / "phase.png") < 100_000
 
@@ -300,20 +300,75 @@ def test_plot_two_tone_known_answer(tmp_path):
     upper = 3 * levels + 12.0 - 2 * 8.0
     lines = "".join(f"{a},{b},{c},{d}\n" for a, b, c, d in zip(levels, fundamental, lower, upper))
     (folder / "model_two_tone.csv").write_text("level_dbm,fundamental_dbm,lower_dbm,upper_dbm\n" + lines)
-    iip3 = datasheet_plots.plot_two_tone(str(folder), str(tmp_path / "two_tone.png"))
+    iip3 = datasheet_plots.plot_two_tone(str(folder), str(tmp_path / "two_tone.png"), "test run")
     assert iip3 == pytest.approx(6.0, abs=0.01)
 
 
 def test_plots_garbled_input_fails(tmp_path):
-    folder = extracted_folder(tmp_path / "phase")
+    folder = extracted_folder(tmp_path / "datasheet" / "spec" / "phase" / "tt")
     (folder / "phase.csv").write_text("phase_deg,dc_mv\n0,1\n30,x\n60,3\n")
-    result = run(["tools/datasheet_plots.py", "--phase", folder, "--out", tmp_path])
+    result = run(["tools/datasheet_plots.py", "--phase", folder, "--out", tmp_path, "--commit", "abc1234"])
     assert result.returncode == 1
     assert "not a number" in result.stderr
 
 
 def test_plots_missing_folder_fails(tmp_path):
-    result = run(["tools/datasheet_plots.py", "--phase", tmp_path / "absent", "--out", tmp_path])
+    result = run(["tools/datasheet_plots.py", "--phase", tmp_path / "absent", "--out", tmp_path, "--commit", "abc1234"])
     assert result.returncode == 1
-    result = run(["tools/datasheet_plots.py", "--out", tmp_path])
+    result = run(["tools/datasheet_plots.py", "--out", tmp_path, "--commit", "abc1234"])
     assert result.returncode == 1
+
+
+def test_run_name_from_the_folder(tmp_path):
+    folder = tmp_path / "picquad" / "spec" / "p1db" / "tt"
+    folder.mkdir(parents=True)
+    assert datasheet_plots.run_name(str(folder), "abc1234") == \
+        "picquad configuration, p1db bench at tt, commit abc1234"
+
+
+@pytest.mark.parametrize("where, commit", [("somewhere", "abc1234"), ("picquad/spec/p1db/tt", "")],
+                         ids=["not-a-run-folder", "no-commit"])
+def test_run_name_refuses(tmp_path, where, commit):
+    folder = tmp_path / where
+    folder.mkdir(parents=True)
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.run_name(str(folder), commit)
+
+
+def write_transistor_log(folder, windows):
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = []
+    for index, (tone, fundamental, lower, upper) in enumerate(windows, 1):
+        lines += [f"window{index}_tone_dbm = {tone}", f"window{index}_if100_dbm = {fundamental}",
+                  f"window{index}_im90_dbm = {lower}", f"window{index}_im120_dbm = {upper}"]
+    (folder / "run.log").write_text("two_tone: progress\n" + "\n".join(lines) + "\n")
+
+
+def test_transistor_products_in_window_order(tmp_path):
+    write_transistor_log(tmp_path / "two", [(-25.0, -13.0, -70.0, -72.0), (-20.0, -8.0, -55.0, -57.0)])
+    points = datasheet_plots.transistor_products(str(tmp_path / "two"))
+    assert list(points["tone"]) == [-25.0, -20.0]
+    assert list(points["im90"]) == [-70.0, -55.0]
+    assert list(points["im120"]) == [-72.0, -57.0]
+
+
+@pytest.mark.parametrize("windows", [[(-25.0, -13.0, -70.0, -72.0)], [(-25.0, -13.0, -70.0, -72.0),
+                                                                       (-20.0, "x", -55.0, -57.0)]],
+                         ids=["one-window", "garbled"])
+def test_transistor_products_refuse(tmp_path, windows):
+    write_transistor_log(tmp_path / "two", windows)
+    with pytest.raises(datasheet_plots.PlotError):
+        datasheet_plots.transistor_products(str(tmp_path / "two"))
+
+
+def test_plot_two_tone_with_transistors(tmp_path):
+    folder = tmp_path / "tt"
+    folder.mkdir()
+    levels = np.arange(-50.0, -4.0, 1.0)
+    lines = "".join(f"{a},{a + 12},{3 * a},{3 * a - 4}\n" for a in levels)
+    (folder / "model_two_tone.csv").write_text("level_dbm,fundamental_dbm,lower_dbm,upper_dbm\n" + lines)
+    write_transistor_log(tmp_path / "two", [(-25.0, -13.0, -75.0, -79.0), (-20.0, -8.0, -60.0, -64.0)])
+    iip3 = datasheet_plots.plot_two_tone(str(folder), str(tmp_path / "two_tone.png"), "test run",
+                                         str(tmp_path / "two"), "transistor run")
+    assert iip3 == pytest.approx(6.0, abs=0.01)
+    assert 0 < os.path.getsize(tmp_path / "two_tone.png") < 100_000

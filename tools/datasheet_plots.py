@@ -2,6 +2,7 @@
 # Datasheet curves
 
 import argparse
+import re
 import csv
 import math
 import os
@@ -37,6 +38,17 @@ class PlotError(Exception):
 
 def progress(message):
     print(f"{SCRIPT}: {message}", file=sys.stderr, flush=True)
+
+
+def run_name(folder, commit):
+    """Name a run folder CONFIG/spec/BENCH/CORNER by its configuration, bench, corner and commit."""
+    parts = os.path.normpath(os.path.abspath(folder)).split(os.sep)
+    if "spec" not in parts[:-2] or not commit:
+        raise PlotError(f"{folder} is not a run folder CONFIG/spec/BENCH/CORNER, or no commit was named")
+    at = len(parts) - 1 - parts[::-1].index("spec")
+    if at < 1 or at + 2 >= len(parts):
+        raise PlotError(f"{folder} is not a run folder CONFIG/spec/BENCH/CORNER")
+    return f"{parts[at - 1]} configuration, {parts[at + 1]} bench at {parts[at + 2]}, commit {commit}"
 
 
 def label(folder):
@@ -128,7 +140,7 @@ def p1db_levels(folder):
     return levels
 
 
-def plot_p1db(folder, out):
+def plot_p1db(folder, out, name):
     progress(f"compression from {label(folder)}")
     source = netlist_source(folder)
     levels = p1db_levels(folder)
@@ -146,7 +158,7 @@ def plot_p1db(folder, out):
     axes.plot([p1db], [output_at], "s", color="C3", markersize=7, label=f"input P1dB {p1db:.1f} dBm")
     axes.set_xlabel("RF input at 3.1 GHz (dBm, 100 ohm differential)")
     axes.set_ylabel("IF output (dBm, 100 ohm)")
-    axes.set_title(f"Output fundamental at {corner(folder)}, {source}\n{label(folder)}", fontsize=8)
+    axes.set_title(f"Output fundamental at {corner(folder)}, {source}\n{name}", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out)
@@ -155,7 +167,7 @@ def plot_p1db(folder, out):
 
 # Phase
 
-def plot_phase(folder, out):
+def plot_phase(folder, out, name):
     progress(f"phase from {label(folder)}")
     source = netlist_source(folder)
     data = read_csv(os.path.join(folder, "phase.csv"), ("phase_deg", "dc_mv"))
@@ -176,7 +188,7 @@ def plot_phase(folder, out):
     axes.set_xlabel("RF phase ahead of the LO at the pins (degrees)")
     axes.set_ylabel("Zero-IF output OUTP - OUTN (mV)")
     axes.set_title(f"Zero-IF output at {corner(folder)}, RF and LO at 3.0 GHz, RF at -24 dBm, {source}\n"
-                   f"{label(folder)}", fontsize=8)
+                   f"{name}", fontsize=8)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out)
@@ -185,7 +197,7 @@ def plot_phase(folder, out):
 
 # Two tones
 
-def plot_two_tone(folder, out):
+def plot_two_tone(folder, out, name, transistors=None, transistors_name=None):
     progress(f"two tones from {label(folder)}")
     data = read_csv(os.path.join(folder, "model_two_tone.csv"),
                     ("level_dbm", "fundamental_dbm", "lower_dbm", "upper_dbm"))
@@ -211,15 +223,45 @@ def plot_two_tone(folder, out):
     axes.plot(reach, reach + gain, ":", color="C0")
     axes.plot(reach, 3 * reach + third, ":", color="C1" if worst == "lower_dbm" else "C2")
     axes.plot([iip3], [iip3 + gain], "s", color="C3", markersize=7, label=f"IIP3 {iip3:.1f} dBm")
+    if transistors:
+        points = transistor_products(transistors)
+        for key, color, text in (("if100", "C0", "100 MHz"), ("im90", "C1", "90 MHz"), ("im120", "C2", "120 MHz")):
+            axes.plot(points["tone"], points[key], "o", color=color, markersize=6, markerfacecolor="none",
+                      label=f"transistors, {text}")
     floor = min(data["fundamental_dbm"].min(), -120)
     axes.set_ylim(floor, iip3 + gain + 10)
     axes.set_xlabel("Each tone at the input (dBm, 100 ohm differential)")
     axes.set_ylabel("IF output (dBm, 100 ohm)")
-    axes.set_title(f"Two tones at 3.1 and 3.11 GHz, model at {corner(folder)}\n{label(folder)}", fontsize=8)
+    title = f"Two tones at 3.1 and 3.11 GHz at {corner(folder)}: model, {name}"
+    if transistors:
+        title += f"\ntransistors (circles), {transistors_name}"
+    axes.set_title(title, fontsize=7)
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     save(figure, out)
     return iip3
+
+
+def transistor_products(folder):
+    """Per-window tone levels and IF products that a two-tone transistor run printed in its log."""
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        raise PlotError(f"{path} is missing")
+    with open(path, errors="replace") as handle:
+        found = dict((match.group(1), match.group(2)) for match in
+                     re.finditer(r"^window(\d+_(?:tone|if100|im90|im120))_dbm = (\S+)$", handle.read(), re.M))
+    windows = sorted({int(key.split("_")[0]) for key in found})
+    if len(windows) < 2:
+        raise PlotError(f"{path} holds fewer than two windows of two-tone products")
+    points = {}
+    try:
+        for key in ("tone", "if100", "im90", "im120"):
+            points[key] = np.array([float(found[f"{window}_{key}"]) for window in windows])
+    except (KeyError, ValueError) as error:
+        raise PlotError(f"{path} lacks or garbles a two-tone product ({error})")
+    if not all(np.isfinite(values).all() for values in points.values()):
+        raise PlotError(f"{path} holds a product that is not finite")
+    return points
 
 
 def main():
@@ -227,6 +269,9 @@ def main():
     parser.add_argument("--p1db", metavar="FOLDER", help="a p1db run folder, holding p1db.dat and post.log.cmd")
     parser.add_argument("--phase", metavar="FOLDER", help="a phase run folder, holding phase.csv")
     parser.add_argument("--two-tone", metavar="FOLDER", help="a model run folder, holding model_two_tone.csv")
+    parser.add_argument("--two-tone-transistors", metavar="FOLDER",
+                        help="a two_tone run folder, whose log holds the transistors' products")
+    parser.add_argument("--commit", required=True, help="the commit that the runs were made from")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "img"), help="folder for the PNGs")
     arguments = parser.parse_args()
 
@@ -243,7 +288,11 @@ def main():
         for folder, plot, name in jobs:
             if not os.path.isdir(folder):
                 raise PlotError(f"{folder} is not a folder")
-            plot(folder, os.path.join(arguments.out, name))
+            extra = {}
+            if plot is plot_two_tone and arguments.two_tone_transistors:
+                extra = {"transistors": arguments.two_tone_transistors,
+                         "transistors_name": run_name(arguments.two_tone_transistors, arguments.commit)}
+            plot(folder, os.path.join(arguments.out, name), run_name(folder, arguments.commit), **extra)
     except (PlotError, waves.MeasureError) as error:
         progress(f"error: {error}")
         sys.exit(1)
