@@ -5,12 +5,14 @@ sensor. It multiplies the received pulse stream (RF) by its delayed copy (LO)
 in a double-balanced Gilbert cell and hands a bipolar zero-IF output to the
 detector. PMOS bleed sources supply part of the transconductor current, so
 the switching quad commutates less current and the loads can be larger for
-gain. A DC self-test lets a production tester check all four quadrants with
-DC levels and a slow clock. The block runs from 1.62 to 1.98 V and from -40
-to 85 C.
+gain. GSEL selects a second gain range, in which a second bleed section
+takes half of the quad current into doubled loads. A DC self-test lets a
+production tester check all four quadrants with DC levels and a slow clock.
+The block runs from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
- IREF 20 uA -> [bias] -- vrf_cm vlo_cm vbp vbpc vbn vtn ----------------------+
+ IREF 20 uA -> [bias] -- vrf_cm vlo_cm vbp vbpc vbn vtn rs vbh gsel ----------+
+ GSEL -------^
                                                                              |
  RFP/RFN -> [input_network] -> gp/gn --+                                     |
                   ^                    +-> [gilbert_core] -> op/on -> [lowpass] -> bp/bn -> [buffer] -> OUTP/OUTN
@@ -116,44 +118,33 @@ aims of this stage that are missed and the unmet noise stretch row.
 ![Gilbert core layout](doc/img/gilbert_core.png)
 
 `layout/gilbert_core.py` draws the pair, degeneration, quad, bleed sources
-with their cascodes, and loads, and `make gds` writes
-`build/gds/gilbert_core.gds`. The core is 40.5 um by 77.9 um (3154 um2).
-From the bottom up you find the degeneration resistors in halves ordered
-ABBA under the pair's AABBBBAA groups, the interdigitated pair with
-dummies, the cross-quad (ABBA over BAAB, dummies at each end), the bleed
-cascodes and the bleed sources in one n-well tapped to VDD, and the
-interleaved loads with a dummy strip at each end. Every path that carries
-DC current has cut arrays and strap widths sized from its current and the
-kit's limits, which `tests/test_layout.py` checks. `signoff run
-signoff/gilbert_core.toml` checks the core in the kit's KLayout deck and
-Magic's full rules, matches it in netgen LVS, and holds it to the
-specification's gain row with every other block on its schematic.
-In the same CI run both DRC decks found no error, LVS matched, both
-layout-side faults were caught, and the gain row gave 12.94 dB at tt,
-13.91 dB at slow, 11.04 dB at slow_hot, 11.80 dB at fast and 10.22 dB at
-fast_low_supply, as in the whole circuit. signoff read the core's area as
-3153.8 um2.
+with their cascodes, loads and load shunts, and `make gds` writes
+`build/gds/gilbert_core.gds`. The core is 40.5 um by 106.3 um. From the
+bottom up you find the degeneration resistors in halves ordered ABBA under
+the pair's AABBBBAA groups, with the replica's degeneration in two strips
+at the ends of their row, the interdigitated pair with dummies, the
+cross-quad (ABBA over BAAB, dummies at each end), the bleed cascodes and
+the bleed sources with the second range's section in the middle of their
+row, in one n-well tapped to VDD, the loads in two rows of strips joined
+head to head with a dummy strip at each end, and the load shunts in an
+n-well of their own. Every path that carries DC current has cut arrays and
+strap widths sized from its current and the kit's limits, which
+`tests/test_layout.py` checks. `signoff run signoff/gilbert_core.toml`
+checks the core in the kit's KLayout deck and Magic's full rules, matches
+it in netgen LVS, and holds it to the specification's gain row with every
+other block on its schematic.
 
 ### Planted faults
 
 | Fault | Planted in | Caught by |
 |---|---|---|
-| `tests/faults/replica_degeneration_decimal.patch` | the bias's replica degeneration, 10 times too long | row `gain_typical` |
+| `tests/faults/replica_pair_decimal.patch` | the bias's replica pair, 10 times too wide | row `gain_typical` |
+| `tests/faults/load_shunt_open.patch` | the load shunts' drain straps left out of the layout script | row `gain_typical` |
+| `tests/faults/bleed_section_off.patch` | the second bleed section's gate switch on a misspelt net, so the section never turns on | row `test_gain_step` |
 | `tests/faults/lowpass_c2_decimal.patch` | the lowpass's C2, 10 times too large | the model's row `model_gain` |
 | `tests/faults/signature_bit_order.patch` | the self-test controller's signature in the wrong bit order | the logic bench, row `logic_bench` |
 | `tests/faults/quad_gate_swap.patch` | one quad device's gate strap on the other LO phase in the layout script | LVS of the drawn core |
 | `tests/faults/degeneration_decimal.patch` | the core's degeneration, 10 times too long in its schematic (the first stage's fault) | LVS of the drawn core |
-
-In the CI run of commit c505520 the lowpass fault took `model_gain` to
-0.15 to 4.91 dB at the five corners, the logic fault gave 5 failures in the
-logic bench,
-and LVS caught both layout-side faults. The replica fault's patch no longer
-applied to the lengthened replica resistor there, so that fault was not
-rerun. The patch is refreshed in commit 60e2bde. In `signoff run
-signoff/picquad.toml --only faults` on a clean clone of that commit the
-patch applied and the patched gain bench read -51.7 dB for `gain_typical`
-at tt, so the row catches it; that partial run was stopped before its clean
-reference runs finished, so it gave no verdict.
 
 ### Run times
 
@@ -243,8 +234,8 @@ These targets run outside CI, and their results are recorded in
 
 | Command | What it does |
 |---|---|
-| `make crossings` | The gain and the skew at every crossing of process, supply, temperature and passives, and the quad standing current there with the core extracted with resistance |
-| `make core-rc-gain RC_CORNER=fast_low_supply` | One gain run with the core extracted with resistance (over an hour of CPU) |
+| `make crossings` | The gain in both ranges and the skew at every crossing of process, supply, temperature and passives, and the quad standing current there in both ranges with the core extracted with resistance |
+| `make core-rc-gain` | The gain from the operating point with the core extracted with resistance, in both ranges at slow_hot and fast_low_supply (about 1,500 CPU s a run) |
 | `make blocks` | The comparator's block benches at every corner |
 | `make flow` | The self-test logic through the OpenROAD flow into `build/flow` |
 | `make datasheet-runs`, `make datasheet-plots`, `make datasheet-table` | The datasheet's phase and supply benches, its curves from named run folders, and its electrical table from a sign-off run |
