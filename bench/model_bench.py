@@ -25,6 +25,9 @@ NGSPICE_ERROR = re.compile(r"^(error|.*\berror:|.*simulation\(s\) aborted|.*doAn
 # LO's peak at the quad gates, which the bench checks.
 RF_SPAN = 0.45
 RF_STEP = 0.01
+# The second range's quad current, half the first's, cuts a quad side off
+# at about 45 mV, so its pair sweep steps four times finer.
+RF_STEP_HIGH = 0.0025
 RF_PROBE = 2e-3
 LO_SPAN = 0.7
 LO_STEP = 0.02
@@ -59,6 +62,9 @@ GAIN_PERIODS = 4
 SETTLE_PCT = 0.1
 SETTLE_DB = 0.02
 GAIN_WINDOW = 80e-9
+# The second range's quad current settles with about 30 ns at tt, so its
+# window starts 40 ns later.
+GAIN_WINDOW_HIGH = 120e-9
 
 # Two-tone transistor run: one window a level, whole periods of 10 MHz
 TWO_TONE_WINDOWS = (60e-9, 170e-9)
@@ -107,10 +113,32 @@ def inline(path, depth=0):
     return out
 
 
+DEFAULT = re.compile(r"^\s*\.param\s+(.*)$", re.IGNORECASE)
+
+
+def without_defaults(lines, parameters):
+    """Deck lines without the deck's own defaults of the parameters the bench sets.
+
+    A deck's .param after the bench's would win, so the default goes; a
+    default that shares its line with another name cannot be taken out.
+    """
+    given = {key.lower() for key in parameters}
+    out = []
+    for line in lines:
+        match = DEFAULT.match(line)
+        names = [name.lower() for name, _ in PAIR.findall(match.group(1))] if match else []
+        if not given.intersection(names):
+            out.append(line)
+            continue
+        if len(names) != 1:
+            raise BenchError(f"the line {line.strip()!r} sets {', '.join(names)} together; give each its own .param")
+    return out
+
+
 def prepare(deck, folder, name, parameters):
     """Write a runnable copy of a bench deck with the corner's header and cells."""
     lines = inline(os.path.join(ROOT, deck))
-    title, body = lines[0], lines[1:]
+    title, body = lines[0], without_defaults(lines[1:], parameters)
     text = [title,
             f".include {environment('SIGNOFF_HEADER')}",
             f".include {environment('SIGNOFF_NETLIST')}"]
@@ -128,9 +156,21 @@ def prepare(deck, folder, name, parameters):
     return path
 
 
+def gain_range():
+    """GSEL of the row in hand: 0 for the first range unless a row sets gsel."""
+    text = os.environ.get("SIGNOFF_GSEL", "0")
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"SIGNOFF_GSEL reads {text!r}, not 0 or 1")
+    if value not in (0.0, 1.0):
+        raise BenchError(f"SIGNOFF_GSEL reads {text!r}, not 0 or 1")
+    return int(value)
+
+
 def ngspice(deck, folder, name, parameters=None, outputs=()):
-    """Run one deck in the run folder and return its CPU seconds."""
-    path = prepare(deck, folder, name, parameters or {})
+    """Run one deck in the run folder, in the row's gain range, and return its CPU seconds."""
+    path = prepare(deck, folder, name, dict(parameters or {}, gsel=gain_range()))
     for output in outputs:
         if os.path.exists(os.path.join(folder, output)):
             os.remove(os.path.join(folder, output))
@@ -369,6 +409,47 @@ def subckt_devices(path, name):
     raise BenchError(f"{path} defines no subcircuit {name}")
 
 
+def range_levels(gsel):
+    """Logic levels of the range's control nets."""
+    return {"gsel": gsel, "gselb": 1 - gsel}
+
+
+def switch_nets(devices, levels):
+    """Map of each net to one name for the nets that MOS switches on a control net join.
+
+    A PMOS is on with its gate low and an NMOS with its gate high; each
+    closed switch's drain and source become one net.
+    """
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for model, nodes, _ in devices:
+        if len(nodes) != 4 or nodes[1] not in levels:
+            continue
+        if model.startswith("pfet"):
+            closed = levels[nodes[1]] == 0
+        elif model.startswith("nfet"):
+            closed = levels[nodes[1]] == 1
+        else:
+            continue
+        if closed:
+            # Keep a supply's name for the joined net
+            first, second = sorted((find(nodes[0]), find(nodes[2])), key=lambda net: net not in ("vdd", "vss"))
+            if first != second:
+                parent[second] = first
+    return find
+
+
+def switched(devices, levels):
+    """Whether any MOS of a subcircuit has its gate on a control net."""
+    return any(len(nodes) == 4 and nodes[1] in levels and model[:4] in ("pfet", "nfet")
+               for model, nodes, _ in devices)
+
+
 def group_sigma(folder, model, instances):
     """Sigma of a group of parallel fingers, each weighted by its width."""
     total = sum(parameters["w"] for parameters in instances)
@@ -379,32 +460,42 @@ def group_sigma(folder, model, instances):
     return math.sqrt(variance)
 
 
-def matched_sigma(folder, devices, model, gate_nets, side_nets):
-    """Threshold sigma of one device of a matched group, from the fingers of each."""
+def matched_sigma(folder, devices, model, gate_nets, side_nets, net=lambda name: name):
+    """Threshold sigma of one device of a matched group, from the fingers of each.
+
+    net names each gate net as a switch joins it, so sections switched in
+    parallel count as one group.
+    """
     groups = {}
+    gates = {net(name) for name in gate_nets}
     for name, nodes, parameters in devices:
-        if name != model or nodes[1] not in gate_nets:
+        if name != model or net(nodes[1]) not in gates:
             continue
         side = [node for node in (nodes[0], nodes[2]) if node in side_nets]
         if not side:
             continue
-        groups.setdefault((nodes[1], side[0]), []).append(parameters)
+        groups.setdefault((net(nodes[1]), side[0]), []).append(parameters)
     if len(groups) < 2:
         raise BenchError(f"found {len(groups)} groups of {model} on {', '.join(gate_nets)}, not a matched set")
     return max(group_sigma(folder, model, group) for group in groups.values()), len(groups)
 
 
-def load_sigma(folder, devices, output, supply="vdd"):
-    """Relative sigma of the series strips from the supply to one output."""
-    resistors = [(name, nodes, parameters) for name, nodes, parameters in devices if name.startswith("res_high_po")]
-    chain, node, seen = [], output, set()
-    while node != supply:
-        step = [item for index, item in enumerate(resistors) if node in item[1][:2] and index not in seen]
+def load_sigma(folder, devices, output, supply="vdd", net=lambda name: name):
+    """Relative sigma of the series strips from the supply to one output.
+
+    net names each node as the range's closed switches join it, so a strip
+    that a shunt shorts is left out.
+    """
+    resistors = [(name, [net(node) for node in nodes[:2]], parameters)
+                 for name, nodes, parameters in devices if name.startswith("res_high_po")]
+    resistors = [item for item in resistors if item[1][0] != item[1][1]]
+    chain, node, seen = [], net(output), set()
+    while node != net(supply):
+        step = [index for index, item in enumerate(resistors) if node in item[1] and index not in seen]
         if len(step) != 1:
             raise BenchError(f"cannot follow the load from {output} at {node}")
-        index = resistors.index(step[0])
-        seen.add(index)
-        name, nodes, parameters = step[0]
+        seen.add(step[0])
+        name, nodes, parameters = resistors[step[0]]
         width = parameters.get("w") or float(name.split("_")[-1].replace("p", "."))
         chain.append((width, parameters["l"]))
         node = nodes[1] if nodes[0] == node else nodes[0]
@@ -518,7 +609,8 @@ def output_compression(small, large):
 
 
 def core_sweeps(folder, values, amplitude, lo_transfer):
-    parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": RF_STEP, "rfprobe": RF_PROBE,
+    rf_step = RF_STEP_HIGH if gain_range() else RF_STEP
+    parameters = {"alo": amplitude, "rfspan": RF_SPAN, "rfstep": rf_step, "rfprobe": RF_PROBE,
                   "lospan": LO_SPAN, "lostep": LO_STEP, "gstep": CONDUCTANCE_STEP, "vlow": HEADROOM_LOW,
                   "vop": values["op_v"], "vtop": values["op_v"] + 2 * HEADROOM_STEP, "vstep": HEADROOM_STEP,
                   "bleedstep": GATE_STEP, "rfac": DYNAMIC_RF, "rfac2": DYNAMIC_RF_LARGE, "tstep": DYNAMIC_STEP}
@@ -642,14 +734,21 @@ def offset(folder, mixer, values, tables, out):
     kit = kit_folder()
     netlist = environment("SIGNOFF_NETLIST")
     core = subckt_devices(netlist, "gilbert_core")
+    bias = subckt_devices(netlist, "bias")
     buffer = subckt_devices(netlist, "buffer")
+
+    # Follow the range's switches: the load shunts in the core, the bleed gates in the bias
+    levels = range_levels(gain_range())
+    if not switched(core, levels) or not switched(bias, levels):
+        raise BenchError("the core or the bias has no device switched by the gain range")
+    load_net, gate_net = switch_nets(core, levels), switch_nets(bias, levels)
     quad, _ = matched_sigma(kit, core, "nfet_01v8", {"lp", "ln"}, {"op", "on"})
     pair, _ = matched_sigma(kit, core, "nfet_01v8", {"gp", "gn"}, {"sp", "sn"})
     bleed, _ = matched_sigma(kit, core, "pfet_01v8", {"vbp"}, set(
-        node for _, nodes, _ in core for node in nodes if node.startswith("bc")))
+        node for _, nodes, _ in core for node in nodes if node.startswith("bc")), net=gate_net)
     follower, _ = matched_sigma(kit, buffer, "nfet_03v3_nvt", {"bp", "bn"}, {"outp", "outn"})
     sink, _ = matched_sigma(kit, buffer, "nfet_01v8", {"vbn"}, {"outp", "outn"})
-    loads = [load_sigma(kit, core, output) for output in ("op", "on")]
+    loads = [load_sigma(kit, core, output, net=load_net) for output in ("op", "on")]
 
     # Bleed and sink gains from their gate steps
     bleed_table = tables["model_bleed.dat"]
@@ -694,7 +793,8 @@ def lo_vpp():
 
 def transistor_gain(folder):
     """Short transistor gain run with its own settling check."""
-    cpu, log = ngspice("bench/model_gain.spice", folder, "model_gain", {"lo_vpp": lo_vpp()},
+    window = GAIN_WINDOW_HIGH if gain_range() else GAIN_WINDOW
+    cpu, log = ngspice("bench/model_gain.spice", folder, "model_gain", {"lo_vpp": lo_vpp(), "gwin": window},
                        outputs=["model_gain.dat"])
     settle = read_echo(log, "settle_pct")[-1][0]
     if not settle <= SETTLE_PCT:
@@ -706,7 +806,7 @@ def transistor_gain(folder):
                                                         GAIN_PERIODS)
         halves = [gain_measure.conversion_gain(record, picquad.RF_FREQUENCY, picquad.IF_FREQUENCY,
                                                GAIN_PERIODS // 2, start)[0]
-                  for start in (GAIN_WINDOW, GAIN_WINDOW + GAIN_PERIODS / 2 / picquad.IF_FREQUENCY)]
+                  for start in (window, window + GAIN_PERIODS / 2 / picquad.IF_FREQUENCY)]
     except waves.MeasureError as error:
         raise BenchError(f"transistor run: {error}")
 

@@ -24,11 +24,14 @@ Vgsel GSEL 0 {gsel*vdd}
 Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh bias
 Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 gsel input_network
 Xmux VDD 0 0 0 0 vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
-Xcore VDD 0 gp gn lp ln op on vbleed vbpc rs vbh gsel gilbert_core
+Xcore VDD 0 gp gn lp ln op on vbleed vbpc rs vbhleed gsel gilbert_core
 Xlpf op on bp bn 0 gselb lowpass
 
 * bleed gate step
+* The second section's gate takes the same step; in the first range it
+* stays at VDD and the section off.
 Vbleed vbleed vbp dc 0
+Ebleedh vbhleed vbh vbleed vbp 1
 
 * force the gates
 Egp gp vrf_cm rfd 0 0.5
@@ -82,10 +85,15 @@ Lhn holdn on 1
 Ipushp 0 op dc 0 ac 0
 Ipushn 0 on dc 0 ac 0
 
-* load current sense, as in the gain bench
+* load current sense, as in the gain bench, in the range's strips
+* Four strips as in the core's load; the first range shorts the upper two,
+* as its shunt does.
 .include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
-XRsensepa sensetop sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepc sensetop sensepu 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepd sensepu sensetw 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+Rsenseshunt sensetop sensetw {gsel > 0.5 ? 1e12 : 1e-3}
+XRsensepa sensetw sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 XRsensepb sensepm sensep 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 Esensep sensep 0 op 0 1
 

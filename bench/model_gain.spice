@@ -1,7 +1,7 @@
 Picquad model check: short transistor gain run
 
 * The gain bench's circuit and stimulus, started from the operating point
-* with the supply already up, so that a 120 ns record settles.
+* with the supply already up, so that a short record settles.
 
 .include netlist/picquad.spice
 
@@ -50,24 +50,35 @@ XRsensenb sensenm sensen 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 Esensep sensep 0 xdut.op 0 1
 Esensen sensen 0 xdut.on 0 1
 
+* start of the four IF periods that the gain is read over
+* The model bench sets it for the range; 80 ns unless it does.
+.param gwin=80n
+.csparam gstop={gwin+40n}
+.csparam early1={gwin-30n}
+.csparam early2={gwin-20n}
+.csparam late1={gwin-10n}
+.csparam late2={gwin}
+
 .control
 set num_threads=1
 save v(RFP) v(RFN) v(OUTP) v(OUTN) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
-* run from the operating point to four IF periods at 80 to 120 ns
-tran 10p 120n 0 10p
+* run from the operating point to four IF periods after gwin
+tran 10p $&gstop 0 10p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over one IF period, 20 ns before the window and at its
-* start. The LO's start disturbs the bias, which takes some 60 ns to settle.
+* start. The LO's start disturbs the bias, which takes some 60 ns to settle
+* in the first range. The sense strips read the load current of either
+* range in proportion, which is all that this check needs.
 let iload = (i(Esensep) + i(Esensen))/2
 let outcm = (v(OUTP) + v(OUTN))/2
 let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=50n to=60n
-  meas tran late avg $node from=70n to=80n
+  meas tran early avg $node from=$&early1 to=$&early2
+  meas tran late avg $node from=$&late1 to=$&late2
   if late = 0
     echo "model_gain: $node was not measured"
     quit 1

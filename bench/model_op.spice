@@ -23,10 +23,15 @@ Rlon los_n LON 50
 * blocks of the signal path
 .include bench/open_blocks.spice
 
-* load current sense, as in the gain bench
+* load current sense, as in the gain bench, in the range's strips
+* Four strips as in the core's load; the first range shorts the upper two,
+* as its shunt does.
 .include bench/load_strip.spice
 Esensetop sensetop 0 VDD 0 1
-XRsensepa sensetop sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepc sensetop sensepu 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+XRsensepd sensepu sensetw 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
+Rsenseshunt sensetop sensetw {gsel > 0.5 ? 1e12 : 1e-3}
+XRsensepa sensetw sensepm 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 XRsensepb sensepm sensep 0 sky130_fd_pr__res_high_po_5p73 l={lstrip}
 Esensep sensep 0 op 0 1
 

@@ -527,3 +527,96 @@ def test_compression_that_runs_away_fails():
     mixer = ideal_mixer(compression=-50.0)
     with pytest.raises(picquad.ModelError):
         mixer.single_tone([-5.0])
+
+
+# Gain range
+
+SHUNTED_LOAD = ["X1 VDD op3 VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                "X2 op3 op2 VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                "X3 op2 op1 VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                "X4 op1 op VSS sky130_fd_pr__res_high_po_5p73 l=10",
+                "XMs op2 gsel VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15"]
+
+
+@pytest.mark.parametrize("gsel, strips", [(0, 2), (1, 4)])
+def test_load_follows_the_shunt_in_each_range(tmp_path, monkeypatch, gsel, strips):
+    monkeypatch.setattr(model_bench, "kit_resistor_mismatch", lambda folder, device, width, length: 1e-2)
+    write_subckt(tmp_path / "cells.spice", SHUNTED_LOAD)
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    net = model_bench.switch_nets(devices, model_bench.range_levels(gsel))
+    assert model_bench.load_sigma("", devices, "op", net=net) == pytest.approx(1e-2 / math.sqrt(strips))
+
+
+@pytest.mark.parametrize("gsel, strips", [(0, 4), (1, 2)])
+def test_nmos_shunt_on_the_inverted_net_turns_the_ranges_over(tmp_path, monkeypatch, gsel, strips):
+    monkeypatch.setattr(model_bench, "kit_resistor_mismatch", lambda folder, device, width, length: 1e-2)
+    lines = SHUNTED_LOAD[:4] + ["XMs op2 gsel VDD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15"]
+    write_subckt(tmp_path / "cells.spice", lines)
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    net = model_bench.switch_nets(devices, model_bench.range_levels(gsel))
+    assert model_bench.load_sigma("", devices, "op", net=net) == pytest.approx(1e-2 / math.sqrt(strips))
+
+
+def test_core_without_a_range_switch_is_seen(tmp_path):
+    write_subckt(tmp_path / "cells.spice", SHUNTED_LOAD[:4])
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    assert not model_bench.switched(devices, model_bench.range_levels(1))
+    write_subckt(tmp_path / "cells.spice", SHUNTED_LOAD)
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    assert model_bench.switched(devices, model_bench.range_levels(1))
+
+
+@pytest.mark.parametrize("gsel, expected", [(0, 1e-2), (1, 1e-2 * math.sqrt(4 ** 2 + 1 ** 2) / 5)])
+def test_second_bleed_section_joins_its_group_in_the_second_range(tmp_path, monkeypatch, gsel, expected):
+    # Fingers of sigma 1e-2 weighted by width: 4 and 1 in parallel in the second range
+    monkeypatch.setattr(model_bench, "kit_mismatch", lambda folder, device, width, length: 1e-2)
+    bias = tmp_path / "bias.spice"
+    bias.write_text(".subckt core VDD VSS vbp vbh gsel gselb\n"
+                    "XMhn vbh gsel vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                    "XMhu vbh gsel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends core\n")
+    write_subckt(tmp_path / "cells.spice", ["XMb1 bc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5",
+                                            "XMb2 bc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5",
+                                            "XMb3 bc1 vbh VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5",
+                                            "XMb4 bc2 vbh VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5"])
+    devices = model_bench.subckt_devices(str(tmp_path / "cells.spice"), "core")
+    net = model_bench.switch_nets(model_bench.subckt_devices(str(bias), "core"), model_bench.range_levels(gsel))
+    sigma, groups = model_bench.matched_sigma("", devices, "pfet_01v8", {"vbp"}, {"bc1", "bc2"}, net=net)
+    assert groups == 2
+    assert sigma == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text, expected", [(None, 0), ("0", 0), ("1", 1), ("1.0", 1)])
+def test_gain_range_from_the_environment(monkeypatch, text, expected):
+    if text is None:
+        monkeypatch.delenv("SIGNOFF_GSEL", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_GSEL", text)
+    assert model_bench.gain_range() == expected
+
+
+@pytest.mark.parametrize("text", ["2", "high", "0.5", ""])
+def test_garbled_gain_range_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_GSEL", text)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.gain_range()
+
+
+def test_bench_parameter_replaces_the_decks_default():
+    lines = ["* range", ".param gsel=0", "Vgsel GSEL 0 {gsel*vdd}", ".param arf=14.14m"]
+    assert model_bench.without_defaults(lines, {"gsel": 1}) == [lines[0], lines[2], lines[3]]
+    assert model_bench.without_defaults(lines, {}) == lines
+
+
+def test_shared_default_line_fails():
+    with pytest.raises(model_bench.BenchError):
+        model_bench.without_defaults([".param gsel=0 arf=14.14m"], {"gsel": 1})
+
+
+def test_prepared_deck_runs_in_the_rows_range(tmp_path, monkeypatch):
+    deck = tmp_path / "deck.spice"
+    deck.write_text("title\n.param gsel=0\nVgsel GSEL 0 {gsel*vdd}\n.end\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    path = model_bench.prepare(str(deck), str(tmp_path), "run", {"gsel": 1})
+    params = [line for line in open(path).read().splitlines() if line.startswith(".param")]
+    assert params == [".param gsel=1"]
