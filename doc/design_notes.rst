@@ -1082,3 +1082,55 @@ A source on the quad's source node stopped the free transient
    The node has a deck of its own (``bench/model_node.spice``), and the
    larger RF runs in the same free transient as the smaller one, 36 LO
    periods later.
+
+Fourth stage: the model in the second gain range
+------------------------------------------------
+
+The model bench now runs in whichever range the row's ``gsel`` sets, and
+every term comes from the blocks in that range: the loads whole, half of
+C1 switched out, the extra LO shunt switched in and the second bleed
+section on. You get the second range's figures from rows
+``model_gain_high``, ``model_agreement_high`` and ``p1db_high_model``.
+
+GSEL reaches every deck
+   The bench wrote its parameters at the head of each deck, where the
+   deck's own ``.param gsel=0`` further down overrode them, so every deck
+   ran in the first range. The bench now takes a deck's default out when
+   it sets that parameter, and refuses a default that shares its line with
+   another name. Every deck, the transistor gain run and the noise deck
+   included, runs with the row's GSEL (0 unless the row sets it).
+
+The load sense follows the range
+   The operating-point and core decks read the load current through two
+   strips of the load's size. In the second range the whole four-strip
+   load is in circuit, so the sense is four strips with the upper two
+   shorted in the first range only. The core deck's bleed step now moves
+   the second section's gate with the first's; in the first range that
+   gate stays at VDD.
+
+The netlist's terms follow the switches
+   The offset's load and bleed groups are read from the netlist. Each MOS
+   whose gate is on ``gsel`` or ``gselb`` is taken as closed or open from
+   GSEL, and the nets that a closed switch joins become one. The load is
+   then followed from each output to VDD through the strips that are in
+   circuit, and the second bleed section joins the first's group where the
+   bias joins its gate to ``vbp``. A core or bias with no device on either
+   net fails the bench. In the first range this leaves out the two
+   shunted strips, which the offset counted before: the model's offset
+   sigma at tt moved from 4.93 to 5.02 mV.
+
+Attempt 1: the pair sweep's knee (fixed)
+   In the second range the pair's differential current reaches the quad
+   current of about 0.25 mA a side at about 45 mV at the gates, where one
+   quad side cuts off. The 10 mV step left too few points inside the
+   knee, and the model stopped ("a knee near zero leaves too few points").
+   The second range's pair sweep steps by 2.5 mV; the first range keeps
+   its 10 mV step and its figures.
+
+Attempt 2: the transistor run's settling (fixed)
+   The transistor gain run moved 0.111 % in its load current over the
+   20 ns before its window at 80 ns (tt, second range), against the
+   bench's 0.1 %. A 200 ns run showed the load current settling with
+   about 30 ns: 0.064 % before a window at 100 ns and 0.032 % before one
+   at 120 ns. The second range's window starts at 120 ns, so its run is
+   160 ns long; the first range keeps 80 ns.
