@@ -52,6 +52,9 @@ DYNAMIC_RF_LARGE = 0.08
 
 # Sweeps of the buffer, in volts
 BUFFER_SPAN = 1.2
+# The second range's doubled loads swing the buffer gates 1.3 V apart at the
+# slow corner as the model compresses.
+BUFFER_SPAN_HIGH = 1.6
 BUFFER_STEP = 0.02
 
 # LO drive, peak-to-peak differential, unless a row sets lo_vpp
@@ -641,7 +644,8 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
 
 
 def output_sweeps(folder, values, amplitude):
-    parameters = {"alo": amplitude, "vop": values["op_v"], "vbp": values["bp_v"], "bufspan": BUFFER_SPAN,
+    span = BUFFER_SPAN_HIGH if gain_range() else BUFFER_SPAN
+    parameters = {"alo": amplitude, "vop": values["op_v"], "vbp": values["bp_v"], "bufspan": span,
                   "bufstep": BUFFER_STEP, "sinkstep": GATE_STEP}
     outputs = ["model_lowpass_op.txt", "model_lowpass_bp.txt", "model_buffer_out.txt",
                "model_source_rf.dat", "model_buffer.dat", "model_sink.dat"]
