@@ -1134,3 +1134,24 @@ Attempt 2: the transistor run's settling (fixed)
    about 30 ns: 0.064 % before a window at 100 ns and 0.032 % before one
    at 120 ns. The second range's window starts at 120 ns, so its run is
    160 ns long; the first range keeps 80 ns.
+
+Attempt 3: the buffer sweep's span (fixed, not yet rerun at slow)
+   At the slow corner in the second range the model stopped with "buffer:
+   1.3 V lies beyond the sweep's 1.2 V", because the doubled loads swing
+   the buffer gates further as the model compresses. The second range's
+   buffer sweep is 1.6 V wide (commit 1cc71bb); the first range keeps
+   1.2 V.
+
+The first range's transistor run at slow does not settle
+   At the slow corner in the first range the transistor gain run's load
+   current moved 0.112 % over the 20 ns before its 80 ns window, against
+   the bench's 0.1 %, so the bench stopped there and gave none of its
+   figures (model bench at commit 7587013; the first range's deck is the
+   same as before this change). The item stays open.
+
+The model in the second range
+   At tt the model reads 16.69 dB against 16.70 dB on its own transistor
+   run (0.005 dB apart), P1dB -14.27 dBm and IIP3 -5.46 dBm; at slow_hot
+   P1dB -13.65 dBm and IIP3 -4.36 dBm (model bench, extracted core, signoff
+   sim at commit 7587013). The first range at tt is unchanged: 13.939 dB,
+   0.048 dB from its transistor run, IIP3 +0.10 dBm.
