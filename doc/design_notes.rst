@@ -1155,3 +1155,9 @@ The model in the second range
    P1dB -13.65 dBm and IIP3 -4.36 dBm (model bench, extracted core, signoff
    sim at commit 7587013). The first range at tt is unchanged: 13.939 dB,
    0.048 dB from its transistor run, IIP3 +0.10 dBm.
+
+The second range at slow_hot misses 15 dB on its transistors
+   At slow_hot the model reads 13.34 dB against 13.37 dB on its own
+   transistor run in the second range (0.04 dB apart), so the circuit,
+   not the model, misses the 15 dB of ``model_gain_high`` there (commit
+   7587013). The first range reads 11.84 dB against 11.81 dB there.
