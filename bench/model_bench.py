@@ -64,7 +64,8 @@ LO_VPP = 0.8
 GAIN_PERIODS = 4
 SETTLE_PCT = 0.1
 SETTLE_DB = 0.02
-GAIN_WINDOW = 80e-9
+# The first range's load current settles to 0.1% by some 90 ns at slow.
+GAIN_WINDOW = 100e-9
 # The second range's quad current settles with about 30 ns at tt, so its
 # window starts 40 ns later.
 GAIN_WINDOW_HIGH = 120e-9
@@ -631,11 +632,15 @@ def core_sweeps(folder, values, amplitude, lo_transfer):
                                      (read_echo(log, "freerun2"), read_echo(log, "dynamic2")))
 
     # Force the quad source node in a deck of its own
-    # The coarse sweep steps evenly up to the supply itself.
-    count = math.ceil((values["vdd_v"] - NODE_MID) / NODE_COARSE)
-    coarse = (values["vdd_v"] - NODE_MID) / count
+    # The coarse sweep steps evenly to one step past the supply, since the
+    # side that the pair sweep cuts off lifts its node to within tens of
+    # millivolts of it, and the sweep's last point can fall short by a
+    # rounding.
+    top = values["vdd_v"] + NODE_COARSE
+    count = math.ceil((top - NODE_MID) / NODE_COARSE)
+    coarse = (top - NODE_MID) / count
     node = {"alo": amplitude, "vop": values["op_v"], "nodelow": NODE_LOW, "nodemid": NODE_MID, "nodestep": NODE_STEP,
-            "nodeabove": NODE_MID + coarse, "nodecoarse": coarse}
+            "nodeabove": NODE_MID + coarse, "nodehigh": top, "nodecoarse": coarse}
     outputs = ["model_node.dat", "model_node_high.dat"]
     spent, _ = ngspice("bench/model_node.spice", folder, "model_node", node, outputs=outputs)
     cpu += spent

@@ -47,7 +47,8 @@ Vnode xcore.sp 0 dc {nodelow}
 .csparam nodemid={nodemid}
 .csparam nodestep={nodestep}
 .csparam nodeabove={nodeabove}
-.csparam nodehigh={vdd}
+.param nodehigh={vdd}
+.csparam nodehigh={nodehigh}
 .csparam nodecoarse={nodecoarse}
 
 .control
