@@ -1310,3 +1310,15 @@ The second range at slow_hot misses 15 dB on its transistors
    transistor run in the second range (0.04 dB apart), so the circuit,
    not the model, misses the 15 dB of ``model_gain_high`` there (commit
    7587013). The first range reads 11.84 dB against 11.81 dB there.
+
+The model bench stopped at slow and fast on this stage's core
+   With the drawn replica degeneration, the shorter body and the second
+   range's devices, the model bench's first-range transistor run at slow
+   moved 0.112% in its load current before its 80 ns window, and at fast
+   the pair sweep lifted the cut-off side's source node to 1.94 V, past
+   the top of the forced-node sweep. The window now starts at 100 ns, and
+   the forced-node sweep runs to one coarse step past the supply. The
+   bench then gave the model's figures at slow, fast and fast_low_supply
+   (model gain 14.90, 12.81 and 11.86 dB, within 0.02 to 0.14 dB of its
+   transistor runs; IIP3 down to -1.68 dBm at fast_low_supply; signoff
+   sim, netlists of commit 28ce346).
