@@ -15,8 +15,12 @@ xlogic VDD VSS TCLK TRST_N TEST comparator_dec test_en rf_pol lo_pol comp_clk
 * Load the pins
 rrefload IREF VSS 30k
 rgsel GSEL VSS 100k
-routpa VDD OUTP 10k
+routpa VDD OUTP 9k
 routpb OUTP VSS 10k
+* OUTP sits above OUTN, and further above with GSEL high, as the DC gain
+* step after DONE reads
+bgsel gdrive VSS V = 0.9 + 0.5*v(GSEL)
+rgselout gdrive OUTP 20k
 routna VDD OUTN 10k
 routnb OUTN VSS 10k
 
