@@ -1322,3 +1322,24 @@ The model bench stopped at slow and fast on this stage's core
    (model gain 14.90, 12.81 and 11.86 dB, within 0.02 to 0.14 dB of its
    transistor runs; IIP3 down to -1.68 dBm at fast_low_supply; signoff
    sim, netlists of commit 28ce346).
+
+The recorded gain runs with resistance extracted
+   ``make core-rc-gain`` on the netlists of commit cca87fd (the 0.58 pF
+   second-range LO shunt of that commit, since returned to 0.29 pF, which
+   the first range does not see) read 10.379 and 10.003 dB in the first
+   range at slow_hot and fast_low_supply, and 12.528 and 12.252 dB in the
+   second. The core configuration's gain bench, the same deck with the
+   capacitance-only extraction, read 11.812 and 11.716 dB, so the
+   differences are 1.433 and 1.713 dB, and the rows ``gain_rc_margin`` and
+   ``gain_rc_margin_slow_hot`` of ``signoff/gilbert_core.toml`` hold the
+   capacitance-only gain at 11.713 and 11.433 dB. Each run took about
+   2,500 s of ngspice analysis time on a machine loaded two times over.
+
+The first range's skew grew at slow_hot
+   The skew bench read 21.9 degrees at slow_hot (netlists of commit
+   28ce346) against 18.7 on the third stage's core, past the row's 20.
+   The drawn replica degeneration and the shorter body raise the pair's
+   gm and the trade lowers the quad current by 4%, so the quad-source pole
+   lags the RF more. A longer LO delay would centre it, but it lowers the
+   LO swing at the quad gates, and the resistance-extracted gain at
+   fast_low_supply has 0.003 dB to spare. The row is listed as open.
