@@ -24,94 +24,63 @@ The block runs from 1.62 to 1.98 V and from -40 to 85 C.
 
 ## Results
 
-Every figure below comes from `signoff run` (signoff 1.6c, ngspice 45) in
-`.ci/run` on a clean clone of commit c505520 on 2026-12-21. The Gilbert
-core is simulated from its extracted layout (Magic, capacitance only), and
-every other block from its hand-written schematic, so a figure of the whole
-circuit is "extracted core" in the sense of the specification. The model's
-figures come from the behavioural model, whose parameters come from block
-simulations at the same corner. The corners are tt (1.8 V, 27 C), slow (ss,
-1.62 V, -40 C, resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C,
-low), fast (ff, 1.98 V, 85 C, low) and fast_low_supply (ff, 1.62 V, 85 C,
-high). Mismatch runs use 30 fixed-seed samples at tt.
+The figures below come from the benches' runs at the five corners (tt at
+1.8 V and 27 C; slow: ss, 1.62 V, -40 C, resistors and capacitors high;
+slow_hot: ss, 1.62 V, 85 C, low; fast: ff, 1.98 V, 85 C, low;
+fast_low_supply: ff, 1.62 V, 85 C, high). The Gilbert core is simulated
+from its extracted layout and every other block from its hand-written
+schematic. "C" is the capacitance-only extraction that the sign-off
+simulates and "RC" the extraction with resistance. The first range's gain,
+power, start-up and P1dB come from `signoff run` in `.ci/run` on a clean
+clone of commit 6644382 on 2026-12-21; the other figures come from
+`signoff sim` runs outside CI on the netlists of commits 7e8e891 and
+28ce346 (the design notes name each run). Model figures come from the
+behavioural model.
 
-| Figure | Limit | tt | slow | slow_hot | fast | fast_low_supply | Mismatch (worst of 30) |
-|---|---|---|---|---|---|---|---|
-| Conversion gain, 3.1 GHz to 100 MHz (dB) | at least 12 at tt, 10 at every corner | 12.94 | 13.91 | 11.04 | 11.80 | 10.22 | |
-| Input P1dB (dBm) | -12 or better | -8.1 | -9.8 | -7.8 | -8.2 | -10.3 | |
-| Zero-IF sign margin at -24 dBm (mV) | at least 5 | 126.4 | 147.2 | 96.0 | 106.7 | 94.4 | 107.7 |
-| Correct sign decisions, of 2 | 2 | 2 | 2 | 2 | 2 | 2 | 2 |
-| Self-test: PASS, signature errors, clocks to PASS | 1, 0, at most 32 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | 1, 0, 18 | |
-| Total power (mW) | at most 10 at tt | 5.52 | 4.41 | 4.66 | 6.27 | 4.69 | |
-| Start-up, gain within 0.1 dB after the supply ramp (ns) | at most 300 (project row) | 130 | 200 | 140 | 80 | 240 | |
-| RF-to-LO skew at 3.0 GHz (degrees) | -20 to +20 (project row) | 10.3 | 9.9 | 18.7 | 13.1 | 6.0 | 13.2 |
-| Comparator decision after the strobe (ns) | at most 10 (project row) | 0.51 | 0.72 | 0.80 | 0.44 | 0.55 | 0.54 |
-| Quad current a side, I_Q (uA) | printed | 486 | 426 | 440 | 494 | 445 | |
-| Least quad VDS at -12 dBm (mV) | printed | 218 | 82 | 334 | 489 | 41 | |
-| Quad standing current over the -12 dBm swing, k | at least 1 (project row) | 1.32 | 1.20 | 1.31 | 1.34 | 1.80 | 1.19 |
-| Impedance peaking at vrf_cm (dB) | at most 1 (project row) | 0 | 0 | 0 | 0 | 0 | |
-| Test copy loops: peaking (dB), estimated phase margin RF / LO (degrees) | at most 1; at least 60 (project rows) | 0; 93 / 80 | 0; 96 / 85 | 0; 95 / 82 | 0; 91 / 77 | 0; 93 / 83 | |
-| Output noise at 1 MHz, folded estimate (nV/rtHz) | at most 20 (stretch) | 38.4 | 35.8 | 35.9 | 38.3 | 42.1 | |
-| Gain with the LO at 0.6 / 1.0 V peak-to-peak (dB) | at least 12 (stretch) | 12.06 / 13.32 | | | | | |
-| Model conversion gain (dB) | at least 10 (project row) | 12.87 | 13.79 | 10.90 | 11.78 | 10.25 | |
-| Model gain against its own transistor run (dB) | at most 1.0 | 0.07 | 0.11 | 0.14 | 0.02 | 0.04 | |
-| IIP3 from the model (dBm) | -3 or better; 0 (stretch) | 6.4 | 5.9 | 4.2 | 6.0 | 6.2 | |
-| Model P1dB (dBm), printed beside the p1db bench | printed | -6.7 | -7.9 | -7.3 | -6.5 | -7.1 | |
-| Model skew (degrees), printed beside the skew bench | printed | 7.8 | 7.0 | 17.3 | 11.1 | 4.0 | |
-| Model output offset sigma (mV) | printed | 5.4 | 5.3 | 5.0 | 5.1 | 5.4 | 7.8 (sign bench's spread of the output offset over its 30 samples) |
-| Logic bench failures | 0 | 0 | | | | | |
-
-The power, I_Q and least quad VDS are printed at every corner, and the
-power is judged at tt only. The noise figures are estimates from `.noise`
-with the quad frozen, folded as the design review describes, because
-ngspice has no periodic noise analysis.
-
-The same run held the short benches at both ends of the temperature range
-at every corner, and the sign bench at the fast corner and -40 C, where
-the output common mode is highest. k was least at slow_hot and -40 C
-(1.07), the self-test passed with signature 1001 at clock 18 everywhere,
-the replica loop's impedance showed no peaking, and at the fast corner and
--40 C the sign margin was 144.9 mV with both decisions correct, a skew of
-10.8 degrees and a 0.38 ns decision. With TEST high the output at the
-comparator's input during the strobes was at least 338 mV (slow_hot at
-85 C). When TEST rose, `vrf_cm` moved by at most 0.006 mV and `vlo_cm` by at
-most 0.023 mV.
-
-`signoff/gilbert_core_rc.toml` runs the headroom bench on the core
-extracted with resistance. Its figures beside the capacitance-only
-extraction's, from the same CI run:
+### First range (GSEL low)
 
 | Figure | Limit | tt | slow | slow_hot | fast | fast_low_supply |
 |---|---|---|---|---|---|---|
-| k, resistance extracted | at least 1 (project row) | 1.25 | 1.14 | 1.30 | 1.30 | 1.54 |
-| k, capacitance only | at least 1 (project row) | 1.32 | 1.20 | 1.31 | 1.34 | 1.80 |
-| Quad standing current a side (uA), resistance extracted | printed | 434 | 389 | 412 | 442 | 404 |
-| Quad standing current a side (uA), capacitance only | printed | 505 | 446 | 464 | 513 | 461 |
+| Conversion gain, 3.1 GHz to 100 MHz (dB), C | at least 12 at tt, 10 at every corner | 13.89 | 14.92 | 11.81 | 12.70 | 11.72 |
+| Conversion gain (dB), RC, from the operating point | at least 10 | | | 10.38 | | 10.00 |
+| Input P1dB (dBm), C | -12 or better | -8.99 | -10.12 | -8.52 | -9.21 | -10.59 |
+| Least quad VDS at -12 dBm (mV), C | printed | 267 | 118 | 359 | 532 | 99 |
+| Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
+| Start-up, gain within 0.1 dB after the supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
+| Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
+| k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
+| RF-to-LO skew (degrees), C | -20 to +20 (project row) | | | 21.9 | | |
+| Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.05 | 14.90 / 0.02 | 11.84 / 0.03 | 12.81 / 0.11 | 11.86 / 0.14 |
+| Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.13 | -0.19 | | -1.68 |
+| Pulse-stream bits correct, of 8 | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
-The resistance extraction sees the 6.1 ohm a side that remains between
-each degeneration resistor and its pair, and the replica's degeneration is
-lengthened by 7.5 ohm a side to match it, so the capacitance-only benches
-read the quad current about 15% high. One gain run with resistance
-extracted, at fast_low_supply and outside CI, read 9.23 dB against
-10.22 dB on the capacitance-only extraction (design notes), which misses
-the specification's 10 dB and is listed in `signoff/pending`.
+The pulse-stream bits were run before this stage's core (design notes,
+pulse-stream section), and the skew was run at slow_hot only on this
+stage's core. The first range's skew at slow_hot misses its row and is
+listed in `signoff/pending`.
 
-The self-test logic went through the stock OpenROAD flow on sky130hd in the
-same run, on one core:
+### Second range (GSEL high)
 
-| Figure | Limit | Value |
-|---|---|---|
-| Worst setup slack at the slow and fast corners, 5% derate (ns) | at least 0 | 47.90 |
-| Worst hold slack at the slow and fast corners, 5% derate (ns) | at least 0 | 0.206 |
-| Routing and DRC violations | 0 | 0 |
+| Figure | Limit (project rows) | tt | slow | slow_hot | fast | fast_low_supply |
+|---|---|---|---|---|---|---|
+| Conversion gain (dB), C, range bench | at least 15, 17 at tt | 17.03 | | 13.78 | | 14.49 |
+| Gain step over the first range (dB), C | at least 5 | 3.14 | | 1.97 | | 2.78 |
+| Gain within 0.1 dB after GSEL rises / falls (ns) | at most 300 | 100 / 20 | | 90 / 50 | | 70 / 40 |
+| Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.53 | | 12.25 |
+| Input P1dB (dBm), C | -18 or better | | -14.61 | | | -13.96 |
+| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 101.95 | | 60.80 | 84.15 | 78.75 |
+| RF-to-LO skew at -30 dBm (degrees) | -20 to +20 | 23.6 | | 35.7 | 26.9 | 22.4 |
+| Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
+| k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
+| Test mode's DC gain step (dB) | at least 4 | 5.24 | | 4.90 | 4.89 to 5.19 | 4.89 to 5.19 |
+| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 16.69 / 0.01 | | 13.34 / 0.04 | | |
 
-Outside CI, `make crossings` held the gain and the skew at every crossing of
-process, supply, temperature and passives, from 10.21 to 14.63 dB and from
-2.0 to 18.7 degrees, and k with resistance extracted at 1.04 or more. The
-tables are in `doc/design_notes.rst`.
-
-The rows that are not met yet are listed in `signoff/pending`, with the
-aims of this stage that are missed and the unmet noise stretch row.
+The second range gains only 2 to 3 dB over the first, because the pole at
+the quad source node falls with the halved quad current; its gain and
+step rows and its skew are listed in `signoff/pending` with the attempts
+in the design notes. The self-test passes with signature 1001 at clock 18
+in both ranges at every corner that was run (tt, slow, slow_hot, fast and
+fast_low_supply).
 
 ### The drawn core
 
