@@ -51,7 +51,7 @@ behavioural model.
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
 | RF-to-LO skew (degrees), C | -20 to +20 (project row) | | | 21.9 | | |
 | Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.05 | 14.90 / 0.02 | 11.84 / 0.03 | 12.81 / 0.11 | 11.86 / 0.14 |
-| Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.13 | -0.19 | | -1.68 |
+| Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
 | Pulse-stream bits correct, of 8 | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
 The pulse-stream bits were run before this stage's core (design notes,
