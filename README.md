@@ -117,64 +117,27 @@ other block on its schematic.
 
 ### Run times
 
-The CI run of commit c505520 took 2028 s of wall time for the three
-`signoff run`s on 8 cores, against the aim of 30 minutes, and its benches'
-ngspice analysis time added to about 13,000 s: the sign bench 6671 s over
-36 runs, the p1db bench 1814 s over 5, the gain bench 1375 s over 7 and the
-core configuration's gain bench 1396 s over 5, with the model bench about
-100 s a corner and its fault, and the flow about 4 minutes. CI may run on
-2 cores, so the whole `.ci/run` must stay within 10,000 CPU s.
+The whole `.ci/run` must stay within 10,000 CPU s, so that it finishes
+within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
+8 cores. It does not: the first range's sign-off was cut to an estimated
+9,150 CPU s (design notes, fourth stage, CI run time), and this stage's
+benches add about 8,000 s more (the pulse-stream, two-tone and range
+benches, and the second range's sign, skew, compression, self-test and
+model runs), so the whole is estimated at about 17,000 CPU s. The
+clean-clone run of commit 6644382 on 8 cores had not finished its first
+configuration after 30 minutes, with the machine otherwise idle. The item
+is listed in `signoff/pending`.
 
-The benches that CI spends most of its time in were then shortened (design
-notes, fourth stage). The core configuration's gain bench and the LO-drive
-runs (now the `gain_lo` bench) start from the operating point, the sign
-bench keeps only its two strobes, the skew and decision time moved to the
-`skew` bench at the corners and the fast corner at -40 C, and the p1db bench
-keeps seven levels. The table gives each changed bench's time points and
-analysis time a run from `signoff sim` at commit 7a8c2eb, with -j 2 on this
-machine while other runs shared it (load 7 to 15 on 8 cores), and an
-estimate for CI's machine: the CI run's time a run scaled by the ratio of
-time points at tt, before and after.
-
-| Configuration | Bench | Runs in CI | Record (ns) | Time points at tt, before / after | Analysis s a run, measured (corners) | Estimate a run, CI's machine (s) | Estimate in all (s) |
-|---|---|---|---|---|---|---|---|
-| picquad | sign | 35 | 282 | 48,688 / 30,525 | 219 to 275 (5 corners, 3 samples) | 116 | 4,060 |
-| picquad | skew | 6 | 322 | 48,688 / 34,854 | 198 to 300 (5 corners, fast at -40 C) | 132 | 795 |
-| picquad | p1db | 5 | 500 | 900 ns / 500 ns of record | 447 to 522 (5 corners) | 202 | 1,010 |
-| picquad | gain_lo | 2 | 190 | 77,285 / 26,230 | 129 and 146 (tt, 0.6 and 1.0 V) | 66 | 133 |
-| gilbert_core | gain | 5 | 190 | 77,285 / 26,230 | 146 to 204 (5 corners) | 95 | 473 |
-
-The same runs gave the results table's figures at every corner: the sign
-margin (126.4 mV at tt), the skew and decision time (10.26 degrees and 0.51
-ns at tt, and 144.9 mV, 10.77 degrees and 0.38 ns at the fast corner and
--40 C), the P1dB and least quad VDS, and the core configuration's gain,
-except 10.21 dB in place of 10.22 dB at fast_low_supply. The three mismatch
-samples read sign margins of 113.0 to 123.4 mV. The p1db bench's time
-points were not counted before the change, so its estimate scales by the
-record's length. ngspice's analysis time is the elapsed time of its
-analysis, so a loaded machine reads it high: the same core gain run at tt
-read 146 s and 199 s an hour apart.
-
-With the unchanged benches at the CI run's times (gain 5 runs, selftest,
-headroom, noise and the loops, about 1,430 s with the replica fault's gain
-run), the model bench's 1,000 s and the flow's 240 s, the whole sign-off
-comes to about 9,150 CPU s by this estimate, against about 13,000 s before.
-That is still 3,150 s above the 6,000 s that leaves room for the two-tone,
-pulse-stream and second-range benches, and the sign bench's 30 mismatch
-samples, about 3,500 s, are most of what remains. Each ngspice run also
-spends about 3.5 s reading the kit before its analysis, about 580 s over
-the sign-off's runs, which the analysis time leaves out. The flow printed
-220 s of process CPU in a run outside CI, and the unit tests took 205 s of
-process CPU here.
-
-`make signoff` now prints, after the sign-off's wall time, the analysis
-time of every run of every configuration, fault reruns apart, from
+`make signoff` prints, after the sign-off's wall time, the analysis time
+of every run of every configuration, fault reruns apart, from
 `tools/bench_times.py`, and beside it each `signoff run`'s whole process
 CPU from `/usr/bin/time`, which also holds the kit reading, the drawn
 checks and signoff itself. The model bench prints its ngspice runs' CPU as
 `cpu_s`, and the logic and flow benches their whole process CPU; a run that
 gives no time is counted from its log's wall time and marked as an
-estimate, and a missing or garbled log fails the target.
+estimate, and a missing or garbled log fails the target. ngspice's
+analysis time is the elapsed time of its analysis, so a loaded machine
+reads it high.
 
 ## Use
 
