@@ -74,7 +74,7 @@ Pins
      - Latched comparator decision, high when OUTP is above OUTN, averaged over about 10 ns
    * - GSEL
      - input
-     - Gain range, a static CMOS level: low for the first range, high for the second, about 2 to 4 dB more gain
+     - Gain range, a static CMOS level: low for the first range, high for the second, about 2 to 3 dB more gain
 
 Operating conditions
 --------------------
@@ -570,7 +570,7 @@ You select the range with GSEL. The first range (GSEL low) is the one
 that every row of the specification judges. With GSEL high a second bleed
 section takes about half of the quad current, the loads double, half of
 the lowpass's first capacitor and an extra LO shunt are switched, and the
-pair current stays. The second range gains 2.0 to 3.5 dB more than the
+pair current stays. The second range gains 2.0 to 3.1 dB more than the
 first, short of the 6 dB it was planned for, because the pole at the quad
 source node falls with the quad current; the design notes give the runs.
 Allow 300 ns after GSEL changes before you read the output.
