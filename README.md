@@ -31,8 +31,9 @@ fast_low_supply: ff, 1.62 V, 85 C, high). The Gilbert core is simulated
 from its extracted layout and every other block from its hand-written
 schematic. "C" is the capacitance-only extraction that the sign-off
 simulates and "RC" the extraction with resistance. The first range's gain,
-power, start-up and P1dB come from `signoff run` in `.ci/run` on a clean
-clone of commit 6644382 on 2026-12-21; the other figures come from
+power, start-up and P1dB and the model's figures in both ranges come from
+`signoff run` in `.ci/run` on a clean clone of commit 6644382 on
+2026-12-21; the other figures come from
 `signoff sim` runs outside CI on the netlists of commits 7e8e891 and
 28ce346 (the design notes name each run). Model figures come from the
 behavioural model.
@@ -73,7 +74,7 @@ listed in `signoff/pending`.
 | Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
 | Test mode's DC gain step (dB) | at least 4 | 5.24 | | 4.90 | 4.89 to 5.19 | 4.89 to 5.19 |
-| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 16.69 / 0.01 | | 13.34 / 0.04 | | |
+| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.10 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
 
 The second range gains only 2 to 3 dB over the first, because the pole at
 the quad source node falls with the halved quad current; its gain and
