@@ -53,12 +53,14 @@ behavioural model.
 | RF-to-LO skew (degrees), C | -20 to +20 (project row) | | | 21.9 | | |
 | Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.05 | 14.90 / 0.02 | 11.84 / 0.03 | 12.81 / 0.11 | 11.86 / 0.14 |
 | Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
+| Transistor two-tone IIP3 (dBm) / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.26 / 0.16 | | | | -1.30 / 0.38 |
 | Pulse-stream bits correct, of 8 | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
-The pulse-stream bits were run before this stage's core (design notes,
-pulse-stream section), and the skew was run at slow_hot only on this
-stage's core. The first range's skew at slow_hot misses its row and is
-listed in `signoff/pending`.
+The two-tone and pulse-stream figures come from the same clean-clone run.
+The skew read 14.5 degrees at tt and 14.4 at slow there, and 21.9 degrees
+at slow_hot in a `signoff sim` run on the netlists of commit 28ce346, so
+the first range's skew at slow_hot misses its row and is listed in
+`signoff/pending`.
 
 ### Second range (GSEL high)
 
