@@ -16,14 +16,8 @@ READ = 40e-9
 STROBE = 95e-9
 SLOT = 5e-9
 
-
-def write_record(path, time, columns):
-    """Write a file as ngspice wrdata does with wr_singlescale and wr_vecnames."""
-    names = ["time"] + list(columns)
-    with open(path, "w") as handle:
-        handle.write(" " + " ".join(f"{name:<15}" for name in names) + "\n")
-        for row in zip(time, *columns.values()):
-            handle.write(" " + " ".join(f"{value: .8e}" for value in row) + "\n")
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from test_measure import write_record  # noqa: E402
 
 
 def measure(*arguments, folder):
