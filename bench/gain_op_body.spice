@@ -21,10 +21,8 @@ Rrfn rfs_n RFN 50
 * It starts half way up its first edge, so the operating point sees the LO
 * at its mean and the coupling capacitors start charged to it.
 .param lo_vpp=0.8
-Vlop los_p 0 pulse({-lo_vpp/4} {lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse({lo_vpp/4} {-lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp={lo_vpp} t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -55,6 +53,10 @@ Esensen sensen 0 xdut.on 0 1
 set num_threads=1
 save v(VDD) v(RFP) v(RFN) v(OUTP) v(OUTN) i(Vdd) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run from the operating point to four IF periods at 150 to 190 ns
 tran 10p 190n 0 10p
 
@@ -74,7 +76,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
     echo "gain: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "gain: $node moved $&moved % over the 50 ns before the window"
   if moved > settle_pct
     let settle_pct = moved

@@ -17,13 +17,11 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges, exactly 3.0 GHz
-* The pulse starts half way up its first edge, so the operating point sees
+* It starts half way up its first edge, so the operating point sees
 * the LO at its mean and the coupling capacitors start charged to it.
 * lo_vpp comes from the model bench, which drives its model with the same LO.
-Vlop los_p 0 pulse({-lo_vpp/4} {lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse({lo_vpp/4} {-lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp={lo_vpp} t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -63,6 +61,10 @@ Esensen sensen 0 xdut.on 0 1
 set num_threads=1
 save v(RFP) v(RFN) v(OUTP) v(OUTN) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run from the operating point to four IF periods after gwin
 tran 10p $&gstop 0 10p
 
@@ -83,7 +85,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
     echo "model_gain: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "model_gain: $node moved $&moved % over the 20 ns before the window"
   if moved > settle_pct
     let settle_pct = moved

@@ -27,10 +27,8 @@ Rrfn rfs_n RFN 50
 * LO 0.8 V peak-to-peak differential with 50 ps edges, exactly 3.0 GHz
 * It starts half way up its first edge, so the operating point sees the LO
 * at its mean and the coupling capacitors start charged to it.
-Vlop los_p 0 pulse({-lo_vpp/4} {lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse({lo_vpp/4} {-lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp={lo_vpp} t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -50,6 +48,10 @@ Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 P
 .control
 set num_threads=1
 save v(RFP) v(RFN) v(OUTP) v(OUTN) v(xdut.vrf_cm) v(xdut.vlo_cm) v(xdut.op) v(xdut.on)
+
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
 
 * run both levels in one transient
 tran 10p 270n 0 10p

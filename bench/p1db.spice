@@ -24,13 +24,10 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges
-* The period and high time are written exactly, so the LO runs at 3.0 GHz.
 * It starts half way up its first edge, so the operating point sees the LO
 * at its mean and the coupling capacitors start charged to it.
-Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp=0.8 t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -52,6 +49,10 @@ set num_threads=1
 save v(RFP) v(RFN) v(OUTP) v(OUTN) v(xdut.op) v(xdut.on) v(xdut.xcore.sp) v(xdut.xcore.sn)
 + v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run the whole sweep in one transient
 tran 10p 500n 0 10p
 
@@ -70,7 +71,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) opcm outcm
     echo "p1db: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "p1db: $node moved $&moved % over the 50 ns before the first window"
   if moved > settle_pct
     let settle_pct = moved

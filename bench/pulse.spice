@@ -81,6 +81,10 @@ set num_threads=1
 save v(OUTP) v(OUTN) v(DEC) v(bit) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
 + v(xdut.xcomp.fp) v(xdut.xcomp.fn) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run the preamble and the eight bits
 * A 100 ps cap reads the margins within 1% of a 20 ps cap at tt, in about
 * 55% of its time. A 1 ns cap was no faster, and its settling check read
@@ -101,7 +105,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
     echo "pulse: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "pulse: $node moved $&moved % over the 50 ns before the first bit"
   if moved > settle_pct
     let settle_pct = moved

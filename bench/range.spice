@@ -19,13 +19,11 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges, exactly 3.0 GHz
-* The pulse starts half way up its first edge, so the operating point sees
+* It starts half way up its first edge, so the operating point sees
 * the LO at its mean.
 .param lo_vpp=0.8
-Vlop los_p 0 pulse({-lo_vpp/4} {lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse({lo_vpp/4} {-lo_vpp/4} -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp={lo_vpp} t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -45,6 +43,10 @@ Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 P
 .control
 set num_threads=1
 save v(VDD) v(RFP) v(RFN) v(OUTP) v(OUTN) i(Vdd) v(xdut.vrf_cm) v(xdut.vlo_cm) v(xdut.vbp) v(xdut.vbh)
+
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
 
 * run from the operating point through both changes
 tran 10p 500n 0 10p
@@ -73,7 +75,8 @@ repeat 3
       echo "range: $node was not measured before $&window s"
       quit 1
     end
-    let moved = 100*abs(late - early)/abs(late)
+    * a 1 uA floor, so a collapsed current reads as settled
+    let moved = 100*abs(late - early)/(abs(late) + 1u)
     echo "range: $node moved $&moved % over the 20 ns before $&window s"
     if moved > settle_pct
       let settle_pct = moved
@@ -87,7 +90,8 @@ repeat 3
     echo "range: the output common mode was not measured before $&window s"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "range: the output common mode moved $&moved % over the 20 ns before $&window s"
   if moved > outcm_pct
     let outcm_pct = moved

@@ -64,6 +64,10 @@ save v(vdd) v(tclk) v(trst_n) v(test) v(outp) v(outn) v(dec)
 + v(xpicquad.gp) v(xpicquad.gn) v(xpicquad.lp) v(xpicquad.ln)
 + i(vrrp) i(vrrn)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * Cap the step at the logic's 1 ns tick
 * Icarus reports a time reversal when ngspice backs up by more than a tick.
 echo "selftest: power-up, TEST at 1.5 us, reset release at 1.7 us, GSEL high at 3.7 us, 4.1 us of transient"

@@ -19,13 +19,10 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges
-* The period and high time are written exactly, so the LO runs at 3.0 GHz.
 * It starts half way up its first edge, so the operating point sees the LO
 * at its mean and the coupling capacitors start charged to it.
-Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp=0.8 t0=0
 
 * sense mode with a 10 MHz TCLK
 * TCLK starts at the first strobe that is read, high from 170 to 220 ns and
@@ -61,6 +58,10 @@ Esensen sensen 0 xdut.on 0 1
 set num_threads=1
 save v(OUTP) v(OUTN) v(DEC) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run both phases to DEC 10 ns after the second strobe
 * A 20 ps step reads the margin within 0.5% of a 10 ps step at tt.
 tran 20p 282n 0 20p
@@ -80,7 +81,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
     echo "sign: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "sign: $node moved $&moved % over the 50 ns before the window"
   if moved > settle_pct
     let settle_pct = moved

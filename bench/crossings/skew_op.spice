@@ -21,10 +21,8 @@ Rrfp rfs_p RFP 50
 Rrfn rfs_n RFN 50
 
 * LO 0.8 V peak-to-peak differential with 50 ps edges, exactly 3.0 GHz
-Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp=0.8 t0=0
 
 * test controls held still
 Vtclk TCLK 0 0
@@ -44,6 +42,10 @@ Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 P
 .control
 set num_threads=1
 save v(OUTP) v(OUTN)
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 tran 20p 160n 0 20p
 
 * average the output in each phase

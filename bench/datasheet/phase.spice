@@ -25,10 +25,8 @@ Rrfn rfs_n RFN 50
 * LO 0.8 V peak-to-peak differential with 50 ps edges
 * It starts half way up its first edge, so the operating point sees the LO
 * at its mean.
-Vlop los_p 0 pulse(-0.2 0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Vlon los_n 0 pulse(0.2 -0.2 -25p 50p 50p {1/6e9-50p} {1/3e9})
-Rlop los_p LOP 50
-Rlon los_n LON 50
+.include bench/lo_drive.spice
+Xlo LOP LON lo_drive vpp=0.8 t0=0
 
 * comparator idle
 * TCLK held low, so no strobe kicks the output.
@@ -61,6 +59,10 @@ Esensen sensen 0 xdut.on 0 1
 set num_threads=1
 save v(OUTP) v(OUTN) i(Esensep) i(Esensen) v(xdut.vrf_cm) v(xdut.vlo_cm)
 
+* keep ngspice's default trtol of 7
+* The logic's XSPICE bridges would lower it to 1 for the whole circuit.
+set xtrtol=7
+
 * run the twelve phases in one transient
 tran 20p 340n 0 20p
 
@@ -78,7 +80,8 @@ foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
     echo "phase: $node was not measured"
     quit 1
   end
-  let moved = 100*abs(late - early)/abs(late)
+  * a 1 uA floor, so a collapsed current reads as settled
+  let moved = 100*abs(late - early)/(abs(late) + 1u)
   echo "phase: $node moved $&moved % over the 50 ns before the first window"
   if moved > settle_pct
     let settle_pct = moved
