@@ -1343,3 +1343,78 @@ The first range's skew grew at slow_hot
    lags the RF more. A longer LO delay would centre it, but it lowers the
    LO swing at the quad gates, and the resistance-extracted gain at
    fast_low_supply has 0.003 dB to spare. The row is listed as open.
+
+Fourth stage: the time step of the whole-circuit benches
+--------------------------------------------------------
+
+The figures below come from plain ngspice on decks cut from ``signoff
+sim`` run folders of ``signoff/picquad.toml`` at tt (core extracted with
+capacitance only, every other block from its schematic), and from
+``signoff sim`` of the benches as they stand (commit 19f46ca and later).
+Analysis times were read on a machine that ran four to ten other ngspice
+runs, so compare the time points.
+
+The step did not follow the maximum step
+   A 60 ns cut of the gain deck took 8,285 time points with a 10 ps cap,
+   7,526 with 15 ps and 6,937 with 20 ps, about 7 ps a point in each
+   case. Two causes set the step. The LO's pulse source sets four
+   breakpoints a period, and ngspice restarts each with short steps. With
+   any XSPICE device in the circuit (the logic's bridges and its d_cosim
+   instance) ngspice lowers trtol from 7 to 1 for the whole circuit,
+   which tightens the step that the truncation error allows; an
+   ``.option trtol`` does not undo it, the control variable ``xtrtol``
+   does. The LO is now a behavioural trapezoid of the same levels and
+   50 ps edges behind the same 50 ohm (``bench/lo_drive.spice``), whose
+   corners set no breakpoints, and every whole-circuit deck sets
+   ``xtrtol=7``.
+
+What the change moved
+   On the gain deck from the operating point (190 ns, 10 ps cap, LO
+   0.8 V), the time points fell from 26,241 to 19,015 and the gain moved
+   from 13.890 to 13.904 dB. The gain bench at tt fell from 617 to 207 s
+   of analysis time and read 13.906 dB against 13.891 dB, and the start-up
+   stayed at 140 ns. The sign bench at tt fell from 30,525 to 14,291 time
+   points and from 254 to 55 s, and its margin read 140.80 mV against
+   140.56 mV. The skew bench read 13.99 degrees at tt against 14.5; with
+   a 10 ps cap the same deck reads 14.26 degrees, so the skew figures
+   carry about half a degree of step error either way.
+
+The gain still depends on the 10 ps cap
+   The gain deck from the operating point with the new LO read 13.864,
+   13.904, 13.919, 13.973 and 14.007 dB with a 5, 10, 12, 15 and 20 ps
+   cap. The gain benches keep 10 ps, which reads about 0.04 dB above the
+   5 ps figure, and the sign and skew benches keep 20 ps: a 30 or 40 ps
+   cap saved only 18 to 28% of the sign deck's points and moved its margin
+   by 1.3%. A 5 ps cap on the skew deck stopped with "timestep too small"
+   at the RF phase's turn. The model bench's core transients at 10 ps in
+   place of 5 ps moved the model's gain by 0.005 dB and saved little, so
+   they keep 5 ps.
+
+A collapsed quad current read as unsettled
+   The planted replica fault collapses the quad current to 34 pA, and the
+   gain bench's settling check read a 1.46% move of that current and
+   stopped the run, so CI counted no catch. Each settling check now divides
+   by the value plus 1 uA, which leaves the 0.1% bar on the 400 uA of a
+   working circuit unchanged, and the planted fault reads -150.5 dB at tt.
+
+The stuck-open load shunt keeps the first range's gain
+   With the shunts' straps left out, the first range read 12.46 dB at tt,
+   above the 12 dB of ``gain_typical``, so the clean-clone CI run of
+   commit 6644382 saw no catch. Its quad has no headroom (least quad VDS
+   -150 mV at the p1db bench's top level), and its compression point
+   reads -23.5 dBm at tt, so the fault is aimed at ``p1db``.
+
+The sign bench strobes at 20 MHz
+   The sign bench now turns the RF over at 172 ns, just after the first
+   strobe, and strobes again at 220 ns, so its record ends at 232 ns in
+   place of 282 ns (11,768 time points at tt against 14,291). It read
+   141.44 and -141.15 mV with both decisions right at tt.
+
+Planted runs take one corner where they can
+   A fault's planted run repeats its row at every corner of that row. The
+   lowpass fault was aimed at ``model_gain``, five model runs of some
+   200 s each, and is now aimed at a model row held at tt
+   (``model_gain_typical``, the specification's 12 dB), where it reads
+   5.00 dB. The self-test's rows at the ends of the temperature range no
+   longer repeat slow at -40 C and slow_hot, fast and fast_low_supply at
+   85 C, which their own runs already hold.
