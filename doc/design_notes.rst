@@ -1219,9 +1219,9 @@ A stuck-open load shunt passes the tester's DC step
    tt, near the healthy 328 mV, because the collapsed side clamps at
    about the same level, and the ratio to the second range read 5.3 dB.
    The ratio therefore does not catch this fault at tt, against the
-   expectation of review finding G5. The first range's gain does
-   (``gain_typical``), and the fault is aimed there. The production test
-   gap is open.
+   expectation of review finding G5. The first range's compression point
+   does (``p1db``, see the time-step notes below), and the fault is aimed
+   there. The production test gap is open.
 
 The LO shunt does not hold the skew
    The second range's RF lags more: the skew bench read 23.6, 35.7 and
@@ -1418,3 +1418,13 @@ Planted runs take one corner where they can
    5.00 dB. The self-test's rows at the ends of the temperature range no
    longer repeat slow at -40 C and slow_hot, fast and fast_low_supply at
    85 C, which their own runs already hold.
+
+The resistance-extracted gain recorded again
+   ``make core-rc-gain`` with the new LO and trtol (commit 4128357) read
+   10.387 and 10.012 dB in the first range at slow_hot and
+   fast_low_supply, and 12.951 and 12.563 dB in the second. The core
+   configuration's gain bench read 11.819 and 11.728 dB with the
+   capacitance-only extraction (``signoff sim``), so the differences are
+   1.432 and 1.716 dB. ``gain_rc_margin`` now holds the capacitance-only
+   gain at 11.716 dB, and ``gain_rc_margin_slow_hot`` keeps 11.433 dB, the
+   larger of its two recordings.

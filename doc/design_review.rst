@@ -219,9 +219,10 @@ names another source.
    * - D2
      - The model fault as first planned was caught by no row.
      - Leaves the model fault open
-     - The project row ``model_gain`` holds ``model.gain_db`` to 10 dB, and
-       the fault draws C2 of the lowpass ten times too large.
-     - ``[[fault]]`` on ``model_gain``
+     - The project rows ``model_gain`` and ``model_gain_typical`` hold
+       ``model.gain_db`` to 10 dB and, at tt, to 12 dB, and the fault draws
+       C2 of the lowpass ten times too large.
+     - ``[[fault]]`` on ``model_gain_typical``
    * - D3
      - The stage added 7 to 10 minutes to a CI already over its aim.
      - Erodes the CI time
@@ -379,7 +380,7 @@ names another source.
      - The selftest bench reads the DC output difference in state 00 in
        both ranges; row ``test_gain_step`` holds it at 4 dB. A stuck-off
        second section is caught there, but a stuck-open load shunt is not
-       at tt (design notes); that fault is caught by ``gain_typical`` and
-       the test gap is open.
+       at tt (design notes); that fault is caught by ``p1db`` and the
+       test gap is open.
      - Row ``test_gain_step``; faults ``bleed_section_off`` and
        ``load_shunt_open``

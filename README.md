@@ -111,9 +111,9 @@ other block on its schematic.
 | Fault | Planted in | Caught by |
 |---|---|---|
 | `tests/faults/replica_pair_decimal.patch` | the bias's replica pair, 10 times too wide | row `gain_typical` |
-| `tests/faults/load_shunt_open.patch` | the load shunts' drain straps left out of the layout script | row `gain_typical` |
+| `tests/faults/load_shunt_open.patch` | the load shunts' drain straps left out of the layout script | row `p1db` |
 | `tests/faults/bleed_section_off.patch` | the second bleed section's gate switch on a misspelt net, so the section never turns on | row `test_gain_step` |
-| `tests/faults/lowpass_c2_decimal.patch` | the lowpass's C2, 10 times too large | the model's row `model_gain` |
+| `tests/faults/lowpass_c2_decimal.patch` | the lowpass's C2, 10 times too large | the model's row `model_gain_typical` |
 | `tests/faults/signature_bit_order.patch` | the self-test controller's signature in the wrong bit order | the logic bench, row `logic_bench` |
 | `tests/faults/quad_gate_swap.patch` | one quad device's gate strap on the other LO phase in the layout script | LVS of the drawn core |
 | `tests/faults/degeneration_decimal.patch` | the core's degeneration, 10 times too long in its schematic (the first stage's fault) | LVS of the drawn core |
