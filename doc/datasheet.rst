@@ -582,38 +582,42 @@ Curves
    :alt: Output fundamental against input power
 
 The output fundamental at 100 MHz against the RF input at 3.1 GHz, at tt
-with the core extracted (p1db bench of ``signoff/picquad.toml`` at tt in the
-CI run of commit c505520). The input steps from -30 to -4 dBm in 2 dB
-steps of 50 ns each. The gain falls 1 dB from its small-signal 12.94 dB at
-an input of -8.09 dBm, the input P1dB, against the specification's -12
-dBm. The dashed line continues the small-signal gain. The least quad VDS
-over the sweep was 218 mV.
+with the core extracted (p1db bench of ``signoff/picquad.toml`` at tt, a
+``signoff sim`` run of commit 19f46ca). The input holds -30 dBm, then
+steps from -14 to -4 dBm in 2 dB steps of 50 ns each. The gain falls 1 dB
+from its small-signal 13.90 dB at an input of -8.98 dBm, the input P1dB,
+against the specification's -12 dBm. The dashed line continues the
+small-signal gain. The least quad VDS over the sweep was 268 mV.
 
 .. image:: img/two_tone.png
    :alt: Two-tone products against input power
 
 Two tones of equal level at 3.1 and 3.11 GHz, with the LO at 3.0 GHz,
-from the behavioural model at tt (model bench in the CI run of commit
-c505520). The fundamental at 100 MHz and the third-order products at 90 and
-120 MHz are drawn against the level of each tone at the pins. The lines of
-slope 1 and 3 through the levels at least 10 dB below the bend meet at an
-IIP3 of +6.4 dBm (the 90 MHz product), against the specification's -3 dBm.
-The sweep ends at -12 dBm a tone, where the gates reach the end of the
-pair's swept transfer. The same run gave a model gain of 12.87 dB against
-12.94 dB from its own transistor run.
+from the behavioural model at tt (model bench of ``signoff/picquad.toml``
+at tt) and, as circles, from a two-tone transistor run of the whole
+circuit at two tone levels (two_tone bench at tt), both ``signoff sim``
+runs of commit 19f46ca with the core extracted. The fundamental at 100 MHz
+and the third-order products at 90 and 120 MHz are drawn against the level
+of each tone at the pins. The model's lines of slope 1 and 3 meet at an
+IIP3 of +0.10 dBm (the 90 MHz product), and the transistor run reads
++0.23 dBm, with products of slope 2.99 and 2.92, against the
+specification's -3 dBm. The same model run gave a gain of 13.94 dB against
+13.90 dB from its own transistor run.
 
 .. image:: img/phase.png
    :alt: Zero-IF output against the RF-to-LO phase
 
 The zero-IF output (OUTP minus OUTN) with RF and LO both at exactly
 3.0 GHz and the RF at -24 dBm, against the RF's phase ahead of the LO at
-the pins, at tt with the core extracted (run ``build/datasheet/phase_tt``,
-phase bench). Each point is the output averaged over 10 ns after 10 ns of
-settling. A cosine fits the twelve points with an amplitude of 128.5 mV
-and an offset of 0.13 mV, largest at 10.3 degrees, so the output changes
-sign near 100 and 280 degrees. The 10.3 degrees are the RF-to-LO skew,
-which the sign bench of run ``build/datasheet/typical`` also read as 10.3
-degrees. The in-phase output was 126.7 mV, as in that sign bench.
+the pins, at tt with the core extracted (phase bench of
+``bench/datasheet/datasheet.toml`` at tt, a ``signoff sim`` run of commit
+19f46ca). Each point is the output averaged over 10 ns after 10 ns of
+settling. A cosine fits the twelve points with an amplitude of 145.5 mV
+and an offset of 0.16 mV, largest at 14.2 degrees, so the output changes
+sign near 104 and 284 degrees. The 14.2 degrees are the RF-to-LO skew,
+which the skew bench of ``signoff/picquad.toml`` read as 14.0 degrees at
+tt in a run of the same commit. The in-phase output was 141.4 mV, as in
+the sign bench of that commit.
 
 Supply rejection
 ----------------

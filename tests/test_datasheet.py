@@ -341,7 +341,7 @@ def write_transistor_log(folder, windows):
     for index, (tone, fundamental, lower, upper) in enumerate(windows, 1):
         lines += [f"window{index}_tone_dbm = {tone}", f"window{index}_if100_dbm = {fundamental}",
                   f"window{index}_im90_dbm = {lower}", f"window{index}_im120_dbm = {upper}"]
-    (folder / "run.log").write_text("two_tone: progress\n" + "\n".join(lines) + "\n")
+    (folder / "command.log").write_text("two_tone: progress\n" + "\n".join(lines) + "\n")
 
 
 def test_transistor_products_in_window_order(tmp_path):

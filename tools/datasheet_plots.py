@@ -244,7 +244,8 @@ def plot_two_tone(folder, out, name, transistors=None, transistors_name=None):
 
 def transistor_products(folder):
     """Per-window tone levels and IF products that a two-tone transistor run printed in its log."""
-    path = os.path.join(folder, "run.log")
+    # The two_tone bench is a command, whose log signoff names command.log
+    path = os.path.join(folder, "command.log")
     if not os.path.isfile(path):
         raise PlotError(f"{path} is missing")
     with open(path, errors="replace") as handle:
