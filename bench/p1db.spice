@@ -54,7 +54,9 @@ save v(RFP) v(RFN) v(OUTP) v(OUTN) v(xdut.op) v(xdut.on) v(xdut.xcore.sp) v(xdut
 set xtrtol=7
 
 * run the whole sweep in one transient
-tran 10p 500n 0 10p
+* A 20 ps step reads the compression point 0.14 dB below a 10 ps step at
+* tt, on the safe side, in half the time points.
+tran 20p 500n 0 20p
 
 * check that the bias and output have settled
 * Each is averaged over one IF period, 50 ns before the first level's

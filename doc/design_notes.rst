@@ -1410,6 +1410,14 @@ The sign bench strobes at 20 MHz
    place of 282 ns (11,768 time points at tt against 14,291). It read
    141.44 and -141.15 mV with both decisions right at tt.
 
+The p1db bench takes a 20 ps step
+   The compression point is a ratio of gains, so the step's error in the
+   gain mostly cancels. With a 20 ps cap the p1db bench read -9.12 dBm at
+   tt against -8.98 dBm with 10 ps, and -13.15 against -13.02 dBm in the
+   second range, 0.14 dB lower and so on the safe side, in 25,244 time
+   points against 50,049. The benches whose rows judge the gain itself
+   keep 10 ps.
+
 Planted runs take one corner where they can
    A fault's planted run repeats its row at every corner of that row. The
    lowpass fault was aimed at ``model_gain``, five model runs of some
