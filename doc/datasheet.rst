@@ -56,7 +56,7 @@ Pins
      - Buffered zero-IF output
    * - TCLK
      - input
-     - Test clock, 10 MHz. In normal operation each high phase strobes the comparator.
+     - Test clock, 10 MHz in test mode. In normal operation each high phase strobes the comparator.
    * - TRST_N
      - input
      - Test reset, active low
@@ -97,7 +97,7 @@ Operating conditions
    * - Output load
      - 250 fF on each of OUTP and OUTN, with the block's comparator
    * - TCLK
-     - 10 MHz, or held low when you need no decision
+     - 10 MHz in test mode. In normal operation 10 or 20 MHz (the pulse-stream bench strobes at 10 MHz and the sign bench at 20 MHz), or held low when you need no decision
 
 The corners behind every table are tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, low),
