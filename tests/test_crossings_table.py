@@ -18,17 +18,17 @@ def crossing_run(folder, name, text, log="post.log"):
     (here / log).write_text(text)
 
 
-def two_by_two(folder, suffix="", scale=1.0):
+def two_by_two(folder, extra="", scale=1.0):
     """Two settings and two columns, each value telling its place."""
     for corner, base in (("tt_low", 10.0), ("ss_high", 20.0)):
         for temp, vdd, step in (("-40.0", "1.62", 1.0), ("85.0", "1.98", 2.0)):
-            crossing_run(folder, f"{corner}_temp_{temp}_vdd_{vdd}{suffix}",
+            crossing_run(folder, f"{corner}{extra}_temp_{temp}_vdd_{vdd}",
                          f"gain: progress\ngain_db = {scale * (base + step)}\n")
 
 
 def test_values_land_in_their_cells(tmp_path):
     two_by_two(tmp_path)
-    two_by_two(tmp_path, suffix="_gsel_1", scale=-1.0)
+    two_by_two(tmp_path, extra="_gsel_1", scale=-1.0)
     values = crossings_table.collect(str(tmp_path), "gain_db", "")
     assert values[("tt_low", -40.0, 1.62)] == 11.0
     assert values[("ss_high", 85.0, 1.98)] == 22.0
@@ -39,9 +39,9 @@ def test_values_land_in_their_cells(tmp_path):
     assert lines[9:12] == ["   * - ss, high", "     - 21.0", "     - 22.0"]
 
 
-def test_suffix_picks_the_second_range(tmp_path):
+def test_extra_setting_picks_the_second_range(tmp_path):
     two_by_two(tmp_path)
-    two_by_two(tmp_path, suffix="_gsel_1", scale=-1.0)
+    two_by_two(tmp_path, extra="_gsel_1", scale=-1.0)
     values = crossings_table.collect(str(tmp_path), "gain_db", "_gsel_1")
     assert values[("tt_low", -40.0, 1.62)] == -11.0
     assert len(values) == 4

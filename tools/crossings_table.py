@@ -11,7 +11,7 @@ import os
 import re
 import sys
 
-NAME = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)(?P<rest>.*)$")
+NAME = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)(?P<extra>.*?)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)$")
 
 
 class TableError(Exception):
@@ -38,17 +38,17 @@ def read_figure(folder, figure):
     raise TableError(f"{folder} holds no post.log or command.log")
 
 
-def collect(bench_folder, figure, suffix):
-    """Values by (corner, temp, vdd) of the runs whose name ends in suffix."""
+def collect(bench_folder, figure, extra):
+    """Values by (corner, temp, vdd) of the runs whose other settings read extra."""
     values = {}
     for name in sorted(os.listdir(bench_folder)):
         match = NAME.match(name)
-        if not match or match.group("rest") != suffix:
+        if not match or match.group("extra") != extra:
             continue
         key = (match.group("corner"), float(match.group("temp")), float(match.group("vdd")))
         values[key] = read_figure(os.path.join(bench_folder, name), figure)
     if not values:
-        raise TableError(f"{bench_folder} holds no crossing run ending in {suffix!r}")
+        raise TableError(f"{bench_folder} holds no crossing run with settings {extra!r}")
     return values
 
 
@@ -72,11 +72,11 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench_folder", help="a crossings run's bench folder, such as build/crossings/spec/gain_op")
     parser.add_argument("figure", help="the printed figure, such as gain_db")
-    parser.add_argument("--suffix", default="", help="the run names' ending after the supply, such as _gsel_1")
+    parser.add_argument("--extra", default="", help="the run names' other settings, between the corner and the temperature, such as _gsel_1")
     parser.add_argument("--digits", type=int, default=2)
     arguments = parser.parse_args()
     try:
-        values = collect(arguments.bench_folder, arguments.figure, arguments.suffix)
+        values = collect(arguments.bench_folder, arguments.figure, arguments.extra)
         progress(f"{len(values)} runs of {arguments.figure}, {min(values.values()):g} to {max(values.values()):g}")
         print(table(values, arguments.digits))
     except (TableError, OSError) as error:
