@@ -54,11 +54,13 @@ blocks:
 
 # Run the gain, the skew and, with the core's wiring resistance, the quad
 # standing current at every crossing of process, supply, temperature and passives,
-# outside CI
+# outside CI; a missed row in the first run still lets the second run
 CROSSINGS := --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
 crossings: build
-	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op skew_op $(CROSSINGS) --out build/crossings
-	$(SIGNOFF) sim bench/crossings/crossings_rc.toml headroom $(CROSSINGS) --out build/crossings_rc
+	@status=0; \
+	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op skew_op $(CROSSINGS) --out build/crossings || status=1; \
+	$(SIGNOFF) sim bench/crossings/crossings_rc.toml headroom $(CROSSINGS) --out build/crossings_rc || status=1; \
+	exit $$status
 
 pending:
 	@echo "pending: open items in signoff/pending"

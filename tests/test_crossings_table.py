@@ -47,8 +47,9 @@ def test_extra_setting_picks_the_second_range(tmp_path):
     assert len(values) == 4
 
 
-def test_command_log_is_read(tmp_path):
-    crossing_run(tmp_path, "ff_high_temp_27.0_vdd_1.8", "skew_deg = 7.5\n", log="command.log")
+@pytest.mark.parametrize("log", ["command.log", "run.log"])
+def test_other_logs_are_read(tmp_path, log):
+    crossing_run(tmp_path, "ff_high_temp_27.0_vdd_1.8", "skew_deg = 7.5\n", log=log)
     assert crossings_table.collect(str(tmp_path), "skew_deg", "") == {("ff_high", 27.0, 1.8): 7.5}
 
 

@@ -24,7 +24,8 @@ def progress(message):
 
 def read_figure(folder, figure):
     """The value that a run's post-processing or command printed as 'figure = value'."""
-    for log in ("post.log", "command.log"):
+    # A deck without a post script prints its figures in its own log
+    for log in ("post.log", "command.log", "run.log"):
         path = os.path.join(folder, log)
         if os.path.isfile(path):
             with open(path, errors="replace") as handle:
@@ -35,7 +36,7 @@ def read_figure(folder, figure):
                 return float(found[-1])
             except ValueError:
                 raise TableError(f"{path} prints {figure} as {found[-1]!r}")
-    raise TableError(f"{folder} holds no post.log or command.log")
+    raise TableError(f"{folder} holds no post.log, command.log or run.log")
 
 
 def collect(bench_folder, figure, extra):
