@@ -47,6 +47,13 @@ def test_extra_setting_picks_the_second_range(tmp_path):
     assert len(values) == 4
 
 
+def test_settings_after_the_supply_are_read(tmp_path):
+    crossing_run(tmp_path, "ss_low_gsel_1_temp_-40.0_vdd_1.62_vpeak_0.028", "k = 1.04\n")
+    crossing_run(tmp_path, "ss_low_temp_-40.0_vdd_1.62", "k = 1.2\n")
+    assert crossings_table.collect(str(tmp_path), "k", "_gsel_1_vpeak_0.028") == {("ss_low", -40.0, 1.62): 1.04}
+    assert crossings_table.collect(str(tmp_path), "k", "") == {("ss_low", -40.0, 1.62): 1.2}
+
+
 @pytest.mark.parametrize("log", ["command.log", "run.log"])
 def test_other_logs_are_read(tmp_path, log):
     crossing_run(tmp_path, "ff_high_temp_27.0_vdd_1.8", "skew_deg = 7.5\n", log=log)

@@ -11,7 +11,8 @@ import os
 import re
 import sys
 
-NAME = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)(?P<extra>.*?)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9.]+)$")
+NAME = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)(?P<extra>.*?)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9]+(?:\.[0-9]+)?)"
+                  r"(?P<after>.*)$")
 
 
 class TableError(Exception):
@@ -44,7 +45,7 @@ def collect(bench_folder, figure, extra):
     values = {}
     for name in sorted(os.listdir(bench_folder)):
         match = NAME.match(name)
-        if not match or match.group("extra") != extra:
+        if not match or match.group("extra") + match.group("after") != extra:
             continue
         key = (match.group("corner"), float(match.group("temp")), float(match.group("vdd")))
         values[key] = read_figure(os.path.join(bench_folder, name), figure)
@@ -73,7 +74,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("bench_folder", help="a crossings run's bench folder, such as build/crossings/spec/gain_op")
     parser.add_argument("figure", help="the printed figure, such as gain_db")
-    parser.add_argument("--extra", default="", help="the run names' other settings, between the corner and the temperature, such as _gsel_1")
+    parser.add_argument("--extra", default="", help="the run names' other settings, such as _gsel_1 or _gsel_1_vpeak_0.028")
     parser.add_argument("--digits", type=int, default=2)
     arguments = parser.parse_args()
     try:
