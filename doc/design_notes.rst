@@ -1436,3 +1436,413 @@ The resistance-extracted gain recorded again
    1.432 and 1.716 dB. ``gain_rc_margin`` now holds the capacitance-only
    gain at 11.716 dB, and ``gain_rc_margin_slow_hot`` keeps 11.433 dB, the
    larger of its two recordings.
+
+Fourth stage: the crossings
+---------------------------
+
+``make crossings`` ran once outside CI on the design of commit 00eb16a
+(benches of commit 19f46ca and later): the gain bench's circuit from the
+operating point (``bench/model_gain.spice``, bench ``gain_op``) in both
+ranges and the skew deck ``bench/crossings/skew_op.spice`` in the first
+range, with the core extracted with capacitance only and every other block
+on its schematic, and the quad-current bench with the core extracted with
+resistance in both ranges. Each runs at every crossing of process (tt, ss,
+ff), passives (low, high), supply (1.62, 1.8, 1.98 V) and temperature
+(-40, 27, 85 C). The tables below were printed from the run folders by
+``tools/crossings_table.py``.
+
+The first range held 10 dB at every crossing. Its least gain, 11.68 dB,
+is at ff, passives low, 1.62 V and 85 C, 0.05 dB below the corner
+fast_low_supply (passives high), so that crossing is the least gain of the
+fast devices. First range, gain (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, high
+     - 14.89
+     - 15.38
+     - 15.69
+     - 13.58
+     - 14.03
+     - 14.33
+     - 12.49
+     - 12.92
+     - 13.22
+   * - tt, low
+     - 14.14
+     - 14.68
+     - 14.97
+     - 12.84
+     - 13.33
+     - 13.61
+     - 11.80
+     - 12.26
+     - 12.54
+   * - ss, high
+     - 14.93
+     - 15.47
+     - 15.70
+     - 13.74
+     - 14.21
+     - 14.43
+     - 12.73
+     - 13.17
+     - 13.41
+   * - ss, low
+     - 13.97
+     - 14.58
+     - 14.79
+     - 12.78
+     - 13.30
+     - 13.52
+     - 11.82
+     - 12.29
+     - 12.50
+   * - ff, high
+     - 14.76
+     - 15.32
+     - 15.86
+     - 13.22
+     - 13.81
+     - 14.37
+     - 11.73
+     - 12.35
+     - 12.96
+   * - ff, low
+     - 14.44
+     - 14.99
+     - 15.37
+     - 13.01
+     - 13.57
+     - 13.98
+     - 11.68
+     - 12.26
+     - 12.71
+
+
+The second range missed 15 dB at the six crossings at 85 C and 1.62 V,
+one for each process and passives setting, down to 13.79 dB at ss,
+passives low, which is the corner slow_hot. This is the miss that
+``gain_high`` lists. Second range, gain (dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, high
+     - 17.81
+     - 18.63
+     - 19.06
+     - 16.13
+     - 16.94
+     - 17.36
+     - 14.73
+     - 15.50
+     - 15.91
+   * - tt, low
+     - 17.41
+     - 18.35
+     - 18.76
+     - 15.68
+     - 16.62
+     - 17.03
+     - 14.26
+     - 15.17
+     - 15.59
+   * - ss, high
+     - 17.35
+     - 18.63
+     - 18.98
+     - 15.84
+     - 17.05
+     - 17.38
+     - 14.58
+     - 15.69
+     - 16.02
+   * - ss, low
+     - 16.71
+     - 18.08
+     - 18.43
+     - 15.10
+     - 16.41
+     - 16.77
+     - 13.79
+     - 15.01
+     - 15.37
+   * - ff, high
+     - 18.16
+     - 18.76
+     - 19.39
+     - 16.29
+     - 16.95
+     - 17.59
+     - 14.48
+     - 15.20
+     - 15.87
+   * - ff, low
+     - 18.10
+     - 18.85
+     - 19.36
+     - 16.29
+     - 17.09
+     - 17.62
+     - 14.62
+     - 15.46
+     - 16.02
+
+
+The first range's skew missed 20 degrees at five crossings, all at
+1.62 V with passives low, up to 21.5 degrees at the corner slow_hot, the
+miss that the row ``skew`` lists. Skew (degrees):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, high
+     - 12.2
+     - 8.6
+     - 8.0
+     - 12.3
+     - 9.4
+     - 8.8
+     - 12.2
+     - 9.9
+     - 9.2
+   * - tt, low
+     - 19.6
+     - 16.3
+     - 15.6
+     - 20.2
+     - 17.5
+     - 16.8
+     - 20.6
+     - 18.3
+     - 17.7
+   * - ss, high
+     - 13.6
+     - 9.4
+     - 8.7
+     - 13.4
+     - 10.1
+     - 9.4
+     - 13.1
+     - 10.4
+     - 9.8
+   * - ss, low
+     - 21.1
+     - 17.2
+     - 16.5
+     - 21.4
+     - 18.2
+     - 17.5
+     - 21.5
+     - 18.9
+     - 18.3
+   * - ff, high
+     - 10.4
+     - 7.4
+     - 6.9
+     - 10.8
+     - 8.4
+     - 7.9
+     - 10.7
+     - 8.8
+     - 8.3
+   * - ff, low
+     - 17.5
+     - 14.7
+     - 14.2
+     - 18.5
+     - 16.2
+     - 15.7
+     - 19.0
+     - 17.1
+     - 16.6
+
+
+The quad carried the -12 dBm peak with its standing current at every
+crossing, the least k being 1.05 at ff, passives low, -40 C, 1.62 V.
+First range, k with resistance extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, high
+     - 1.15
+     - 1.23
+     - 1.17
+     - 1.28
+     - 1.33
+     - 1.27
+     - 1.42
+     - 1.45
+     - 1.38
+   * - tt, low
+     - 1.05
+     - 1.10
+     - 1.10
+     - 1.16
+     - 1.20
+     - 1.20
+     - 1.26
+     - 1.30
+     - 1.30
+   * - ss, high
+     - 1.12
+     - 1.20
+     - 1.16
+     - 1.25
+     - 1.31
+     - 1.28
+     - 1.39
+     - 1.43
+     - 1.39
+   * - ss, low
+     - 1.06
+     - 1.12
+     - 1.12
+     - 1.17
+     - 1.23
+     - 1.23
+     - 1.28
+     - 1.33
+     - 1.33
+   * - ff, high
+     - 1.25
+     - 1.30
+     - 1.20
+     - 1.37
+     - 1.39
+     - 1.29
+     - 1.52
+     - 1.52
+     - 1.41
+   * - ff, low
+     - 1.05
+     - 1.08
+     - 1.08
+     - 1.15
+     - 1.18
+     - 1.17
+     - 1.26
+     - 1.28
+     - 1.27
+
+
+In the second range at the -18 dBm peak the least k was 1.04, at ss,
+passives low, -40 C, 1.62 V. Second range, k with resistance extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, high
+     - 1.11
+     - 1.21
+     - 1.18
+     - 1.23
+     - 1.34
+     - 1.30
+     - 1.38
+     - 1.47
+     - 1.42
+   * - tt, low
+     - 1.08
+     - 1.19
+     - 1.18
+     - 1.18
+     - 1.29
+     - 1.29
+     - 1.28
+     - 1.38
+     - 1.38
+   * - ss, high
+     - 1.07
+     - 1.19
+     - 1.17
+     - 1.18
+     - 1.32
+     - 1.30
+     - 1.32
+     - 1.45
+     - 1.42
+   * - ss, low
+     - 1.04
+     - 1.16
+     - 1.17
+     - 1.13
+     - 1.27
+     - 1.28
+     - 1.23
+     - 1.36
+     - 1.38
+   * - ff, high
+     - 1.15
+     - 1.25
+     - 1.19
+     - 1.29
+     - 1.37
+     - 1.30
+     - 1.46
+     - 1.52
+     - 1.43
+   * - ff, low
+     - 1.10
+     - 1.18
+     - 1.17
+     - 1.21
+     - 1.28
+     - 1.27
+     - 1.31
+     - 1.38
+     - 1.37
+
