@@ -502,6 +502,77 @@ corner fast_low_supply itself (ff, 1.62 V, 85 C, passives high). Gain (dB):
 .. list-table::
    :header-rows: 1
 
+   * - Process, passives
+     - -40 C, 1.62 V
+     - -40 C, 1.8 V
+     - -40 C, 1.98 V
+     - 27 C, 1.62 V
+     - 27 C, 1.8 V
+     - 27 C, 1.98 V
+     - 85 C, 1.62 V
+     - 85 C, 1.8 V
+     - 85 C, 1.98 V
+   * - tt, low
+     - 13.24
+     - 13.75
+     - 14.04
+     - 12.01
+     - 12.47
+     - 12.76
+     - 11.01
+     - 11.45
+     - 11.74
+   * - tt, high
+     - 13.79
+     - 14.22
+     - 14.56
+     - 12.50
+     - 12.91
+     - 13.25
+     - 11.42
+     - 11.84
+     - 12.18
+   * - ss, low
+     - 13.09
+     - 13.66
+     - 13.89
+     - 11.96
+     - 12.46
+     - 12.68
+     - 11.04
+     - 11.49
+     - 11.72
+   * - ss, high
+     - 13.91
+     - 14.38
+     - 14.63
+     - 12.72
+     - 13.16
+     - 13.42
+     - 11.70
+     - 12.15
+     - 12.44
+   * - ff, low
+     - 13.44
+     - 13.98
+     - 14.40
+     - 12.06
+     - 12.61
+     - 13.06
+     - 10.73
+     - 11.31
+     - 11.80
+   * - ff, high
+     - 13.32
+     - 13.85
+     - 14.51
+     - 11.77
+     - 12.36
+     - 13.03
+     - 10.21
+     - 10.84
+     - 11.56
+
 The skew stayed between 2.0 and 18.7 degrees, largest at ss, 1.62 V,
 85 C, passives low, which is the corner slow_hot. Skew (degrees):
 
@@ -581,78 +652,8 @@ The skew stayed between 2.0 and 18.7 degrees, largest at ss, 1.62 V,
 
 k with resistance extracted stayed at 1.04 or more, least at ff, 1.62 V,
 -40 C, passives low, where the pair's gm is highest and the quad current
-least. k:
-
-* - Process, passives
-     - -40 C, 1.62 V
-     - -40 C, 1.8 V
-     - -40 C, 1.98 V
-     - 27 C, 1.62 V
-     - 27 C, 1.8 V
-     - 27 C, 1.98 V
-     - 85 C, 1.62 V
-     - 85 C, 1.8 V
-     - 85 C, 1.98 V
-   * - tt, low
-     - 13.24
-     - 13.75
-     - 14.04
-     - 12.01
-     - 12.47
-     - 12.76
-     - 11.01
-     - 11.45
-     - 11.74
-   * - tt, high
-     - 13.79
-     - 14.22
-     - 14.56
-     - 12.50
-     - 12.91
-     - 13.25
-     - 11.42
-     - 11.84
-     - 12.18
-   * - ss, low
-     - 13.09
-     - 13.66
-     - 13.89
-     - 11.96
-     - 12.46
-     - 12.68
-     - 11.04
-     - 11.49
-     - 11.72
-   * - ss, high
-     - 13.91
-     - 14.38
-     - 14.63
-     - 12.72
-     - 13.16
-     - 13.42
-     - 11.70
-     - 12.15
-     - 12.44
-   * - ff, low
-     - 13.44
-     - 13.98
-     - 14.40
-     - 12.06
-     - 12.61
-     - 13.06
-     - 10.73
-     - 11.31
-     - 11.80
-   * - ff, high
-     - 13.32
-     - 13.85
-     - 14.51
-     - 11.77
-     - 12.36
-     - 13.03
-     - 10.21
-     - 10.84
-     - 11.56
+least. The third stage's table of k at each crossing was not kept in
+these notes; this stage's is in the fourth stage's crossings.
 
 Third stage: current paths in the drawn core
 --------------------------------------------
@@ -855,15 +856,15 @@ The comparator now averages its input
    comparator now sees 17.2 to 31.0 mV of the right sign, and all eight
    bits are right at every corner:
 
-   ===============  ==========  =====================  ===================  ==========
-   Corner           Bits right  At the comparator (mV)  At the output (mV)   CPU s
-   ===============  ==========  =====================  ===================  ==========
-   tt               8           25.18                  0.69                 198
-   slow             8           31.05                  1.85                 220
-   slow_hot         8           19.76                  0.53                 234
-   fast             8           21.17                  0.41                 211
-   fast_low_supply  8           17.18                  0.64                 238
-   ===============  ==========  =====================  ===================  ==========
+   ===============  ==========  ======================  ===================  ==========
+   Corner           Bits right  At the comparator (mV)   At the output (mV)   CPU s
+   ===============  ==========  ======================  ===================  ==========
+   tt               8           25.18                   0.69                 198
+   slow             8           31.05                   1.85                 220
+   slow_hot         8           19.76                   0.53                 234
+   fast             8           21.17                   0.41                 211
+   fast_low_supply  8           17.18                   0.64                 238
+   ===============  ==========  ======================  ===================  ==========
 
    The figures are the least correct-sign values over the eight strobes
    (commit 70d670b, whose bench caps the step at 100 ps; the CPU is
