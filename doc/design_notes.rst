@@ -1532,6 +1532,14 @@ fast devices. First range, gain (dB):
      - 12.71
 
 
+Because the crossing ff, passives low, 85 C, 1.62 V reads below the corner
+in the capacitance-only extraction, its gain was also run with the core
+extracted with resistance (the core configuration's gain deck from the
+operating point, ``signoff sim`` of commit 00eb16a): 10.094 dB, against
+10.012 dB at fast_low_supply, and 10.345 dB at tt, passives low, 85 C,
+1.62 V. The corner fast_low_supply stays the least resistance-extracted
+gain.
+
 The second range missed 15 dB at the six crossings at 85 C and 1.62 V,
 one for each process and passives setting, down to 13.79 dB at ss,
 passives low, which is the corner slow_hot. This is the miss that
