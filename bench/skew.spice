@@ -9,11 +9,12 @@ Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
 * RF at 3.0 GHz and -24 dBm
-* Advanced by 90 degrees until 172 ns, in phase with the LO until 262 ns,
-* then turned over. The in-phase sine peaks at the middle of the LO's high
-* plateau. The phase starts at zero, so the operating point sees no RF.
+* Advanced by 90 degrees until 212 ns, in phase with the LO until 252 ns,
+* just after the first strobe, then turned over. The in-phase sine peaks at
+* the middle of the LO's high plateau. The phase starts at zero, so the
+* operating point sees no RF.
 .param arf=28.18m
-Vphase phase 0 pwl(0 0 0.5n 1.57079633 172n 1.57079633 172.5n 0 262n 0 262.5n 3.14159265)
+Vphase phase 0 pwl(0 0 0.5n 1.57079633 212n 1.57079633 212.5n 0 252n 0 252.5n 3.14159265)
 Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Rrfp rfs_p RFP 50
@@ -25,11 +26,11 @@ Rrfn rfs_n RFN 50
 .include bench/lo_drive.spice
 Xlo LOP LON lo_drive vpp=0.8 t0=0
 
-* sense mode with a 10 MHz TCLK
-* TCLK starts at the first strobe that is read, high from 210 to 260 ns and
-* from 310 to 360 ns, so no strobe disturbs the settling check or the
+* sense mode with a 20 MHz TCLK
+* TCLK starts at the first strobe that is read, high from 250 to 275 ns and
+* from 300 to 325 ns, so no strobe disturbs the settling check or the
 * quadrature window before it.
-Vtclk tclk_s 0 pulse(0 {vdd} 209.5n 1n 1n 49n 100n)
+Vtclk tclk_s 0 pulse(0 {vdd} 249.5n 1n 1n 24n 50n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -66,21 +67,22 @@ save v(OUTP) v(OUTN) v(DEC) v(xdut.comp_clk) v(xdut.xcomp.op) v(xdut.xcomp.on)
 set xtrtol=7
 
 * run the three phases to DEC 10 ns after the second strobe
-* A 20 ps step reads the margin within 0.5% and the skew within 0.1 degree
-* of a 10 ps step at tt.
-tran 20p 322n 0 20p
+* A 20 ps step reads the margin within 0.5% and the skew 0.3 degrees below
+* a 10 ps step at tt.
+tran 20p 312n 0 20p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over 10 ns, 50 ns before the quadrature window and at its start.
-* The slowest corner moves about 0.05% there, from the LO's first cycles.
+* The second range at slow moved 0.11% from 100 to 150 ns, so the windows
+* start 40 ns later than the sign bench's.
 let iload = (i(Esensep) + i(Esensen))/2
 let outcm = (v(OUTP) + v(OUTN))/2
 let settle_pct = 0
 foreach node v(xdut.vrf_cm) v(xdut.vlo_cm) iload outcm
   let early = 0
   let late = 0
-  meas tran early avg $node from=90n to=100n
-  meas tran late avg $node from=140n to=150n
+  meas tran early avg $node from=130n to=140n
+  meas tran late avg $node from=180n to=190n
   if late = 0
     echo "skew: $node was not measured"
     quit 1
