@@ -1428,6 +1428,39 @@ Planted runs take one corner where they can
    longer repeat slow at -40 C and slow_hot, fast and fast_low_supply at
    85 C, which their own runs already hold.
 
+The second range did not settle in the skew bench at slow
+   The clean-clone run of commit e7835cf stopped the skew bench's
+   second-range run at slow: its load current moved 0.113% over the 50 ns
+   before the quadrature window, against the 0.1% bar, so sign_high and
+   skew_high had no figure there. The run of commit 6644382 had read
+   0.111% at the same place, so the miss was older than the new LO drive.
+   The skew bench's windows now start 40 ns later and it strobes at
+   20 MHz like the sign bench, so its record ends at 312 ns. The same run
+   then moved 0.034% and read 112.0 mV and 25.8 degrees (``signoff sim``
+   of commit 6ce3a20).
+
+The sign-off still exceeds its CPU budget
+   The clean-clone ``.ci/run`` of commit e7835cf took 41 minutes on 8
+   cores and 15,000 CPU s, 14,789 s of it in the three ``signoff run``\ s
+   (README, run times), against 10,000 s. Three attempts are recorded. The
+   third stage shortened the sign, p1db and core gain benches and split
+   the skew from the mismatch samples (an estimated 13,000 to 9,150 s for
+   the first range alone). This stage drove the LO without breakpoints
+   and kept trtol at 7, which cut the runs two to five times. It then
+   strobed the sign and skew benches at 20 MHz, took the p1db bench to a
+   20 ps step, aimed the lowpass fault at one corner and dropped the
+   self-test runs that repeated a corner. What remains is spread over the
+   benches: 35 sign runs of 78 s that the locked rows need, ten model runs
+   of 199 s, five gain runs of 317 s with the supply ramp, and the second
+   range's range, skew, compression, self-test and model runs that its
+   rows need at every corner. Each whole-circuit run from the operating
+   point settles for some 150 ns before its first window, because the
+   LO's first cycles lift the RF gates about 0.3 mV above ``vrf_cm``, and
+   their 5 kohm bias resistors, 3 pF coupling capacitors and the replica
+   loop behind them take some 100 ns to bring the load current within
+   0.1% (sign bench at tt). A faster settling needs a change of the bias network, which was
+   not tried in this stage. The item stays in ``signoff/pending``.
+
 The resistance-extracted gain recorded again
    ``make core-rc-gain`` with the new LO and trtol (commit 4128357) read
    10.387 and 10.012 dB in the first range at slow_hot and

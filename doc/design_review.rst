@@ -308,7 +308,12 @@ names another source.
        configuration's gain bench and the LO-drive runs start from the
        operating point, the sign bench keeps its two strobes, the skew has a
        bench without the mismatch samples, and the p1db bench keeps seven
-       levels. The estimate is about 9,150 CPU s, listed as open.
+       levels. The LO is a trapezoid without breakpoints, the decks keep
+       trtol at 7 beside the logic's bridges, the sign and skew benches
+       strobe at 20 MHz, the p1db bench takes 20 ps steps and the faults
+       rerun one corner where a row allows. The clean-clone run of commit
+       e7835cf measured 15,000 CPU s and 41 minutes on 8 cores, listed as
+       open.
      - The Makefile's CPU sum and wall time; the README's run times
    * - G4
      - The run-time plan counted savings that were already spent.

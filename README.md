@@ -30,53 +30,57 @@ slow_hot: ss, 1.62 V, 85 C, low; fast: ff, 1.98 V, 85 C, low;
 fast_low_supply: ff, 1.62 V, 85 C, high). The Gilbert core is simulated
 from its extracted layout and every other block from its hand-written
 schematic. "C" is the capacitance-only extraction that the sign-off
-simulates and "RC" the extraction with resistance. The first range's gain,
-power, start-up and P1dB and the model's figures in both ranges come from
-`signoff run` in `.ci/run` on a clean clone of commit 6644382 on
-2026-12-21; the other figures come from
-`signoff sim` runs outside CI on the netlists of commits 7e8e891 and
-28ce346 (the design notes name each run). Model figures come from the
-behavioural model.
+simulates and "RC" the extraction with resistance. The C figures and the
+model's come from `signoff run` in `.ci/run` on a clean clone of commit
+e7835cf on 2026-12-21, whose only error was the skew bench's second-range
+run at slow (mended in commit 6ce3a20, see below). The RC gains come from
+`make core-rc-gain` of commit 4128357 and the RC quad currents from
+`signoff sim` runs of commit 7e8e891 (the design notes name each run).
+Model figures come from the behavioural model.
 
 ### First range (GSEL low)
 
 | Figure | Limit | tt | slow | slow_hot | fast | fast_low_supply |
 |---|---|---|---|---|---|---|
-| Conversion gain, 3.1 GHz to 100 MHz (dB), C | at least 12 at tt, 10 at every corner | 13.89 | 14.92 | 11.81 | 12.70 | 11.72 |
-| Conversion gain (dB), RC, from the operating point | at least 10 | | | 10.38 | | 10.00 |
-| Input P1dB (dBm), C | -12 or better | -8.99 | -10.12 | -8.52 | -9.21 | -10.59 |
-| Least quad VDS at -12 dBm (mV), C | printed | 267 | 118 | 359 | 532 | 99 |
+| Conversion gain, 3.1 GHz to 100 MHz (dB), C | at least 12 at tt, 10 at every corner | 13.91 | 14.94 | 11.82 | 12.71 | 11.73 |
+| Conversion gain (dB), RC, from the operating point | at least 10 | | | 10.39 | | 10.01 |
+| Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.64 | -9.37 | -10.75 |
+| Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 361 | 533 | 100 |
 | Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
 | Start-up, gain within 0.1 dB after the supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
+| Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 141.1 | 165.7 | 104.8 | 118.3 | 113.1 |
+| RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.8 |
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
-| RF-to-LO skew (degrees), C | -20 to +20 (project row) | | | 21.9 | | |
-| Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.05 | 14.90 / 0.02 | 11.84 / 0.03 | 12.81 / 0.11 | 11.86 / 0.14 |
+| Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
 | Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
-| Transistor two-tone IIP3 (dBm) / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.26 / 0.16 | | | | -1.30 / 0.38 |
+| Transistor two-tone IIP3 (dBm) / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.23 / 0.13 | | | | -1.33 / 0.35 |
 | Pulse-stream bits correct, of 8 | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
-The two-tone and pulse-stream figures come from the same clean-clone run.
-The skew read 14.5 degrees at tt and 14.4 at slow there, and 21.9 degrees
-at slow_hot in a `signoff sim` run on the netlists of commit 28ce346, so
-the first range's skew at slow_hot misses its row and is listed in
-`signoff/pending`.
+The first range's skew at slow_hot misses its row and is listed in
+`signoff/pending`. The sign margin over the 30 mismatch samples and the
+self-test's figures are in the datasheet's table.
 
 ### Second range (GSEL high)
 
 | Figure | Limit (project rows) | tt | slow | slow_hot | fast | fast_low_supply |
 |---|---|---|---|---|---|---|
-| Conversion gain (dB), C, range bench | at least 15, 17 at tt | 17.03 | | 13.78 | | 14.49 |
-| Gain step over the first range (dB), C | at least 5 | 3.14 | | 1.97 | | 2.78 |
-| Gain within 0.1 dB after GSEL rises / falls (ns) | at most 300 | 100 / 20 | | 90 / 50 | | 70 / 40 |
-| Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.53 | | 12.25 |
-| Input P1dB (dBm), C | -18 or better | | -14.61 | | | -13.96 |
-| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 101.95 | | 60.80 | 84.15 | 78.75 |
-| RF-to-LO skew at -30 dBm (degrees) | -20 to +20 | 23.6 | | 35.7 | 26.9 | 22.4 |
+| Conversion gain (dB), C, range bench | at least 15, 17 at tt | 17.05 | 17.34 | 13.79 | 16.03 | 14.50 |
+| Gain step over the first range (dB), C | at least 5 | 3.14 | 2.41 | 1.97 | 3.33 | 2.78 |
+| Gain within 0.1 dB after GSEL rises / falls (ns) | at most 300 | 100 / 20 | 120 / 50 | 90 / 50 | 90 / 20 | 70 / 40 |
+| Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.95 | | 12.56 |
+| Input P1dB (dBm), C | -18 or better | | -14.70 | | | -14.10 |
+| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 102.0 | 112.0 | 60.5 | 84.2 | 78.6 |
+| RF-to-LO skew at -30 dBm (degrees) | -20 to +20 | 23.3 | 25.8 | 35.9 | 26.8 | 22.2 |
 | Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
-| Test mode's DC gain step (dB) | at least 4 | 5.24 | | 4.90 | 4.89 to 5.19 | 4.89 to 5.19 |
-| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.10 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
+| Test mode's DC gain step (dB) | at least 4 | 5.22 | 4.86 | 4.80 | 5.19 | 4.89 |
+| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.11 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
+| Model P1dB (dBm) | -18 or better | -13.96 | -15.73 | -13.45 | -13.77 | -14.30 |
+
+The sign margin and skew at slow in this range come from a `signoff sim`
+run of the skew bench at slow on commit 6ce3a20, since the clean-clone run
+stopped there.
 
 The second range gains only 2 to 3 dB over the first, because the pole at
 the quad source node falls with the halved quad current; its gain and
@@ -122,14 +126,34 @@ other block on its schematic.
 
 The whole `.ci/run` must stay within 10,000 CPU s, so that it finishes
 within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
-8 cores. It does not: the first range's sign-off was cut to an estimated
-9,150 CPU s (design notes, fourth stage, CI run time), and this stage's
-benches add about 8,000 s more (the pulse-stream, two-tone and range
-benches, and the second range's sign, skew, compression, self-test and
-model runs), so the whole is estimated at about 17,000 CPU s. The
-clean-clone run of commit 6644382 on 8 cores had not finished its first
-configuration after 30 minutes, with the machine otherwise idle. The item
-is listed in `signoff/pending`.
+8 cores. It does not yet. The clean-clone run of commit e7835cf took
+41 minutes on 8 cores and 15,000 CPU s in all (user and system time of
+`.ci/run`), of which 14,789 s were the three `signoff run`s. The item is
+listed in `signoff/pending`, and on 2 cores the run is estimated at about
+125 minutes.
+
+| Bench | Runs | CPU s in all |
+|---|---|---|
+| sign (five corners and 30 mismatch samples) | 35 | 2,717 |
+| model (both ranges) | 10 | 1,990 |
+| gain (with the supply ramp) | 5 | 1,585 |
+| range | 5 | 1,349 |
+| skew | 11 | 1,248 |
+| p1db | 7 | 1,073 |
+| planted faults' reruns | 13 | 951 |
+| pulse | 5 | 732 |
+| selftest | 16 | 523 |
+| two_tone | 2 | 511 |
+| core gain (`signoff/gilbert_core.toml`) | 5 | 463 |
+| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 414 |
+| gain_lo, flow, noise and the loop benches | 39 | 465 |
+
+The figures are ngspice's analysis times with eight runs at a time, which
+read higher than with fewer (the sign deck at tt took 55 s beside two other
+runs, against 78 s a run here). The LO drive without
+breakpoints and ngspice's default trtol kept in the decks with the
+logic's bridges cut the per-run times by two to five times (design notes,
+the time step of the whole-circuit benches).
 
 `make signoff` prints, after the sign-off's wall time, the analysis time
 of every run of every configuration, fault reruns apart, from
@@ -170,7 +194,7 @@ These targets run outside CI, and their results are recorded in
 | Command | What it does |
 |---|---|
 | `make crossings` | The gain in both ranges and the skew at every crossing of process, supply, temperature and passives, and the quad standing current there in both ranges with the core extracted with resistance |
-| `make core-rc-gain` | The gain from the operating point with the core extracted with resistance, in both ranges at slow_hot and fast_low_supply (about 1,500 CPU s a run) |
+| `make core-rc-gain` | The gain from the operating point with the core extracted with resistance, in both ranges at slow_hot and fast_low_supply (about 1,100 CPU s a run) |
 | `make blocks` | The comparator's block benches at every corner |
 | `make flow` | The self-test logic through the OpenROAD flow into `build/flow` |
 | `make datasheet-runs`, `make datasheet-plots`, `make datasheet-table` | The datasheet's phase and supply benches, its curves from named run folders, and its electrical table from a sign-off run |
