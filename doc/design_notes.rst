@@ -1461,6 +1461,16 @@ The sign-off still exceeds its CPU budget
    0.1% (sign bench at tt). A faster settling needs a change of the bias network, which was
    not tried in this stage. The item stays in ``signoff/pending``.
 
+The model's compression point now follows the transistors
+   The open item ``model_p1db`` held a 0.60 dB gap at tt (model -7.49 dBm
+   against the p1db bench's -8.09 dBm, commit 9f8ca26). In the clean-clone
+   run of commit e7835cf the model reads -8.88, -9.90, -9.03, -8.98 and
+   -10.32 dBm at tt, slow, slow_hot, fast and fast_low_supply, and the
+   p1db bench (20 ps step) -9.12, -10.26, -8.64, -9.37 and -10.75 dBm,
+   0.24 to 0.43 dB apart, within the 1 dB that the model's other
+   agreement rows allow. The source node's moving pole and the outputs'
+   compression with the LO running closed the gap, so the item is closed.
+
 The resistance-extracted gain recorded again
    ``make core-rc-gain`` with the new LO and trtol (commit 4128357) read
    10.387 and 10.012 dB in the first range at slow_hot and
