@@ -117,7 +117,7 @@ differential output at the buffer over the differential input at the
 pins.
 
 Every figure of the specification's rows comes from ``signoff run
-signoff/picquad.toml`` in the CI run of commit c505520 on 2026-12-21, at
+signoff/picquad.toml`` in the clean-clone ``.ci/run`` of commit 5d04d50 on 2026-12-21, at
 the five corners, at both ends of the temperature range where a row asks
 for them, and over 30 fixed-seed mismatch samples at tt. The supply
 figures come from two runs of ``bench/datasheet/datasheet.toml`` at tt
@@ -138,41 +138,41 @@ the section on supply rejection describes.
    * - Conversion gain, RF 3.1 GHz to IF 100 MHz, at the buffer output
      - dB
      - at least 12
-     - 12.94 (tt)
-     - 12.94
-     - 12.94 (tt)
+     - 13.91 (tt)
+     - 13.91
+     - 13.91 (tt)
      -
      - extracted core
    * - Conversion gain, RF 3.1 GHz to IF 100 MHz, extracted core once drawn
      - dB
      - at least 10
-     - 10.21 (fast_low_supply)
-     - 12.94
-     - 13.91 (slow)
+     - 11.73 (fast_low_supply)
+     - 13.91
+     - 14.94 (slow)
      -
      - extracted core
    * - Input 1 dB compression point, 100 ohm differential at the input pins
      - dBm
      - at least -12
-     - -10.3 (fast_low_supply)
-     - -8.095
-     - -7.759 (slow_hot)
+     - -10.75 (fast_low_supply)
+     - -9.121
+     - -8.642 (slow_hot)
      -
      - extracted core
    * - IIP3 from the model, two tones giving 100 and 110 MHz IF
      - dBm
      - at least -3
-     - 4.222 (slow_hot)
-     - 6.386
-     - 6.386 (tt)
+     - -1.679 (fast_low_supply)
+     - 0.09755
+     - 0.09755 (tt)
      -
      - model
    * - Zero-IF sign test at -24 dBm: smaller correct-sign DC output of the in-phase and anti-phase runs
      - mV
      - at least 5
-     - 94.41 (fast_low_supply)
-     - 126.4
-     - 147.2 (slow)
+     - 104.8 (slow_hot)
+     - 141.1
+     - 165.7 (slow)
      -
      - extracted core
    * - Zero-IF sign test: correct comparator decisions, of two
@@ -186,9 +186,9 @@ the section on supply rejection describes.
    * - Zero-IF sign test margin over fixed-seed mismatch samples
      - mV
      - at least 5
-     - 107.7 (tt sample 28)
+     - 120.9 (tt sample 3)
      -
-     - 127.4 (tt sample 20)
+     - 142.7 (tt sample 24)
      - 30
      - extracted core
    * - Zero-IF sign test decisions over fixed-seed mismatch samples
@@ -226,33 +226,33 @@ the section on supply rejection describes.
    * - Total power in normal operation
      - mW
      - at most 10
-     - 5.517 (tt)
-     - 5.517
-     - 5.517 (tt)
+     - 5.242 (tt)
+     - 5.242
+     - 5.242 (tt)
      -
      - extracted core
    * - Model conversion gain against the transistors at the same corner
      - dB
      - at most 1
-     - 0.01967 (fast)
-     - 0.06696
-     - 0.1395 (slow_hot)
+     - 0.02079 (slow_hot)
+     - 0.03512
+     - 0.1302 (fast_low_supply)
      -
      - model
    * - IIP3 from the model
      - dBm
      - at least 0 (stretch)
-     - 4.222 (slow_hot)
-     - 6.386
-     - 6.386 (tt)
+     - -1.679 (fast_low_supply)
+     - 0.09755
+     - 0.09755 (tt)
      -
      - model
    * - Differential output noise at 1 MHz, an estimate from .noise with the quad frozen
      - nV/rtHz
      - at most 20 (stretch)
-     - 35.8 (slow)
-     - 38.42
-     - 42.13 (fast_low_supply)
+     - 37.39 (slow_hot)
+     - 40.25
+     - 44.13 (fast_low_supply)
      -
      - extracted core
    * - Self-checking logic bench and reset test in Icarus
@@ -290,57 +290,129 @@ the section on supply rejection describes.
    * - Conversion gain from the model, RF 3.1 GHz to IF 100 MHz
      - dB
      - at least 10
-     - 10.25 (fast_low_supply)
-     - 12.87
-     - 13.79 (slow)
+     - 11.84 (slow_hot)
+     - 13.94
+     - 14.9 (slow)
      -
      - model
+   * - Model gain from its DC-derived terms alone against the transistors at the same corner
+     - dB
+     - at most 1 (stretch)
+     - 0.4607 (slow_hot)
+     - 0.6814
+     - 1.207 (fast_low_supply)
+     -
+     - model
+   * - Conversion gain from the model in the second range, RF 3.1 GHz to IF 100 MHz
+     - dB
+     - at least 15
+     - 13.75 (slow_hot gsel=1)
+     - 17.05
+     - 17.24 (slow gsel=1)
+     -
+     - model
+   * - Model conversion gain in the second range against its transistor run at the same corner
+     - dB
+     - at most 1
+     - 0.006412 (tt gsel=1)
+     - 0.006412
+     - 0.1069 (slow gsel=1)
+     -
+     - model
+   * - Input 1 dB compression point from the model in the second range
+     - dBm
+     - at least -18
+     - -15.73 (slow gsel=1)
+     - -13.96
+     - -13.45 (slow_hot gsel=1)
+     -
+     - model
+   * - Conversion gain from the model at the typical corner
+     - dB
+     - at least 12
+     - 13.94 (tt)
+     - 13.94
+     - 13.94 (tt)
+     -
+     - model
+   * - IIP3 from a two-tone transistor run of the whole circuit, worse product
+     - dBm
+     - at least -3
+     - -1.326 (fast_low_supply)
+     - 0.2307
+     - 0.2307 (tt)
+     -
+     - extracted core
+   * - Model IIP3 against the two-tone transistor run at the same corner
+     - dB
+     - at most 1 (stretch)
+     - 0.1331 (tt)
+     - 0.1331
+     - 0.3536 (fast_low_supply)
+     -
+     - extracted core
+   * - Correct sense-mode decisions of eight BPSK pulse-stream bits
+     -
+     - at least 8
+     - 8 (tt)
+     - 8
+     - 8 (tt)
+     -
+     - extracted core
+   * - Least correct-sign input of the comparator at the strobe, pulse stream
+     - mV
+     - at least 5 (stretch)
+     - 21.73 (slow_hot)
+     - 29.33
+     - 36.17 (slow)
+     -
+     - extracted core
    * - Gain within 0.1 dB of its settled value after the supply ramp
      - ns
      - at most 300
-     - 80 (fast)
-     - 130
-     - 240 (fast_low_supply)
+     - 100 (fast)
+     - 140
+     - 210 (slow)
      -
      - extracted core
    * - Conversion gain with the LO at 0.6 V peak-to-peak differential
      - dB
      - at least 12 (stretch)
-     - 12.06 (tt lo_vpp=0.6)
-     - 12.06
-     - 12.06 (tt lo_vpp=0.6)
+     - 13.13 (tt lo_vpp=0.6)
+     - 13.13
+     - 13.13 (tt lo_vpp=0.6)
      -
      - extracted core
    * - Conversion gain with the LO at 1.0 V peak-to-peak differential
      - dB
      - at least 12 (stretch)
-     - 13.32 (tt lo_vpp=1.0)
-     - 13.32
-     - 13.32 (tt lo_vpp=1.0)
+     - 14.26 (tt lo_vpp=1.0)
+     - 14.26
+     - 14.26 (tt lo_vpp=1.0)
      -
      - extracted core
    * - RF-to-LO skew at 3.0 GHz, positive where the RF path lags
      - deg
      - -20 to 20
-     - 6.037 (fast_low_supply)
-     - 10.26
-     - 18.69 (slow_hot)
+     - 10.9 (fast_low_supply)
+     - 14.04
+     - 21.64 (slow_hot)
      -
      - extracted core
    * - Comparator decision after the strobe's rising edge, sign test input
      - ns
      - at most 10
-     - 0.4372 (fast)
-     - 0.5137
-     - 0.798 (slow_hot)
+     - 0.4755 (fast)
+     - 0.5479
+     - 0.8679 (slow_hot)
      -
      - extracted core
    * - Zero-IF sign test margin at the fast corner and -40 C
      - mV
      - at least 5
-     - 144.9 (fast temp=-40)
+     - 161.8 (fast temp=-40)
      -
-     - 144.9 (fast temp=-40)
+     - 161.8 (fast temp=-40)
      -
      - extracted core
    * - Zero-IF sign test decisions at the fast corner and -40 C
@@ -354,33 +426,57 @@ the section on supply rejection describes.
    * - Comparator decision time at the fast corner and -40 C
      - ns
      - at most 10
-     - 0.3809 (fast temp=-40)
+     - 0.4118 (fast temp=-40)
      -
-     - 0.3809 (fast temp=-40)
+     - 0.4118 (fast temp=-40)
      -
      - extracted core
-   * - Self-test pass flag at both ends of the temperature range
+   * - Self-test pass flag at the cold end of the temperature range
      -
      - at least 1
      - 1 (tt temp=-40)
-     -
+     - 1
      - 1 (tt temp=-40)
      -
      - extracted core
-   * - Self-test signature errors at both ends of the temperature range
+   * - Self-test pass flag at the hot end of the temperature range
+     -
+     - at least 1
+     - 1 (tt temp=85)
+     - 1
+     - 1 (tt temp=85)
+     -
+     - extracted core
+   * - Self-test signature errors at the cold end of the temperature range
      -
      - at most 0
      - 0 (tt temp=-40)
-     -
+     - 0
      - 0 (tt temp=-40)
      -
      - extracted core
-   * - Test clocks to the pass flag at both ends of the temperature range
+   * - Self-test signature errors at the hot end of the temperature range
+     -
+     - at most 0
+     - 0 (tt temp=85)
+     - 0
+     - 0 (tt temp=85)
+     -
+     - extracted core
+   * - Test clocks to the pass flag at the cold end of the temperature range
      -
      - at most 32
      - 18 (tt temp=-40)
-     -
+     - 18
      - 18 (tt temp=-40)
+     -
+     - extracted core
+   * - Test clocks to the pass flag at the hot end of the temperature range
+     -
+     - at most 32
+     - 18 (tt temp=85)
+     - 18
+     - 18 (tt temp=85)
      -
      - extracted core
    * - Peaking of the impedance at vrf_cm above its low-frequency value
@@ -418,90 +514,154 @@ the section on supply rejection describes.
    * - Phase margin of the RF copy buffer, estimated from its closed-loop transfer (reads low)
      - deg
      - at least 60
-     - 90.52 (fast)
-     - 92.95
-     - 95.55 (slow)
+     - 90.53 (fast)
+     - 92.94
+     - 95.45 (slow)
      -
      - extracted core
    * - Phase margin of the LO copy buffer, estimated from its closed-loop transfer (reads low)
      - deg
      - at least 60
-     - 76.86 (fast)
-     - 80.02
-     - 84.83 (slow)
+     - 76.81 (fast)
+     - 79.88
+     - 84.44 (slow)
      -
      - extracted core
-   * - Quad standing current over the pair's swing at the -12 dBm peak
+   * - Quad standing current over the pair's swing at the -12 dBm peak, capacitance-only extraction (printed)
+     -
+     - at least 1 (stretch)
+     - 1.054 (slow)
+     - 1.085
+     - 1.371 (fast_low_supply)
+     -
+     - extracted core
+   * - Quad current a side, I_Q, capacitance-only extraction (printed)
+     - uA
+     - at least 10 (stretch)
+     - 376.4 (slow)
+     - 427.6
+     - 435.2 (fast)
+     -
+     - extracted core
+   * - Quad current a side in the second range, capacitance-only extraction (printed)
+     - uA
+     - at least 10 (stretch)
+     - 146.4 (slow gsel=1 vpeak=0.028)
+     - 201.6
+     - 207.5 (fast gsel=1 vpeak=0.028)
+     -
+     - extracted core
+   * - Conversion gain in the second range, GSEL high
+     - dB
+     - at least 15
+     - 13.79 (slow_hot)
+     - 17.05
+     - 17.34 (slow)
+     -
+     - extracted core
+   * - Conversion gain in the second range at the typical corner
+     - dB
+     - at least 17
+     - 17.05 (tt)
+     - 17.05
+     - 17.05 (tt)
+     -
+     - extracted core
+   * - Second range's gain over the first's, same run
+     - dB
+     - at least 5
+     - 1.971 (slow_hot)
+     - 3.142
+     - 3.326 (fast)
+     -
+     - extracted core
+   * - Gain within 0.1 dB of its settled value after GSEL rises
+     - ns
+     - at most 300
+     - 70 (fast_low_supply)
+     - 100
+     - 120 (slow)
+     -
+     - extracted core
+   * - Gain within 0.1 dB of its settled value after GSEL falls
+     - ns
+     - at most 300
+     - 20 (tt)
+     - 20
+     - 50 (slow)
+     -
+     - extracted core
+   * - Total power in the second range
+     - mW
+     - at most 10
+     - 5.208 (tt)
+     - 5.208
+     - 5.208 (tt)
+     -
+     - extracted core
+   * - Self-test pass flag in the second range
      -
      - at least 1
-     - 1.196 (slow)
-     - 1.322
-     - 1.8 (fast_low_supply)
+     - 1 (tt gsel=1)
+     - 1
+     - 1 (tt gsel=1)
      -
      - extracted core
-   * - Quad standing current over the pair's swing at the -12 dBm peak, fixed-seed mismatch
+   * - Self-test signature errors in the second range
      -
-     - at least 1
-     - 1.187 (tt sample 17)
-     -
-     - 1.45 (tt sample 9)
-     - 30
-     - extracted core
-   * - Quad standing current at the -12 dBm peak at both ends of the temperature range
-     -
-     - at least 1
-     - 1.067 (slow_hot temp=-40)
-     -
-     - 1.8 (fast_low_supply temp=85)
+     - at most 0
+     - 0 (tt gsel=1)
+     - 0
+     - 0 (tt gsel=1)
      -
      - extracted core
-   * - Output common-mode ripple from 10 mV of supply ripple
+   * - Test clocks to the pass flag in the second range
+     -
+     - at most 32
+     - 18 (tt gsel=1)
+     - 18
+     - 18 (tt gsel=1)
+     -
+     - extracted core
+   * - Test mode's DC output difference, GSEL high over GSEL low, state 00
+     - dB
+     - at least 4
+     - 4.802 (slow_hot)
+     - 5.22
+     - 5.22 (tt)
+     -
+     - extracted core
+   * - Zero-IF sign test margin in the second range at -30 dBm
      - mV
-     - printed
-     - 7.752 (tt fripple=1000000.0)
-     -
-     - 9.345 (tt fripple=100000000.0)
-     -
-     - extracted core
-   * - Supply ripple over output common-mode ripple
-     - dB
-     - printed
-     - 0.5886 (tt fripple=100000000.0)
-     -
-     - 2.212 (tt fripple=1000000.0)
+     - at least 5
+     - 60.64 (slow_hot arf=0.01414 gsel=1)
+     - 102.2
+     - 112 (slow arf=0.01414 gsel=1)
      -
      - extracted core
-   * - Differential output ripple from 10 mV of supply ripple
-     - uV
-     - printed
-     - 0.2771 (tt fripple=1000000.0)
+   * - Zero-IF sign test decisions in the second range at -30 dBm, of two
      -
-     - 3.615 (tt fripple=100000000.0)
-     -
-     - extracted core
-   * - Supply ripple over differential output ripple
-     - dB
-     - printed
-     - 68.84 (tt fripple=100000000.0)
-     -
-     - 91.15 (tt fripple=1000000.0)
+     - at least 2
+     - 2 (tt arf=0.01414 gsel=1)
+     - 2
+     - 2 (tt arf=0.01414 gsel=1)
      -
      - extracted core
-   * - Differential output ripple from 10 mV of supply ripple at 100 MHz, fixed-seed mismatch
-     - uV
-     - printed
-     - 0.26 (tt fripple=100000000.0 sample 20)
+   * - RF-to-LO skew at 3.0 GHz in the second range at -30 dBm, positive where the RF path lags
+     - deg
+     - -20 to 20
+     - 22.23 (fast_low_supply arf=0.01414 gsel=1)
+     - 23.33
+     - 35.88 (slow_hot arf=0.01414 gsel=1)
      -
-     - 43.97 (tt fripple=100000000.0 sample 1)
-     - 30
      - extracted core
-   * - Spread of the differential output ripple at 100 MHz over fixed-seed mismatch
-     - uV
-     - printed
-     - 10.42 (tt fripple=100000000.0, sigma of 30 samples)
+   * - Input 1 dB compression point in the second range
+     - dBm
+     - at least -18
+     - -14.7 (slow ampscale=0.398 gsel=1)
      -
-     - 10.42 (tt fripple=100000000.0, sigma of 30 samples)
-     - 30 (sigma)
+     - -14.1 (fast_low_supply ampscale=0.398 gsel=1)
+     -
      - extracted core
 
 Test mode

@@ -1441,8 +1441,10 @@ The second range did not settle in the skew bench at slow
 
 The sign-off still exceeds its CPU budget
    The clean-clone ``.ci/run`` of commit e7835cf took 41 minutes on 8
-   cores and 15,000 CPU s, 14,789 s of it in the three ``signoff run``\ s
-   (README, run times), against 10,000 s. Three attempts are recorded. The
+   cores and 15,000 CPU s, 14,789 s of it in the three ``signoff run``\ s,
+   and that of commit 5d04d50, with the skew bench mended, 39 minutes and
+   13,800 CPU s, 13,562 s in the ``signoff run``\ s (README, run times),
+   against 10,000 s. Three attempts are recorded. The
    third stage shortened the sign, p1db and core gain benches and split
    the skew from the mismatch samples (an estimated 13,000 to 9,150 s for
    the first range alone). This stage drove the LO without breakpoints

@@ -312,7 +312,7 @@ names another source.
        trtol at 7 beside the logic's bridges, the sign and skew benches
        strobe at 20 MHz, the p1db bench takes 20 ps steps and the faults
        rerun one corner where a row allows. The clean-clone run of commit
-       e7835cf measured 15,000 CPU s and 41 minutes on 8 cores, listed as
+       5d04d50 measured 13,800 CPU s and 39 minutes on 8 cores, listed as
        open.
      - The Makefile's CPU sum and wall time; the README's run times
    * - G4

@@ -32,8 +32,7 @@ from its extracted layout and every other block from its hand-written
 schematic. "C" is the capacitance-only extraction that the sign-off
 simulates and "RC" the extraction with resistance. The C figures and the
 model's come from `signoff run` in `.ci/run` on a clean clone of commit
-e7835cf on 2026-12-21, whose only error was the skew bench's second-range
-run at slow (mended in commit 6ce3a20, see below). The RC gains come from
+5d04d50 on 2026-12-21. The RC gains come from
 `make core-rc-gain` of commit 4128357 and the RC quad currents from
 `signoff sim` runs of commit 7e8e891 (the design notes name each run).
 Model figures come from the behavioural model.
@@ -49,7 +48,7 @@ Model figures come from the behavioural model.
 | Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
 | Start-up, gain within 0.1 dB after the supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
 | Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 141.1 | 165.7 | 104.8 | 118.3 | 113.1 |
-| RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.8 |
+| RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.9 |
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
 | Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
@@ -70,17 +69,13 @@ self-test's figures are in the datasheet's table.
 | Gain within 0.1 dB after GSEL rises / falls (ns) | at most 300 | 100 / 20 | 120 / 50 | 90 / 50 | 90 / 20 | 70 / 40 |
 | Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.95 | | 12.56 |
 | Input P1dB (dBm), C | -18 or better | | -14.70 | | | -14.10 |
-| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 102.0 | 112.0 | 60.5 | 84.2 | 78.6 |
+| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 102.2 | 112.0 | 60.6 | 84.4 | 78.8 |
 | RF-to-LO skew at -30 dBm (degrees) | -20 to +20 | 23.3 | 25.8 | 35.9 | 26.8 | 22.2 |
 | Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
 | Test mode's DC gain step (dB) | at least 4 | 5.22 | 4.86 | 4.80 | 5.19 | 4.89 |
 | Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.11 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
 | Model P1dB (dBm) | -18 or better | -13.96 | -15.73 | -13.45 | -13.77 | -14.30 |
-
-The sign margin and skew at slow in this range come from a `signoff sim`
-run of the skew bench at slow on commit 6ce3a20, since the clean-clone run
-stopped there.
 
 The second range gains only 2 to 3 dB over the first, because the pole at
 the quad source node falls with the halved quad current; its gain and
@@ -126,31 +121,31 @@ other block on its schematic.
 
 The whole `.ci/run` must stay within 10,000 CPU s, so that it finishes
 within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
-8 cores. It does not yet. The clean-clone run of commit e7835cf took
-41 minutes on 8 cores and 15,000 CPU s in all (user and system time of
-`.ci/run`), of which 14,789 s were the three `signoff run`s. The item is
+8 cores. It does not yet. The clean-clone run of commit 5d04d50 took
+39 minutes on 8 cores and 13,800 CPU s in all (user and system time of
+`.ci/run`), of which 13,562 s were the three `signoff run`s. The item is
 listed in `signoff/pending`, and on 2 cores the run is estimated at about
-125 minutes.
+115 minutes.
 
 | Bench | Runs | CPU s in all |
 |---|---|---|
-| sign (five corners and 30 mismatch samples) | 35 | 2,717 |
-| model (both ranges) | 10 | 1,990 |
-| gain (with the supply ramp) | 5 | 1,585 |
-| range | 5 | 1,349 |
-| skew | 11 | 1,248 |
-| p1db | 7 | 1,073 |
-| planted faults' reruns | 13 | 951 |
-| pulse | 5 | 732 |
-| selftest | 16 | 523 |
-| two_tone | 2 | 511 |
-| core gain (`signoff/gilbert_core.toml`) | 5 | 463 |
-| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 414 |
-| gain_lo, flow, noise and the loop benches | 39 | 465 |
+| sign (five corners and 30 mismatch samples) | 35 | 2,456 |
+| model (both ranges) | 10 | 1,845 |
+| gain (with the supply ramp) | 5 | 1,472 |
+| range | 5 | 1,289 |
+| skew | 11 | 1,088 |
+| p1db | 7 | 996 |
+| planted faults' reruns | 13 | 960 |
+| pulse | 5 | 592 |
+| selftest | 16 | 494 |
+| two_tone | 2 | 439 |
+| core gain (`signoff/gilbert_core.toml`) | 5 | 500 |
+| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 316 |
+| gain_lo, flow, noise and the loop benches | 39 | 427 |
 
 The figures are ngspice's analysis times with eight runs at a time, which
 read higher than with fewer (the sign deck at tt took 55 s beside two other
-runs, against 78 s a run here). The LO drive without
+runs, against 70 s a run here). The LO drive without
 breakpoints and ngspice's default trtol kept in the decks with the
 logic's bridges cut the per-run times by two to five times (design notes,
 the time step of the whole-circuit benches).
