@@ -1,18 +1,18 @@
 #!/usr/bin/env python3
 """Crossings table
 
-Prints one figure of a crossings run (make crossings) as a reStructuredText
-list-table, a row for each process and passives setting and a column for
-each temperature and supply, for the design notes.
+Prints one row of a crossings run (make crossings) from the values that
+signoff wrote, as a reStructuredText list-table with a line for each
+process and passives setting and a column for each temperature and supply,
+for the design notes.
 """
 
 import argparse
+import csv
 import os
-import re
 import sys
 
-NAME = re.compile(r"^(?P<corner>[a-z]+_[a-z]+)(?P<extra>.*?)_temp_(?P<temp>-?[0-9.]+)_vdd_(?P<vdd>[0-9]+(?:\.[0-9]+)?)"
-                  r"(?P<after>.*)$")
+HEADER = ["row", "where", "value", "unit", "netlist"]
 
 
 class TableError(Exception):
@@ -23,39 +23,41 @@ def progress(message):
     print(f"crossings_table: {message}", file=sys.stderr, flush=True)
 
 
-def read_figure(folder, figure):
-    """The value that a run's post-processing or command printed as 'figure = value'."""
-    # A deck without a post script prints its figures in its own log
-    for log in ("post.log", "command.log", "run.log"):
-        path = os.path.join(folder, log)
-        if os.path.isfile(path):
-            with open(path, errors="replace") as handle:
-                found = re.findall(rf"^{re.escape(figure)} = (\S+)$", handle.read(), re.M)
-            if not found:
-                raise TableError(f"{path} prints no {figure}")
-            try:
-                return float(found[-1])
-            except ValueError:
-                raise TableError(f"{path} prints {figure} as {found[-1]!r}")
-    raise TableError(f"{folder} holds no post.log, command.log or run.log")
+def parse_where(where):
+    """(corner, temp, vdd) of a crossing such as 'ss_low gsel=1 temp=85.0 vdd=1.62'."""
+    corner, *settings = where.split()
+    pairs = dict(setting.split("=", 1) for setting in settings if "=" in setting)
+    if "temp" not in pairs or "vdd" not in pairs or len(corner.split("_")) != 2:
+        raise TableError(f"'{where}' is not a crossing of a corner, a temperature and a supply")
+    return corner, float(pairs["temp"]), float(pairs["vdd"])
 
 
-def collect(bench_folder, figure, extra):
-    """Values by (corner, temp, vdd) of the runs whose other settings read extra."""
+def collect(run, row):
+    """Values by (corner, temp, vdd) of one row in a run's spec/values.csv."""
+    path = os.path.join(run, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise TableError(f"{path} is missing")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != HEADER:
+        raise TableError(f"{path} does not start with the header {','.join(HEADER)}")
     values = {}
-    for name in sorted(os.listdir(bench_folder)):
-        match = NAME.match(name)
-        if not match or match.group("extra") + match.group("after") != extra:
+    for line in lines[1:]:
+        if len(line) != len(HEADER) or line[0] != row:
             continue
-        key = (match.group("corner"), float(match.group("temp")), float(match.group("vdd")))
-        values[key] = read_figure(os.path.join(bench_folder, name), figure)
+        key = parse_where(line[1])
+        try:
+            values[key] = float(line[2])
+        except ValueError:
+            raise TableError(f"{path}: {row} at {line[1]} reads '{line[2]}'")
     if not values:
-        raise TableError(f"{bench_folder} holds no crossing run with settings {extra!r}")
+        raise TableError(f"{path} holds no value of {row}")
     return values
 
 
 def table(values, digits):
-    corners = sorted({key[0] for key in values}, key=lambda c: (["tt", "ss", "ff"].index(c.split("_")[0]), c))
+    order = ["tt", "ss", "ff"]
+    corners = sorted({key[0] for key in values}, key=lambda c: (order.index(c.split("_")[0]), c))
     columns = sorted({key[1:] for key in values})
     lines = [".. list-table::", "   :header-rows: 1", "", "   * - Process, passives"]
     lines += [f"     - {temp:g} C, {vdd:g} V" for temp, vdd in columns]
@@ -65,21 +67,20 @@ def table(values, digits):
         for column in columns:
             value = values.get((corner,) + column)
             if value is None:
-                raise TableError(f"no run at {corner}, {column[0]:g} C, {column[1]:g} V")
+                raise TableError(f"no value at {corner}, {column[0]:g} C, {column[1]:g} V")
             lines.append(f"     - {value:.{digits}f}")
     return "\n".join(lines)
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("bench_folder", help="a crossings run's bench folder, such as build/crossings/spec/gain_op")
-    parser.add_argument("figure", help="the printed figure, such as gain_db")
-    parser.add_argument("--extra", default="", help="the run names' other settings, such as _gsel_1 or _gsel_1_vpeak_0.028")
+    parser.add_argument("run", help="a crossings run's folder, such as build/crossings")
+    parser.add_argument("row", help="the row, such as gain_crossings")
     parser.add_argument("--digits", type=int, default=2)
     arguments = parser.parse_args()
     try:
-        values = collect(arguments.bench_folder, arguments.figure, arguments.extra)
-        progress(f"{len(values)} runs of {arguments.figure}, {min(values.values()):g} to {max(values.values()):g}")
+        values = collect(arguments.run, arguments.row)
+        progress(f"{len(values)} values of {arguments.row}, {min(values.values()):g} to {max(values.values()):g}")
         print(table(values, arguments.digits))
     except (TableError, OSError) as error:
         print(f"crossings_table: error: {error}", file=sys.stderr)
