@@ -1494,8 +1494,8 @@ range, with the core extracted with capacitance only and every other block
 on its schematic, and the quad-current bench with the core extracted with
 resistance in both ranges. Each runs at every crossing of process (tt, ss,
 ff), passives (low, high), supply (1.62, 1.8, 1.98 V) and temperature
-(-40, 27, 85 C). The tables below were printed from the run folders by
-``tools/crossings_table.py``.
+(-40, 27, 85 C). The tables below were printed from the runs by
+``tools/crossings_table.py`` from ``spec/values.csv``.
 
 The first range held 10 dB at every crossing. Its least gain, 11.68 dB,
 is at ff, passives low, 1.62 V and 85 C, 0.05 dB below the corner
@@ -1900,3 +1900,34 @@ passives low, -40 C, 1.62 V. Second range, k with resistance extracted:
      - 1.38
      - 1.37
 
+
+Fourth stage: tools and documents
+---------------------------------
+
+The crossings target stopped after its first configuration
+   ``make crossings`` ran its two ``signoff sim`` commands as separate
+   recipe lines, and the first exits non-zero when a crossing misses a
+   row (the second range's gain and the skew did), so the quad-current
+   crossings never ran. The target now runs both and fails at the end if
+   either missed.
+
+The two-tone curve looked for a log that a command does not write
+   ``tools/datasheet_plots.py`` read the transistors' two-tone products
+   from ``run.log``, but the two_tone bench is a command, whose log signoff
+   names ``command.log``, so ``make datasheet-plots`` failed on the first
+   real run folder. It now reads ``command.log``, and its test writes that
+   file.
+
+The crossings table parsed run folders
+   The first ``tools/crossings_table.py`` read each run's logs and took the
+   corner and settings from the folder's name, and missed the second
+   range's runs, whose names carry ``gsel`` before the temperature. It now
+   reads ``spec/values.csv``, where signoff already lists every row's value
+   by place, and prints the same tables.
+
+Three tables in these notes did not parse
+   docutils found the third stage's gain table at the crossings empty, its
+   k table without its directive (the crossing gains stood under it), and
+   the pulse-stream table's border one column short. The gains now stand
+   under their heading, the lost k table is named as lost, and the border
+   is mended.

@@ -51,10 +51,10 @@ Model figures come from the behavioural model.
 | RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.9 |
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
-| Model gain (dB) / error against its transistor run (dB) | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
-| Model IIP3 (dBm) | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
-| Transistor two-tone IIP3 (dBm) / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.23 / 0.13 | | | | -1.33 / 0.35 |
-| Pulse-stream bits correct, of 8 | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
+| Model gain (dB), model / error against its transistor run (dB), C | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
+| Model IIP3 (dBm), model | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
+| Transistor two-tone IIP3 (dBm), C / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.23 / 0.13 | | | | -1.33 / 0.35 |
+| Pulse-stream bits correct, of 8, C | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
 The first range's skew at slow_hot misses its row and is listed in
 `signoff/pending`. The sign margin over the 30 mismatch samples and the
@@ -66,16 +66,16 @@ self-test's figures are in the datasheet's table.
 |---|---|---|---|---|---|---|
 | Conversion gain (dB), C, range bench | at least 15, 17 at tt | 17.05 | 17.34 | 13.79 | 16.03 | 14.50 |
 | Gain step over the first range (dB), C | at least 5 | 3.14 | 2.41 | 1.97 | 3.33 | 2.78 |
-| Gain within 0.1 dB after GSEL rises / falls (ns) | at most 300 | 100 / 20 | 120 / 50 | 90 / 50 | 90 / 20 | 70 / 40 |
+| Gain within 0.1 dB after GSEL rises / falls (ns), C | at most 300 | 100 / 20 | 120 / 50 | 90 / 50 | 90 / 20 | 70 / 40 |
 | Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.95 | | 12.56 |
 | Input P1dB (dBm), C | -18 or better | | -14.70 | | | -14.10 |
-| Sign margin at -30 dBm (mV), 2 of 2 decisions | at least 5 | 102.2 | 112.0 | 60.6 | 84.4 | 78.8 |
-| RF-to-LO skew at -30 dBm (degrees) | -20 to +20 | 23.3 | 25.8 | 35.9 | 26.8 | 22.2 |
+| Sign margin at -30 dBm (mV), 2 of 2 decisions, C | at least 5 | 102.2 | 112.0 | 60.6 | 84.4 | 78.8 |
+| RF-to-LO skew at -30 dBm (degrees), C | -20 to +20 | 23.3 | 25.8 | 35.9 | 26.8 | 22.2 |
 | Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
-| Test mode's DC gain step (dB) | at least 4 | 5.22 | 4.86 | 4.80 | 5.19 | 4.89 |
-| Model gain (dB) / error (dB) | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.11 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
-| Model P1dB (dBm) | -18 or better | -13.96 | -15.73 | -13.45 | -13.77 | -14.30 |
+| Test mode's DC gain step (dB), C | at least 4 | 5.22 | 4.86 | 4.80 | 5.19 | 4.89 |
+| Model gain (dB), model / error against its transistor run (dB), C | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.11 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
+| Model P1dB (dBm), model | -18 or better | -13.96 | -15.73 | -13.45 | -13.77 | -14.30 |
 
 The second range gains only 2 to 3 dB over the first, because the pole at
 the quad source node falls with the halved quad current; its gain and
