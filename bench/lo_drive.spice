@@ -11,8 +11,9 @@
 * triangle of the LO phase, clipped to 50 ps edges
 Blop los_p 0 V = {vpp/4}*max(-1, min(1, (1/25p)*(1/12e9
 + - abs(TIME - {t0} + 1/12e9 - floor((TIME - {t0} + 1/12e9)*3e9)/3e9 - 1/6e9))))
-Blon los_n 0 V = {-vpp/4}*max(-1, min(1, (1/25p)*(1/12e9
-+ - abs(TIME - {t0} + 1/12e9 - floor((TIME - {t0} + 1/12e9)*3e9)/3e9 - 1/6e9))))
+
+* mirror it for the other phase
+Elon los_n 0 los_p 0 -1
 
 * source impedance
 Rlop los_p LOP 50
