@@ -9,11 +9,10 @@ Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
 * RF at 3.0 GHz and -24 dBm
-* In phase with the LO until 172 ns, just after the first strobe, then
-* turned over. The in-phase sine peaks at the middle of the LO's high
-* plateau.
+* In phase with the LO until 222 ns, then turned over. The in-phase sine
+* peaks at the middle of the LO's high plateau.
 .param arf=28.18m
-Vphase phase 0 pwl(0 0 172n 0 172.5n 3.14159265)
+Vphase phase 0 pwl(0 0 222n 0 222.5n 3.14159265)
 Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Rrfp rfs_p RFP 50
@@ -25,10 +24,10 @@ Rrfn rfs_n RFN 50
 .include bench/lo_drive.spice
 Xlo LOP LON lo_drive vpp=0.8 t0=0
 
-* sense mode with a 20 MHz TCLK
-* TCLK starts at the first strobe that is read, high from 170 to 195 ns and
-* from 220 to 245 ns, so no strobe disturbs the settling check before it.
-Vtclk tclk_s 0 pulse(0 {vdd} 169.5n 1n 1n 24n 50n)
+* sense mode with a 10 MHz TCLK
+* TCLK starts at the first strobe that is read, high from 170 to 220 ns and
+* from 270 to 320 ns, so no strobe disturbs the settling check before it.
+Vtclk tclk_s 0 pulse(0 {vdd} 169.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -65,7 +64,7 @@ set xtrtol=7
 
 * run both phases to DEC 10 ns after the second strobe
 * A 20 ps step reads the margin within 0.5% of a 10 ps step at tt.
-tran 20p 232n 0 20p
+tran 20p 282n 0 20p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over 10 ns, 50 ns before the in-phase window and at its start.

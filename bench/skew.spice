@@ -9,12 +9,11 @@ Vdd VDD 0 {vdd}
 Iref VDD IREF 20u
 
 * RF at 3.0 GHz and -24 dBm
-* Advanced by 90 degrees until 212 ns, in phase with the LO until 252 ns,
-* just after the first strobe, then turned over. The in-phase sine peaks at
-* the middle of the LO's high plateau. The phase starts at zero, so the
-* operating point sees no RF.
+* Advanced by 90 degrees until 212 ns, in phase with the LO until 302 ns,
+* then turned over. The in-phase sine peaks at the middle of the LO's high
+* plateau. The phase starts at zero, so the operating point sees no RF.
 .param arf=28.18m
-Vphase phase 0 pwl(0 0 0.5n 1.57079633 212n 1.57079633 212.5n 0 252n 0 252.5n 3.14159265)
+Vphase phase 0 pwl(0 0 0.5n 1.57079633 212n 1.57079633 212.5n 0 302n 0 302.5n 3.14159265)
 Brfp rfs_p 0 V = 0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Brfn rfs_n 0 V = -0.5*{arf}*sin(2*3.14159265358979*3.0e9*TIME + v(phase))
 Rrfp rfs_p RFP 50
@@ -26,11 +25,11 @@ Rrfn rfs_n RFN 50
 .include bench/lo_drive.spice
 Xlo LOP LON lo_drive vpp=0.8 t0=0
 
-* sense mode with a 20 MHz TCLK
-* TCLK starts at the first strobe that is read, high from 250 to 275 ns and
-* from 300 to 325 ns, so no strobe disturbs the settling check or the
+* sense mode with a 10 MHz TCLK
+* TCLK starts at the first strobe that is read, high from 250 to 300 ns and
+* from 350 to 400 ns, so no strobe disturbs the settling check or the
 * quadrature window before it.
-Vtclk tclk_s 0 pulse(0 {vdd} 249.5n 1n 1n 24n 50n)
+Vtclk tclk_s 0 pulse(0 {vdd} 249.5n 1n 1n 49n 100n)
 Rtclk tclk_s TCLK 50
 Vtrst TRST_N 0 {vdd}
 Vtest TEST 0 0
@@ -69,7 +68,7 @@ set xtrtol=7
 * run the three phases to DEC 10 ns after the second strobe
 * A 20 ps step reads the margin within 0.5% and the skew 0.3 degrees below
 * a 10 ps step at tt.
-tran 20p 312n 0 20p
+tran 20p 362n 0 20p
 
 * check that the bias, quad current and output have settled
 * Each is averaged over 10 ns, 50 ns before the quadrature window and at its start.
