@@ -56,7 +56,7 @@ Pins
      - Buffered zero-IF output
    * - TCLK
      - input
-     - Test clock, 10 MHz in test mode. In normal operation each high phase strobes the comparator.
+     - Test clock, 10 MHz. In normal operation each high phase strobes the comparator.
    * - TRST_N
      - input
      - Test reset, active low
@@ -97,7 +97,7 @@ Operating conditions
    * - Output load
      - 250 fF on each of OUTP and OUTN, with the block's comparator
    * - TCLK
-     - 10 MHz in test mode. In normal operation 10 or 20 MHz (the pulse-stream bench strobes at 10 MHz and the sign bench at 20 MHz), or held low when you need no decision
+     - 10 MHz, or held low when you need no decision
 
 The corners behind every table are tt (1.8 V, 27 C), slow (ss, 1.62 V,
 -40 C, resistors and capacitors high), slow_hot (ss, 1.62 V, 85 C, low),
@@ -117,7 +117,7 @@ differential output at the buffer over the differential input at the
 pins.
 
 Every figure of the specification's rows comes from ``signoff run
-signoff/picquad.toml`` in the clean-clone ``.ci/run`` of commit 5d04d50 on 2026-12-21, at
+signoff/picquad.toml`` in ``.ci/run`` on a fresh clone of commit e966322 on 2026-12-21, at
 the five corners, at both ends of the temperature range where a row asks
 for them, and over 30 fixed-seed mismatch samples at tt. The supply
 figures come from two runs of ``bench/datasheet/datasheet.toml`` at tt
@@ -156,7 +156,7 @@ the section on supply rejection describes.
      - at least -12
      - -10.75 (fast_low_supply)
      - -9.121
-     - -8.642 (slow_hot)
+     - -8.65 (slow_hot)
      -
      - extracted core
    * - IIP3 from the model, two tones giving 100 and 110 MHz IF
@@ -170,9 +170,9 @@ the section on supply rejection describes.
    * - Zero-IF sign test at -24 dBm: smaller correct-sign DC output of the in-phase and anti-phase runs
      - mV
      - at least 5
-     - 104.8 (slow_hot)
-     - 141.1
-     - 165.7 (slow)
+     - 104.5 (slow_hot)
+     - 140.8
+     - 165.4 (slow)
      -
      - extracted core
    * - Zero-IF sign test: correct comparator decisions, of two
@@ -394,25 +394,25 @@ the section on supply rejection describes.
    * - RF-to-LO skew at 3.0 GHz, positive where the RF path lags
      - deg
      - -20 to 20
-     - 10.9 (fast_low_supply)
-     - 14.04
-     - 21.64 (slow_hot)
+     - 10.85 (fast_low_supply)
+     - 13.99
+     - 21.59 (slow_hot)
      -
      - extracted core
    * - Comparator decision after the strobe's rising edge, sign test input
      - ns
      - at most 10
-     - 0.4755 (fast)
-     - 0.5479
+     - 0.498 (fast)
+     - 0.5638
      - 0.8679 (slow_hot)
      -
      - extracted core
    * - Zero-IF sign test margin at the fast corner and -40 C
      - mV
      - at least 5
-     - 161.8 (fast temp=-40)
+     - 161.5 (fast temp=-40)
      -
-     - 161.8 (fast temp=-40)
+     - 161.5 (fast temp=-40)
      -
      - extracted core
    * - Zero-IF sign test decisions at the fast corner and -40 C
@@ -426,9 +426,9 @@ the section on supply rejection describes.
    * - Comparator decision time at the fast corner and -40 C
      - ns
      - at most 10
-     - 0.4118 (fast temp=-40)
+     - 0.4244 (fast temp=-40)
      -
-     - 0.4118 (fast temp=-40)
+     - 0.4244 (fast temp=-40)
      -
      - extracted core
    * - Self-test pass flag at the cold end of the temperature range
@@ -634,9 +634,9 @@ the section on supply rejection describes.
    * - Zero-IF sign test margin in the second range at -30 dBm
      - mV
      - at least 5
-     - 60.64 (slow_hot arf=0.01414 gsel=1)
-     - 102.2
-     - 112 (slow arf=0.01414 gsel=1)
+     - 60.54 (slow_hot arf=0.01414 gsel=1)
+     - 102
+     - 111.9 (slow arf=0.01414 gsel=1)
      -
      - extracted core
    * - Zero-IF sign test decisions in the second range at -30 dBm, of two
@@ -650,9 +650,9 @@ the section on supply rejection describes.
    * - RF-to-LO skew at 3.0 GHz in the second range at -30 dBm, positive where the RF path lags
      - deg
      - -20 to 20
-     - 22.23 (fast_low_supply arf=0.01414 gsel=1)
-     - 23.33
-     - 35.88 (slow_hot arf=0.01414 gsel=1)
+     - 22.2 (fast_low_supply arf=0.01414 gsel=1)
+     - 23.3
+     - 35.87 (slow_hot arf=0.01414 gsel=1)
      -
      - extracted core
    * - Input 1 dB compression point in the second range

@@ -1405,11 +1405,14 @@ The stuck-open load shunt keeps the first range's gain
    -150 mV at the p1db bench's top level), and its compression point
    reads -23.5 dBm at tt, so the fault is aimed at ``p1db``.
 
-The sign bench strobes at 20 MHz
-   The sign bench now turns the RF over at 172 ns, just after the first
-   strobe, and strobes again at 220 ns, so its record ends at 232 ns in
-   place of 282 ns (11,768 time points at tt against 14,291). It read
-   141.44 and -141.15 mV with both decisions right at tt.
+A 20 MHz strobe left the benches' test clock
+   To save time the sign bench turned the RF over just after its first
+   strobe and strobed again 50 ns later, which ended its record at 232 ns
+   in place of 282 ns (11,768 time points at tt against 14,291), and the
+   skew bench did the same. The benches' stated conditions name a 10 MHz
+   test clock, so both benches strobe at 10 MHz again (commit e966322),
+   and the clean-clone run of commit 5d04d50 is the only one with the
+   faster strobes.
 
 The p1db bench takes a 20 ps step
    The compression point is a ratio of gains, so the step's error in the
@@ -1434,26 +1437,26 @@ The second range did not settle in the skew bench at slow
    before the quadrature window, against the 0.1% bar, so sign_high and
    skew_high had no figure there. The run of commit 6644382 had read
    0.111% at the same place, so the miss was older than the new LO drive.
-   The skew bench's windows now start 40 ns later and it strobes at
-   20 MHz like the sign bench, so its record ends at 312 ns. The same run
-   then moved 0.034% and read 112.0 mV and 25.8 degrees (``signoff sim``
-   of commit 6ce3a20).
+   The skew bench's windows now start 40 ns later, so its record ends at
+   362 ns. The same run then moved 0.034% and read 111.9 mV and 25.8
+   degrees (``signoff sim`` of commit e966322).
 
 The sign-off still exceeds its CPU budget
    The clean-clone ``.ci/run`` of commit e7835cf took 41 minutes on 8
    cores and 15,000 CPU s, 14,789 s of it in the three ``signoff run``\ s,
-   and that of commit 5d04d50, with the skew bench mended, 39 minutes and
-   13,800 CPU s, 13,562 s in the ``signoff run``\ s (README, run times),
-   against 10,000 s. Three attempts are recorded. The
+   that of commit 5d04d50, with the skew bench mended, 39 minutes and
+   13,800 CPU s, and that of commit e966322 on a fresh clone, with the
+   10 MHz strobes back, 37 minutes and 13,360 CPU s, 13,152 s in the
+   ``signoff run``\ s (README, run times), against 10,000 s. Three attempts are recorded. The
    third stage shortened the sign, p1db and core gain benches and split
    the skew from the mismatch samples (an estimated 13,000 to 9,150 s for
    the first range alone). This stage drove the LO without breakpoints
    and kept trtol at 7, which cut the runs two to five times. It then
-   strobed the sign and skew benches at 20 MHz, took the p1db bench to a
-   20 ps step, aimed the lowpass fault at one corner and dropped the
-   self-test runs that repeated a corner. What remains is spread over the
-   benches: 35 sign runs of 78 s that the locked rows need, ten model runs
-   of 199 s, five gain runs of 317 s with the supply ramp, and the second
+   took the p1db bench to a 20 ps step, aimed the lowpass fault at one
+   corner and dropped the self-test runs that repeated a corner (the
+   20 MHz strobes tried beside them were withdrawn). What remains is spread over the
+   benches: 35 sign runs of 82 s that the locked rows need, ten model runs
+   of 163 s, five gain runs of 265 s with the supply ramp, and the second
    range's range, skew, compression, self-test and model runs that its
    rows need at every corner. Each whole-circuit run from the operating
    point settles for some 150 ns before its first window, because the

@@ -309,11 +309,10 @@ names another source.
        operating point, the sign bench keeps its two strobes, the skew has a
        bench without the mismatch samples, and the p1db bench keeps seven
        levels. The LO is a trapezoid without breakpoints, the decks keep
-       trtol at 7 beside the logic's bridges, the sign and skew benches
-       strobe at 20 MHz, the p1db bench takes 20 ps steps and the faults
-       rerun one corner where a row allows. The clean-clone run of commit
-       5d04d50 measured 13,800 CPU s and 39 minutes on 8 cores, listed as
-       open.
+       trtol at 7 beside the logic's bridges, the p1db bench takes 20 ps
+       steps and the faults rerun one corner where a row allows. The
+       fresh-clone run of commit e966322 measured 13,360 CPU s and 37
+       minutes on 8 cores, listed as open.
      - The Makefile's CPU sum and wall time; the README's run times
    * - G4
      - The run-time plan counted savings that were already spent.

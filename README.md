@@ -31,8 +31,8 @@ fast_low_supply: ff, 1.62 V, 85 C, high). The Gilbert core is simulated
 from its extracted layout and every other block from its hand-written
 schematic. "C" is the capacitance-only extraction that the sign-off
 simulates and "RC" the extraction with resistance. The C figures and the
-model's come from `signoff run` in `.ci/run` on a clean clone of commit
-5d04d50 on 2026-12-21. The RC gains come from
+model's come from `signoff run` in `.ci/run` on a fresh clone of commit
+e966322 on 2026-12-21. The RC gains come from
 `make core-rc-gain` of commit 4128357 and the RC quad currents from
 `signoff sim` runs of commit 7e8e891 (the design notes name each run).
 Model figures come from the behavioural model.
@@ -43,12 +43,12 @@ Model figures come from the behavioural model.
 |---|---|---|---|---|---|---|
 | Conversion gain, 3.1 GHz to 100 MHz (dB), C | at least 12 at tt, 10 at every corner | 13.91 | 14.94 | 11.82 | 12.71 | 11.73 |
 | Conversion gain (dB), RC, from the operating point | at least 10 | | | 10.39 | | 10.01 |
-| Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.64 | -9.37 | -10.75 |
-| Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 361 | 533 | 100 |
+| Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.65 | -9.38 | -10.75 |
+| Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 362 | 534 | 100 |
 | Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
 | Start-up, gain within 0.1 dB after the supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
-| Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 141.1 | 165.7 | 104.8 | 118.3 | 113.1 |
-| RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.9 |
+| Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 140.8 | 165.4 | 104.5 | 117.9 | 112.9 |
+| RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.8 |
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
 | Model gain (dB), model / error against its transistor run (dB), C | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
@@ -69,7 +69,7 @@ self-test's figures are in the datasheet's table.
 | Gain within 0.1 dB after GSEL rises / falls (ns), C | at most 300 | 100 / 20 | 120 / 50 | 90 / 50 | 90 / 20 | 70 / 40 |
 | Conversion gain (dB), RC, from the operating point | at least 15 | | | 12.95 | | 12.56 |
 | Input P1dB (dBm), C | -18 or better | | -14.70 | | | -14.10 |
-| Sign margin at -30 dBm (mV), 2 of 2 decisions, C | at least 5 | 102.2 | 112.0 | 60.6 | 84.4 | 78.8 |
+| Sign margin at -30 dBm (mV), 2 of 2 decisions, C | at least 5 | 102.0 | 111.9 | 60.5 | 84.2 | 78.6 |
 | RF-to-LO skew at -30 dBm (degrees), C | -20 to +20 | 23.3 | 25.8 | 35.9 | 26.8 | 22.2 |
 | Quad current a side (uA), RC / C | printed | 232 / 202 | 184 / 146 | 189 / 153 | 238 / 208 | 200 / 176 |
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
@@ -121,31 +121,31 @@ other block on its schematic.
 
 The whole `.ci/run` must stay within 10,000 CPU s, so that it finishes
 within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
-8 cores. It does not yet. The clean-clone run of commit 5d04d50 took
-39 minutes on 8 cores and 13,800 CPU s in all (user and system time of
-`.ci/run`), of which 13,562 s were the three `signoff run`s. The item is
+8 cores. It does not yet. The fresh-clone run of commit e966322 took
+37 minutes on 8 cores and 13,360 CPU s in all (user and system time of
+`.ci/run`), of which 13,152 s were the three `signoff run`s. The item is
 listed in `signoff/pending`, and on 2 cores the run is estimated at about
-115 minutes.
+111 minutes.
 
 | Bench | Runs | CPU s in all |
 |---|---|---|
-| sign (five corners and 30 mismatch samples) | 35 | 2,456 |
-| model (both ranges) | 10 | 1,845 |
-| gain (with the supply ramp) | 5 | 1,472 |
-| range | 5 | 1,289 |
-| skew | 11 | 1,088 |
-| p1db | 7 | 996 |
-| planted faults' reruns | 13 | 960 |
-| pulse | 5 | 592 |
-| selftest | 16 | 494 |
-| two_tone | 2 | 439 |
-| core gain (`signoff/gilbert_core.toml`) | 5 | 500 |
-| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 316 |
-| gain_lo, flow, noise and the loop benches | 39 | 427 |
+| sign (five corners and 30 mismatch samples) | 35 | 2,858 |
+| model (both ranges) | 10 | 1,626 |
+| gain (with the supply ramp) | 5 | 1,325 |
+| range | 5 | 1,160 |
+| skew | 11 | 1,128 |
+| p1db | 7 | 1,040 |
+| planted faults' reruns | 13 | 832 |
+| pulse | 5 | 552 |
+| selftest | 16 | 446 |
+| two_tone | 2 | 462 |
+| core gain (`signoff/gilbert_core.toml`) | 5 | 373 |
+| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 349 |
+| gain_lo, flow, noise and the loop benches | 39 | 353 |
 
 The figures are ngspice's analysis times with eight runs at a time, which
 read higher than with fewer (the sign deck at tt took 55 s beside two other
-runs, against 70 s a run here). The LO drive without
+runs, against 82 s a run here). The LO drive without
 breakpoints and ngspice's default trtol kept in the decks with the
 logic's bridges cut the per-run times by two to five times (design notes,
 the time step of the whole-circuit benches).
