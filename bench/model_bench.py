@@ -414,8 +414,8 @@ def subckt_devices(path, name):
 
 
 def range_levels(gsel):
-    """Logic levels of the range's control nets."""
-    return {"gsel": gsel, "gselb": 1 - gsel}
+    """Logic levels of the range's control nets: the pin, its buffered copy and its inverse."""
+    return {"gsel": gsel, "gsel_buf": gsel, "gselb": 1 - gsel}
 
 
 def switch_nets(devices, levels):

@@ -21,10 +21,10 @@ Rlon LON 0 50
 * gain range, first unless a row sets gsel
 .param gsel=0
 Vgsel GSEL 0 {gsel*vdd}
-Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh bias
-Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 gsel input_network
+Xbias VDD 0 IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel_buf gselb vbh bias
+Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln 0 gsel_buf input_network
 Xmux VDD 0 0 0 0 vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
-Xcore VDD 0 gp gn lp ln op on vbleed vbpc rs vbhleed gsel gilbert_core
+Xcore VDD 0 gp gn lp ln op on vbleed vbpc rs vbhleed gsel_buf gilbert_core
 Xlpf op on bp bn 0 gselb lowpass
 
 * bleed gate step

@@ -1934,3 +1934,38 @@ Three tables in these notes did not parse
    the pulse-stream table's border one column short. The gains now stand
    under their heading, the lost k table is named as lost, and the border
    is mended.
+
+
+Fifth stage: the range pin
+--------------------------
+
+GSEL was a latch that a logic cell could not set
+   The bias listed the pin ``GSEL`` and its buffer's output ``gsel`` as two
+   ports, and the top level tied the pin and the net ``gsel`` to them.
+   ngspice folds node names to lower case, so the two were one node, and
+   XMgi1/XMgi2 with XMgb1/XMgb2 closed a latch on the pin. Every bench
+   drove GSEL from an ideal source, or through 1 kohm, which overpowered
+   the latch's output devices. The gain, p1db and gain_op benches now hold
+   GSEL with a sky130_fd_sc_hd__buf_1 on VDD and VSS, and the gsel_drive
+   bench drives it low, high and low with one after a 10 ns supply ramp. On
+   the netlists of commit 0eb9af0 (``signoff sim`` at the corner named,
+   core extracted, every other block on its schematic) GSEL latched high at
+   1.59 V at tt and 1.74 V at fast with the cell driving it low, with 224
+   and 298 uA in the cell's output, and at slow it stayed at 20 mV while
+   the cell drove it high. The p1db bench at tt settled in the second range
+   and read -13.09 dBm against -12 dBm. The gain bench at fast also settled
+   in the second range, at 16.02 dB, so its row, a least gain, did not see
+   the fault; the drawn core's gain bench, which starts from the operating
+   point, did not settle at fast (the output common mode moved 8% in 50
+   ns). The buffered copy is now ``gsel_buf`` in the bias's ports, its
+   devices and the top level, and the input network and the core take it by
+   position, so the pin drives only the gates of XMgi1 and XMgi2; the model
+   bench's switch map reads ``gsel_buf`` as GSEL. No drawn net changed.
+   With the fix (``signoff sim`` on this stage's netlists) the gsel_drive
+   bench puts GSEL within 0.00001% of VDD of the cell's level at the five
+   corners with at most 5.6 pA in the cell's output, the p1db bench at tt
+   reads -9.12 dBm and the gain bench at fast 12.71 dB, as with the ideal
+   source, and the range, selftest and model benches at tt read as before
+   (range change 100 and 20 ns, test gain step 5.22 dB, model gain 13.94
+   dB). The rows ``gsel_follows_cell``, ``gsel_cell_current`` and
+   ``p1db_gsel_cell_typical`` stay to guard it.

@@ -388,3 +388,9 @@ names another source.
        test gap is open.
      - Row ``test_gain_step``; faults ``bleed_section_off`` and
        ``load_shunt_open``
+   * - H1
+     - GSEL and the bias's buffered copy ``gsel`` were one node: a latch
+       that a logic cell could not set.
+     - Blocking
+     - The copy is ``gsel_buf``; GSEL drives only XMgi1 and XMgi2.
+     - ``gsel_drive`` bench; row ``p1db_gsel_cell_typical``

@@ -5,7 +5,7 @@
 * (vrf_cm), so the loop sets vrf_cm until the replica quad carries the
 * 54 uA pushed into it, and the core quad then carries 7.2 x 54 uA whatever
 * the pair and bleed do.
-.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh
+.subckt bias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel_buf gselb vbh
 
 * reference diode
 * 20 uA; long for mirror accuracy
@@ -76,16 +76,18 @@ XMsd snd snd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.5
 XMsk vrf_cm snd VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * range select
-* GSEL is buffered for the core's load shunts, the lowpass and the LO
-* delay; vbh follows vbp through a transmission gate in the second range
-* and is held at VDD in the first.
+* The pin GSEL drives only XMgi1 and XMgi2. Its buffered copy gsel_buf and
+* gselb drive the core's load shunts, the lowpass and the LO delay; node
+* names ignore case, so the copy must not be called gsel. vbh follows vbp
+* through a transmission gate in the second range and is held at VDD in
+* the first.
 XMgi1 gselb GSEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMgi2 gselb GSEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMgb1 gsel gselb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMgb2 gsel gselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhn vbh gsel vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMgb1 gsel_buf gselb VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMgb2 gsel_buf gselb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhn vbh gsel_buf vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMhp vbh gselb vbp VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMhu vbh gsel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhu vbh gsel_buf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * start-up
 * While the replica pair is off its bleed pulls rx towards VDD, and this
@@ -115,6 +117,6 @@ Cw_bp vbp VSS 30f
 Cw_bc vbpc VSS 30f
 Cw_bn vbn VSS 20f
 Cw_bh vbh VSS 20f
-Cw_gs gsel VSS 30f
+Cw_gs gsel_buf VSS 30f
 Cw_gb gselb VSS 30f
 .ends bias

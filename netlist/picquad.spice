@@ -5,12 +5,12 @@
 .subckt picquad VDD VSS IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC GSEL
 
 * bias and gate networks
-Xbias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel gselb vbh bias
-Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln VSS gsel input_network
+Xbias VDD VSS IREF vrf_cm vlo_cm vbp vbpc vbn vtn rs GSEL gsel_buf gselb vbh bias
+Xinput RFP RFN LOP LON gp gn lp ln bgp bgn blp bln VSS gsel_buf input_network
 Xmux VDD VSS test_en rf_pol lo_pol vrf_cm vlo_cm vtn gp gn lp ln bgp bgn blp bln testmux
 
 * signal path
-Xcore VDD VSS gp gn lp ln op on vbp vbpc rs vbh gsel gilbert_core
+Xcore VDD VSS gp gn lp ln op on vbp vbpc rs vbh gsel_buf gilbert_core
 Xlpf op on bp bn VSS gselb lowpass
 Xbuf VDD VSS bp bn OUTP OUTN vbn buffer
 

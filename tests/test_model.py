@@ -571,9 +571,9 @@ def test_second_bleed_section_joins_its_group_in_the_second_range(tmp_path, monk
     # Fingers of sigma 1e-2 weighted by width: 4 and 1 in parallel in the second range
     monkeypatch.setattr(model_bench, "kit_mismatch", lambda folder, device, width, length: 1e-2)
     bias = tmp_path / "bias.spice"
-    bias.write_text(".subckt core VDD VSS vbp vbh gsel gselb\n"
-                    "XMhn vbh gsel vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
-                    "XMhu vbh gsel VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends core\n")
+    bias.write_text(".subckt core VDD VSS vbp vbh gsel_buf gselb\n"
+                    "XMhn vbh gsel_buf vbp VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15\n"
+                    "XMhu vbh gsel_buf VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends core\n")
     write_subckt(tmp_path / "cells.spice", ["XMb1 bc1 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5",
                                             "XMb2 bc2 vbp VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5",
                                             "XMb3 bc1 vbh VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5",

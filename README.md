@@ -11,7 +11,7 @@ production tester check all four quadrants with DC levels and a slow clock.
 The block runs from 1.62 to 1.98 V and from -40 to 85 C.
 
 ```
- IREF 20 uA -> [bias] -- vrf_cm vlo_cm vbp vbpc vbn vtn rs vbh gsel ----------+
+ IREF 20 uA -> [bias] -- vrf_cm vlo_cm vbp vbpc vbn vtn rs vbh gsel_buf ------+
  GSEL -------^
                                                                              |
  RFP/RFN -> [input_network] -> gp/gn --+                                     |
