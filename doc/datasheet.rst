@@ -25,10 +25,13 @@ times the RF amplitude times the cosine of their phase difference, so the
 sign of OUTP minus OUTN tells you whether the received pulse correlates
 with its copy. In normal operation each high phase of TCLK strobes the
 block's comparator, and DEC gives you that sign as a logic level. The
-comparator's input filter averages the output over about 10 ns, so with a
-pulse stream DEC gives the sign of the correlation over the last few
-pulses, wherever the strobe falls between them. Allow 50 ns after a change
-of sign before the strobe that must read it.
+comparator's input filter averages the output over about 10 ns. The
+output's offset is not trimmed, and between pulses the quad sits at
+balance, so the offset reaches the comparator unchopped: with a pulse
+stream DEC reads the correlation plus that offset, and it follows the
+correlation's sign only where the pulses give the comparator more than
+the offset. Allow 50 ns after a change of sign before the strobe that
+must read it.
 
 Pins
 ----
@@ -74,7 +77,7 @@ Pins
      - Latched comparator decision, high when OUTP is above OUTN, averaged over about 10 ns
    * - GSEL
      - input
-     - Gain range, a static CMOS level: low for the first range, high for the second, about 2 to 3 dB more gain
+     - Gain range, a static CMOS level into the gates of one inverter: low for the first range, high for the second, about 2 to 3 dB more gain
 
 Operating conditions
 --------------------
@@ -367,7 +370,7 @@ the section on supply rejection describes.
      - 36.17 (slow)
      -
      - extracted core
-   * - Gain within 0.1 dB of its settled value after the supply ramp
+   * - Gain within 0.1 dB of its settled value after a 100 ns supply ramp
      - ns
      - at most 300
      - 100 (fast)
@@ -669,8 +672,8 @@ Test mode
 
 A production tester needs only DC levels and TCLK. You hold RF and LO
 quiet, raise TRST_N, then raise TEST. While TEST is high, transmission
-gates in the test block connect the RF gates to levels about 25 mV either
-side of their bias and the LO gates to levels far enough apart to switch
+gates in the test block connect the RF gates to levels some 12 to 16 mV
+either side of their bias and the LO gates to levels far enough apart to switch
 the quad fully, with the polarities of the state in hand. The dividers
 that make these levels draw current only in test mode. The run starts two
 TCLK rising edges after TEST rises. Each state lasts four clocks. The first
@@ -699,11 +702,15 @@ phase, and its decision is stored at the rising edge that ends it.
 DONE rises at the 18th TCLK rising edge after TEST, and PASS with it when
 SIG is 1001. TEST low or TRST_N low clears the run at once.
 
-In run ``build/datasheet/typical`` (selftest bench, extracted core, logic
-as RTL through d_cosim) the self-test passed at tt at 27, -40 and 85 C,
-with no signature error and PASS at the 18th clock. The output at the
-comparator during the strobes was at least 561 mV, and ``vrf_cm`` and
-``vlo_cm`` moved by at most 0.01 mV when TEST rose.
+In the selftest bench's runs at tt at 27, -40 and 85 C in the first
+range (``signoff sim signoff/picquad.toml selftest --corner tt`` on commit
+73b210d, extracted core, logic as RTL through d_cosim) the self-test
+passed with no signature error and PASS at the 18th clock. OUTP minus
+OUTN at the strobes was at least 326.2 mV (``strobe_diff_min_mv`` at
+85 C; 336.8 mV at 27 C and 358.9 mV at -40 C). At the strobes the RF
+gates sat 12.2 to 15.9 mV either side of ``vrf_cm`` and the LO gates 176
+to 193 mV either side of ``vlo_cm``, and ``vrf_cm`` and ``vlo_cm`` moved
+by at most 0.01 mV when TEST rose.
 
 The drawn core
 --------------
@@ -734,6 +741,13 @@ pair current stays. The second range gains 2.0 to 3.1 dB more than the
 first, short of the 6 dB it was planned for, because the pole at the quad
 source node falls with the quad current; the design notes give the runs.
 Allow 300 ns after GSEL changes before you read the output.
+
+GSEL drives only the gates of one inverter in the bias, so any logic cell
+on VDD and VSS sets it. In the gsel_drive bench a sky130_fd_sc_hd__buf_1
+held GSEL low after a 10 ns supply ramp, then high, then low again, each
+time within 0.00001% of VDD of its own level and with at most 5.6 pA in
+its output, at the five corners (``signoff sim signoff/picquad.toml
+gsel_drive`` on commit 73b210d, extracted core).
 
 Curves
 ------

@@ -46,7 +46,7 @@ Model figures come from the behavioural model.
 | Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.65 | -9.38 | -10.75 |
 | Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 362 | 534 | 100 |
 | Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
-| Start-up, gain within 0.1 dB after the supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
+| Start-up, gain within 0.1 dB after a 100 ns supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
 | Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 140.8 | 165.4 | 104.5 | 117.9 | 112.9 |
 | RF-to-LO skew (degrees), C | -20 to +20 (project row) | 14.0 | 13.7 | 21.6 | 16.7 | 10.8 |
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
