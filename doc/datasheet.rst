@@ -120,7 +120,7 @@ differential output at the buffer over the differential input at the
 pins.
 
 Every figure of the specification's rows comes from ``signoff run
-signoff/picquad.toml`` in ``.ci/run`` on a fresh clone of commit e966322 on 2026-12-21, at
+signoff/picquad.toml`` in ``.ci/run`` on a fresh clone of commit 9a491ae on 2026-12-22, at
 the five corners, at both ends of the temperature range where a row asks
 for them, and over 30 fixed-seed mismatch samples at tt. The supply
 figures come from two runs of ``bench/datasheet/datasheet.toml`` at tt
@@ -157,17 +157,17 @@ the section on supply rejection describes.
    * - Input 1 dB compression point, 100 ohm differential at the input pins
      - dBm
      - at least -12
-     - -10.75 (fast_low_supply)
+     - -10.74 (fast_low_supply)
      - -9.121
-     - -8.65 (slow_hot)
+     - -8.63 (slow_hot)
      -
      - extracted core
    * - IIP3 from the model, two tones giving 100 and 110 MHz IF
      - dBm
      - at least -3
      - -1.679 (fast_low_supply)
-     - 0.09755
-     - 0.09755 (tt)
+     - 0.09754
+     - 0.09754 (tt)
      -
      - model
    * - Zero-IF sign test at -24 dBm: smaller correct-sign DC output of the in-phase and anti-phase runs
@@ -237,8 +237,8 @@ the section on supply rejection describes.
    * - Model conversion gain against the transistors at the same corner
      - dB
      - at most 1
-     - 0.02079 (slow_hot)
-     - 0.03512
+     - 0.02106 (slow_hot)
+     - 0.03529
      - 0.1302 (fast_low_supply)
      -
      - model
@@ -246,8 +246,8 @@ the section on supply rejection describes.
      - dBm
      - at least 0 (stretch)
      - -1.679 (fast_low_supply)
-     - 0.09755
-     - 0.09755 (tt)
+     - 0.09754
+     - 0.09754 (tt)
      -
      - model
    * - Differential output noise at 1 MHz, an estimate from .noise with the quad frozen
@@ -301,8 +301,8 @@ the section on supply rejection describes.
    * - Model gain from its DC-derived terms alone against the transistors at the same corner
      - dB
      - at most 1 (stretch)
-     - 0.4607 (slow_hot)
-     - 0.6814
+     - 0.4609 (slow_hot)
+     - 0.6816
      - 1.207 (fast_low_supply)
      -
      - model
@@ -317,8 +317,8 @@ the section on supply rejection describes.
    * - Model conversion gain in the second range against its transistor run at the same corner
      - dB
      - at most 1
-     - 0.006412 (tt gsel=1)
-     - 0.006412
+     - 0.008717 (tt gsel=1)
+     - 0.008717
      - 0.1069 (slow gsel=1)
      -
      - model
@@ -326,7 +326,7 @@ the section on supply rejection describes.
      - dBm
      - at least -18
      - -15.73 (slow gsel=1)
-     - -13.96
+     - -13.97
      - -13.45 (slow_hot gsel=1)
      -
      - model
@@ -341,17 +341,17 @@ the section on supply rejection describes.
    * - IIP3 from a two-tone transistor run of the whole circuit, worse product
      - dBm
      - at least -3
-     - -1.326 (fast_low_supply)
-     - 0.2307
-     - 0.2307 (tt)
+     - -1.325 (fast_low_supply)
+     - 0.233
+     - 0.233 (tt)
      -
      - extracted core
    * - Model IIP3 against the two-tone transistor run at the same corner
      - dB
      - at most 1 (stretch)
-     - 0.1331 (tt)
-     - 0.1331
-     - 0.3536 (fast_low_supply)
+     - 0.1354 (tt)
+     - 0.1354
+     - 0.3547 (fast_low_supply)
      -
      - extracted core
    * - Correct sense-mode decisions of eight BPSK pulse-stream bits
@@ -389,9 +389,9 @@ the section on supply rejection describes.
    * - Conversion gain with the LO at 1.0 V peak-to-peak differential
      - dB
      - at least 12 (stretch)
-     - 14.26 (tt lo_vpp=1.0)
-     - 14.26
-     - 14.26 (tt lo_vpp=1.0)
+     - 14.25 (tt lo_vpp=1.0)
+     - 14.25
+     - 14.25 (tt lo_vpp=1.0)
      -
      - extracted core
    * - RF-to-LO skew at 3.0 GHz, positive where the RF path lags
@@ -637,7 +637,7 @@ the section on supply rejection describes.
    * - Zero-IF sign test margin in the second range at -30 dBm
      - mV
      - at least 5
-     - 60.54 (slow_hot arf=0.01414 gsel=1)
+     - 60.53 (slow_hot arf=0.01414 gsel=1)
      - 102
      - 111.9 (slow arf=0.01414 gsel=1)
      -
@@ -664,6 +664,30 @@ the section on supply rejection describes.
      - -14.7 (slow ampscale=0.398 gsel=1)
      -
      - -14.1 (fast_low_supply ampscale=0.398 gsel=1)
+     -
+     - extracted core
+   * - GSEL's distance from the level of a sky130_fd_sc_hd__buf_1 driving it low, high and low after a 10 ns supply ramp, worst of the three, in percent of VDD
+     - %
+     - at most 10
+     - 6.398e-07 (tt)
+     - 6.398e-07
+     - 6.094e-06 (fast)
+     -
+     - extracted core
+   * - Static current in the output of the sky130_fd_sc_hd__buf_1 driving GSEL, worst of the three levels
+     - uA
+     - at most 1
+     - 4.31e-07 (fast_low_supply)
+     - 1.213e-06
+     - 5.625e-06 (slow_hot)
+     -
+     - extracted core
+   * - Input 1 dB compression point at tt with GSEL held low by a sky130_fd_sc_hd__buf_1
+     - dBm
+     - at least -12
+     - -9.121 (tt)
+     - -9.121
+     - -9.121 (tt)
      -
      - extracted core
 

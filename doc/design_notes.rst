@@ -1969,3 +1969,38 @@ GSEL was a latch that a logic cell could not set
    (range change 100 and 20 ns, test gain step 5.22 dB, model gain 13.94
    dB). The rows ``gsel_follows_cell``, ``gsel_cell_current`` and
    ``p1db_gsel_cell_typical`` stay to guard it.
+
+GSEL at the crossings
+   The gsel_drive bench ran at the 54 crossings of process and passives
+   (tt, ss and ff, passives low and high), supply (1.62, 1.8 and 1.98 V)
+   and temperature (-40, 27 and 85 C), ``signoff sim
+   bench/crossings/crossings.toml gsel_drive`` on commit 9a491ae, core
+   extracted, now part of ``make crossings``. GSEL followed the cell at
+   every crossing. The table gives the worst of the nine supply and
+   temperature crossings at each setting.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Process and passives
+        - GSEL's distance from the cell's level (% of VDD)
+        - Static current in the cell's output (pA)
+      * - tt, low
+        - 0.0000014
+        - 2.4
+      * - tt, high
+        - 0.0000012
+        - 2.0
+      * - ss, low
+        - 0.0000028
+        - 11.0
+      * - ss, high
+        - 0.0000034
+        - 16.8
+      * - ff, low
+        - 0.0000061
+        - 0.7
+      * - ff, high
+        - 0.0000061
+        - 1.1
+

@@ -32,7 +32,7 @@ from its extracted layout and every other block from its hand-written
 schematic. "C" is the capacitance-only extraction that the sign-off
 simulates and "RC" the extraction with resistance. The C figures and the
 model's come from `signoff run` in `.ci/run` on a fresh clone of commit
-e966322 on 2026-12-21. The RC gains come from
+9a491ae on 2026-12-22. The RC gains come from
 `make core-rc-gain` of commit 4128357 and the RC quad currents from
 `signoff sim` runs of commit 7e8e891 (the design notes name each run).
 Model figures come from the behavioural model.
@@ -43,8 +43,8 @@ Model figures come from the behavioural model.
 |---|---|---|---|---|---|---|
 | Conversion gain, 3.1 GHz to 100 MHz (dB), C | at least 12 at tt, 10 at every corner | 13.91 | 14.94 | 11.82 | 12.71 | 11.73 |
 | Conversion gain (dB), RC, from the operating point | at least 10 | | | 10.39 | | 10.01 |
-| Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.65 | -9.38 | -10.75 |
-| Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 362 | 534 | 100 |
+| Input P1dB (dBm), C | -12 or better | -9.12 | -10.26 | -8.63 | -9.37 | -10.74 |
+| Least quad VDS at -12 dBm (mV), C | printed | 269 | 120 | 361 | 533 | 100 |
 | Total power (mW), C | at most 10 at tt | 5.24 | 4.19 | 4.46 | 5.96 | 4.44 |
 | Start-up, gain within 0.1 dB after a 100 ns supply ramp (ns), C | at most 300 (project row) | 140 | 210 | 150 | 100 | 210 |
 | Sign margin at -24 dBm (mV), 2 of 2 decisions, C | at least 5 | 140.8 | 165.4 | 104.5 | 117.9 | 112.9 |
@@ -52,13 +52,18 @@ Model figures come from the behavioural model.
 | Quad current a side, I_Q (uA), RC / C | within 5% (aim) | 442 / 428 | 397 / 376 | 423 / 402 | 451 / 435 | 395 / 382 |
 | k at -12 dBm, RC | at least 1 (project row) | 1.23 | 1.12 | 1.28 | 1.27 | 1.52 |
 | Model gain (dB), model / error against its transistor run (dB), C | at least 10 / at most 1.0 | 13.94 / 0.04 | 14.90 / 0.03 | 11.84 / 0.02 | 12.81 / 0.10 | 11.86 / 0.13 |
-| Model IIP3 (dBm), model | -3 or better; 0 (stretch) | +0.10 | -0.99 | -0.19 | -0.13 | -1.68 |
-| Transistor two-tone IIP3 (dBm), C / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.23 / 0.13 | | | | -1.33 / 0.35 |
+| Model IIP3 (dBm), model | -3 or better; 0 (stretch) | +0.10 | -0.98 | -0.19 | -0.14 | -1.68 |
+| Transistor two-tone IIP3 (dBm), C / model's error (dB) | -3 or better (project row) / at most 1 (stretch) | +0.23 / 0.14 | | | | -1.32 / 0.35 |
 | Pulse-stream bits correct, of 8, C | 8 (project row) | 8 | 8 | 8 | 8 | 8 |
 
 The first range's skew at slow_hot misses its row and is listed in
 `signoff/pending`. The sign margin over the 30 mismatch samples and the
 self-test's figures are in the datasheet's table.
+
+GSEL drives only the gates of one inverter. With a sky130_fd_sc_hd__buf_1
+on VDD and VSS driving it low after a 10 ns supply ramp, then high, then
+low, the pin sat within 0.00001% of VDD of the cell's level with at most
+5.6 pA in the cell's output at every corner (gsel_drive bench, C).
 
 ### Second range (GSEL high)
 
@@ -75,7 +80,7 @@ self-test's figures are in the datasheet's table.
 | k at -18 dBm, RC | at least 1 | 1.29 | 1.07 | 1.23 | 1.37 | 1.46 |
 | Test mode's DC gain step (dB), C | at least 4 | 5.22 | 4.86 | 4.80 | 5.19 | 4.89 |
 | Model gain (dB), model / error against its transistor run (dB), C | at least 15 / at most 1.0 | 17.05 / 0.01 | 17.24 / 0.11 | 13.75 / 0.03 | 16.09 / 0.07 | 14.57 / 0.09 |
-| Model P1dB (dBm), model | -18 or better | -13.96 | -15.73 | -13.45 | -13.77 | -14.30 |
+| Model P1dB (dBm), model | -18 or better | -13.97 | -15.73 | -13.45 | -13.77 | -14.30 |
 
 The second range gains only 2 to 3 dB over the first, because the pole at
 the quad source node falls with the halved quad current; its gain and
@@ -121,31 +126,34 @@ other block on its schematic.
 
 The whole `.ci/run` must stay within 10,000 CPU s, so that it finishes
 within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
-8 cores. It does not yet. The fresh-clone run of commit e966322 took
-37 minutes on 8 cores and 13,360 CPU s in all (user and system time of
-`.ci/run`), of which 13,152 s were the three `signoff run`s. The item is
-listed in `signoff/pending`, and on 2 cores the run is estimated at about
-111 minutes.
+8 cores. The fresh-clone run of commit 9a491ae took 18 minutes on 8 cores
+and 5,828 CPU s in all (user and system time of `.ci/run`), of which
+5,666 s were the three `signoff run`s, so on 2 cores it would take about
+50 minutes. The same benches read about 2.3 times as much in the run of
+commit e966322 (13,360 CPU s, 37 minutes) on a busier machine: the sign
+deck at tt of commit 0eb9af0, which has that run's benches, and of this
+commit, run side by side here, took 28.6 and 28.9 s.
+The item stays listed in `signoff/pending` until a run on a busy or a
+2-core machine holds it too.
 
 | Bench | Runs | CPU s in all |
 |---|---|---|
-| sign (five corners and 30 mismatch samples) | 35 | 2,858 |
-| model (both ranges) | 10 | 1,626 |
-| gain (with the supply ramp) | 5 | 1,325 |
-| range | 5 | 1,160 |
-| skew | 11 | 1,128 |
-| p1db | 7 | 1,040 |
-| planted faults' reruns | 13 | 832 |
-| pulse | 5 | 552 |
-| selftest | 16 | 446 |
-| two_tone | 2 | 462 |
-| core gain (`signoff/gilbert_core.toml`) | 5 | 373 |
-| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 349 |
-| gain_lo, flow, noise and the loop benches | 39 | 353 |
+| sign (five corners and 30 mismatch samples) | 35 | 1,050 |
+| model (both ranges) | 10 | 732 |
+| gain (with the supply ramp) | 5 | 542 |
+| planted faults' reruns | 13 | 497 |
+| range | 5 | 480 |
+| skew | 11 | 429 |
+| p1db | 7 | 402 |
+| quad current, RC (`signoff/gilbert_core_rc.toml`) | 50 | 225 |
+| pulse | 5 | 212 |
+| core gain (`signoff/gilbert_core.toml`) | 5 | 192 |
+| two_tone | 2 | 187 |
+| gain_lo, flow, noise, gsel_drive and the loop benches | 44 | 180 |
+| selftest | 16 | 170 |
 
 The figures are ngspice's analysis times with eight runs at a time, which
-read higher than with fewer (the sign deck at tt took 55 s beside two other
-runs, against 82 s a run here). The LO drive without
+read higher than with fewer on a busy machine. The LO drive without
 breakpoints and ngspice's default trtol kept in the decks with the
 logic's bridges cut the per-run times by two to five times (design notes,
 the time step of the whole-circuit benches).
@@ -188,7 +196,7 @@ These targets run outside CI, and their results are recorded in
 
 | Command | What it does |
 |---|---|
-| `make crossings` | The gain in both ranges and the skew at every crossing of process, supply, temperature and passives, and the quad standing current there in both ranges with the core extracted with resistance |
+| `make crossings` | The gain in both ranges, the skew and GSEL driven by a logic cell at every crossing of process, supply, temperature and passives, and the quad standing current there in both ranges with the core extracted with resistance |
 | `make core-rc-gain` | The gain from the operating point with the core extracted with resistance, in both ranges at slow_hot and fast_low_supply (about 1,100 CPU s a run) |
 | `make blocks` | The comparator's block benches at every corner |
 | `make flow` | The self-test logic through the OpenROAD flow into `build/flow` |
