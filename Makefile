@@ -52,14 +52,14 @@ blocks:
 	$(SIGNOFF) sim bench/blocks/blocks.toml comparator comparator_offset comparator_resolve --out build/blocks
 	@cat build/blocks/spec/table.md
 
-# Run the gain, the skew, GSEL driven by a logic cell and, with the core's
-# wiring resistance, the quad standing current at every crossing of
-# process, supply, temperature and passives, outside CI; a missed row in
-# the first run still lets the second run
+# Run the gain, the skew, GSEL driven by a logic cell, the replica loop and,
+# with the core's wiring resistance, the quad standing current at every
+# crossing of process, supply, temperature and passives, outside CI; a
+# missed row in the first run still lets the second run
 CROSSINGS := --corner tt_low,tt_high,ss_low,ss_high,ff_low,ff_high --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
 crossings: build
 	@status=0; \
-	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op skew_op gsel_drive $(CROSSINGS) --out build/crossings || status=1; \
+	$(SIGNOFF) sim bench/crossings/crossings.toml gain_op skew_op gsel_drive bias_loop $(CROSSINGS) --out build/crossings || status=1; \
 	$(SIGNOFF) sim bench/crossings/crossings_rc.toml headroom $(CROSSINGS) --out build/crossings_rc || status=1; \
 	exit $$status
 

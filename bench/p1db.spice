@@ -1,7 +1,6 @@
 Picquad input 1 dB compression
 
 .include netlist/picquad.spice
-.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and reference
 * The run starts from the operating point; the gain bench shows the
@@ -39,11 +38,9 @@ Vtest TEST 0 0
 Coutp OUTP 0 250f
 Coutn OUTN 0 250f
 
-* gain range, first unless a row sets gsel
-* A sky130_fd_sc_hd__buf_1 on VDD and VSS drives GSEL, as a logic cell does.
+* gain range, first unless a row sets gsel, held by a logic cell
 .param gsel=0
-Egin gin 0 VDD 0 {gsel}
-Xgcell gin 0 0 VDD VDD GSEL sky130_fd_sc_hd__buf_1
+.include bench/gsel_cell.spice
 
 Xdut VDD 0 IREF RFP RFN LOP LON OUTP OUTN TCLK TRST_N TEST SIG3 SIG2 SIG1 SIG0 PASS DONE DEC GSEL picquad
 

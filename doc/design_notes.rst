@@ -1936,8 +1936,8 @@ Three tables in these notes did not parse
    is mended.
 
 
-Fifth stage: the range pin
---------------------------
+Fifth stage: the range pin and the run time
+-------------------------------------------
 
 GSEL was a latch that a logic cell could not set
    The bias listed the pin ``GSEL`` and its buffer's output ``gsel`` as two
@@ -1970,14 +1970,30 @@ GSEL was a latch that a logic cell could not set
    dB). The rows ``gsel_follows_cell``, ``gsel_cell_current`` and
    ``p1db_gsel_cell_typical`` stay to guard it.
 
+The CPU budget's miss was the machine's load
+   The fresh-clone ``.ci/run`` of commit 9a491ae took 18 minutes on 8
+   cores and 5,828 CPU s, 5,666 s of it in the three ``signoff run``\ s,
+   against 13,360 s for commit e966322, whose benches differ only in the
+   GSEL drive. Every bench's runs read about 2.3 times less (the sign
+   deck 30 s a run against 82 s). The sign deck at tt of commit 0eb9af0
+   and of commit 9a491ae, run side by side with ``signoff sim``, took
+   28.6 and 28.9 s, so the earlier figures came from a busier machine,
+   where eight runs at a time share its cores, and not from the design.
+   The budget of 10,000 CPU s and the aim of 30 minutes hold in the run
+   of commit 9a491ae, and ``ci_time`` has left ``signoff/pending``. A
+   machine whose cores are shared can still read it high.
+
 GSEL at the crossings
    The gsel_drive bench ran at the 54 crossings of process and passives
    (tt, ss and ff, passives low and high), supply (1.62, 1.8 and 1.98 V)
    and temperature (-40, 27 and 85 C), ``signoff sim
-   bench/crossings/crossings.toml gsel_drive`` on commit 9a491ae, core
-   extracted, now part of ``make crossings``. GSEL followed the cell at
-   every crossing. The table gives the worst of the nine supply and
-   temperature crossings at each setting.
+   bench/crossings/crossings.toml gsel_drive`` on the netlists of commit
+   9a491ae, core extracted, now part of ``make crossings``. GSEL followed the cell at
+   every crossing. The bias's replica loop ran there too, in both ranges
+   (``signoff sim bench/crossings/crossings.toml bias_loop`` on the
+   netlists of commit 9a491ae), and its impedance at ``vrf_cm`` showed no peak above
+   its low-frequency value at any of the 108 runs. The table gives the
+   worst of the nine supply and temperature crossings at each setting.
 
    .. list-table::
       :header-rows: 1
@@ -1985,22 +2001,28 @@ GSEL at the crossings
       * - Process and passives
         - GSEL's distance from the cell's level (% of VDD)
         - Static current in the cell's output (pA)
+        - Replica loop peaking, both ranges (dB)
       * - tt, low
         - 0.0000014
         - 2.4
+        - 0
       * - tt, high
         - 0.0000012
         - 2.0
+        - 0
       * - ss, low
         - 0.0000028
         - 11.0
+        - 0
       * - ss, high
         - 0.0000034
         - 16.8
+        - 0
       * - ff, low
         - 0.0000061
         - 0.7
+        - 0
       * - ff, high
         - 0.0000061
         - 1.1
-
+        - 0

@@ -312,8 +312,7 @@ names another source.
        trtol at 7 beside the logic's bridges, the p1db bench takes 20 ps
        steps and the faults rerun one corner where a row allows. The
        fresh-clone run of commit 9a491ae measured 5,828 CPU s and 18
-       minutes on 8 cores, that of e966322 13,360 s on a busier machine;
-       listed as open.
+       minutes on 8 cores, that of e966322 13,360 s on a busier machine.
      - The Makefile's CPU sum and wall time; the README's run times
    * - G4
      - The run-time plan counted savings that were already spent.
