@@ -129,7 +129,8 @@ within CI's 120 minutes on a 2-core machine, and aims at 30 minutes on
 8 cores. The fresh-clone run of commit 9a491ae took 18 minutes on 8 cores
 and 5,828 CPU s in all (user and system time of `.ci/run`), of which
 5,666 s were the three `signoff run`s, so on 2 cores it would take about
-50 minutes. CPU time depends on how busy the machine is. The run of
+50 minutes. The fresh-clone run of commit 0382c23 printed the same values
+in 19 minutes and 6,216 CPU s. CPU time depends on how busy the machine is. The run of
 commit e966322, whose benches differ only in the GSEL drive, read 13,360
 CPU s and 37 minutes on a busier machine, while the sign deck at tt of commit 0eb9af0, which
 has that run's benches, and of commit 9a491ae took 28.6 and 28.9 s side
